@@ -1,0 +1,34 @@
+# Giasr build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl test typical signoff clean
+
+all: netlists rtl
+
+# netlist each leaf with its top as a subcircuit
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath build/xschem) -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+clean:
+	rm -rf build
+
+# tests of the project's own scripts
+test:
+	$(PYTHON) -m pytest -q tests
+
+# whole circuit at typical through one refresh period
+typical: all
+	signoff sim signoff/giasr.toml refresh_period --corner tt

@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+"""Giasr bench measurements"""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# read waveform tables
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    if len(columns) != len(names):
+        raise MeasureError(f"{path}: repeated column names")
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{' '.join(words)}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key.lower() == name.lower():
+            return values
+    raise MeasureError(f"no column {name} among {', '.join(table)}")
+
+
+# find edges and values
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in one direction, interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = signal[index - 1], signal[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"time {when:g} s lies outside the run ({time[0]:g} s to {time[-1]:g} s)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (when - time[low]) / span
+    return signal[low] + share * (signal[high] - signal[low])
+
+
+def window_average(time, signal, start, stop):
+    """Time average of signal from start to stop, by the trapezoid rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} s to {stop:g} s lies outside the run")
+    points = [(start, value_at(time, signal, start))]
+    points += [(moment, value) for moment, value in zip(time, signal) if start < moment < stop]
+    points.append((stop, value_at(time, signal, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def extreme_deviation(time, signal, start, stop, target):
+    """The signed value of signal - target of largest size within the window."""
+    inside = [value for moment, value in zip(time, signal) if start <= moment <= stop]
+    inside += [value_at(time, signal, start), value_at(time, signal, stop)]
+    return max((value - target for value in inside), key=abs)
+
+
+def settling_time(time, signal, final, band):
+    """Time after which signal stays within final +- band."""
+    if band <= 0:
+        raise MeasureError("the settling band must be positive")
+    if abs(signal[-1] - final) > band:
+        raise MeasureError(f"the signal ends at {signal[-1]:.6g}, outside {final:.6g} +- {band:.3g}")
+    for index in range(len(time) - 1, 0, -1):
+        before = signal[index - 1]
+        if abs(before - final) > band:
+            edge = final + math.copysign(band, before - final)
+            after = signal[index]
+            share = (edge - before) / (after - before)
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    return time[0]
+
+
+def box_tc_ppm(temperature, voltage):
+    """Box-method temperature coefficient in ppm per degree."""
+    if len(temperature) != len(voltage) or len(voltage) < 2:
+        raise MeasureError("the temperature sweep needs two or more matching points")
+    span = max(temperature) - min(temperature)
+    if span <= 0:
+        raise MeasureError("the temperature sweep has no span")
+    mean = sum(voltage) / len(voltage)
+    return (max(voltage) - min(voltage)) / (mean * span) * 1e6
+
+
+# judge refresh sequences
+
+def logic_edges(time, signal, supply):
+    """Rising and falling edges of a logic signal at half of its supply."""
+    level = supply / 2
+    return crossings(time, signal, level, True), crossings(time, signal, level, False)
+
+
+def refreshes(time, en, trg, supply):
+    """One entry a refresh: en rise, trg rise, trg fall and en fall, in order."""
+    en_rise, en_fall = logic_edges(time, en, supply)
+    trg_rise, trg_fall = logic_edges(time, trg, supply)
+    found = []
+    for start in en_rise:
+        sample = next((moment for moment in trg_rise if moment > start), None)
+        if sample is None:
+            break
+        end = next((moment for moment in trg_fall if moment > sample), None)
+        sleep = next((moment for moment in en_fall if moment > start), None)
+        if end is None or sleep is None:
+            break
+        if not start < sample < end < sleep:
+            raise MeasureError(f"refresh at {start * 1e6:.1f} us is out of order: en rise, trg rise {sample * 1e6:.1f} us, "
+                               f"trg fall {end * 1e6:.1f} us, en fall {sleep * 1e6:.1f} us")
+        found.append({"en_rise": start, "trg_rise": sample, "trg_fall": end, "en_fall": sleep})
+    return found
+
+
+def hold_errors(time, vref, vbg, done):
+    """Hold error of each refresh that is followed by another: the held VREF against the settled core output.
+
+    The core's settled output is vbg just before en falls, when the switch is open again and the core
+    still runs. The error is the largest deviation of VREF from it until the next sample begins."""
+    errors = []
+    for this, following in zip(done, done[1:]):
+        target = value_at(time, vbg, this["en_fall"] - 0.2e-6)
+        errors.append(extreme_deviation(time, vref, this["trg_fall"], following["trg_rise"], target))
+    return errors
+
+
+def worst(values):
+    if not values:
+        raise MeasureError("nothing to judge")
+    return max(values, key=abs)
+
+
+# bench measurements
+
+def startup(table, supply):
+    """Settling of VREF after power-up, against VREF after the first ordinary refresh."""
+    time, vref = column(table, "time"), column(table, "v(vref)")
+    done = refreshes(time, column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"), supply)
+    if len(done) < 2:
+        raise MeasureError(f"{len(done)} refreshes in the run; the first ordinary refresh never came")
+    final = value_at(time, vref, done[1]["trg_fall"] + 1e-6)
+    return {
+        "t_settle_ms": settling_time(time, vref, final, 0.01 * final) * 1e3,
+        "vref_v": final,
+        "first_sample_v": value_at(time, vref, done[0]["trg_fall"] + 1e-6),
+        "first_refresh_ms": done[1]["en_rise"] * 1e3,
+        "refreshes": len(done),
+    }
+
+
+def hold(table, supply):
+    """Sample step plus droop of the ordinary refreshes, and the wake time before each sample."""
+    time, vref, vbg = column(table, "time"), column(table, "v(vref)"), column(table, "v(xdut.vbg)")
+    done = refreshes(time, column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"), supply)
+    # the power-up sample fills an empty node and is judged by the startup bench
+    ordinary = done[1:]
+    if len(ordinary) < 2:
+        raise MeasureError(f"{len(ordinary)} ordinary refreshes in the run; two are needed for one hold interval")
+    settled = [value_at(time, vbg, one["en_fall"] - 0.2e-6) for one in ordinary]
+    at_sample = [value_at(time, vbg, one["trg_rise"] - 0.05e-6) for one in ordinary]
+    return {
+        "error_mv": abs(worst(hold_errors(time, vref, vbg, ordinary))) * 1e3,
+        "en_to_trg_us": min(one["trg_rise"] - one["en_rise"] for one in ordinary) * 1e6,
+        "core_error_mv": abs(worst([early - late for early, late in zip(at_sample, settled)])) * 1e3,
+        "period_ms": (ordinary[1]["en_rise"] - ordinary[0]["en_rise"]) * 1e3,
+        "intervals": len(ordinary) - 1,
+    }
+
+
+def refresh_period(table, supply):
+    """Average supply current and held VREF over one whole ordinary refresh period."""
+    time, vref = column(table, "time"), column(table, "v(vref)")
+    done = refreshes(time, column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"), supply)
+    if len(done) < 3:
+        raise MeasureError(f"{len(done)} refreshes in the run; a whole ordinary period needs three")
+    start, stop = done[1]["en_rise"], done[2]["en_rise"]
+    current = column(table, "i(vsupply)")
+    return {
+        "iavg_na": -window_average(time, current, start, stop) * 1e9,
+        "vref_v": 1.2 + extreme_deviation(time, vref, done[1]["trg_fall"], done[2]["trg_rise"], 1.2),
+        "period_ms": (stop - start) * 1e3,
+        "refreshes": len(done),
+    }
+
+
+def line(table):
+    """Shift of the held VREF between a refresh at 1.7 V and one at 1.9 V."""
+    time, vref = column(table, "time"), column(table, "v(vref)")
+    trg = column(table, "v(trg)")
+    falls = crossings(time, trg, 0.85, False)
+    if len(falls) != 3:
+        raise MeasureError(f"{len(falls)} samples in the run; the line bench makes three")
+    # the first sample fills the empty node, the next two are taken at 1.7 V and at 1.9 V
+    low, high = (value_at(time, vref, moment + 2e-6) for moment in falls[1:])
+    return {"shift_mv": abs(high - low) * 1e3, "vref_low_v": low, "vref_high_v": high}
+
+
+def tempco(table):
+    temperature = column(table, "temp-sweep")
+    return {"tc_ppm": box_tc_ppm(temperature, column(table, "v(vbg)"))}
+
+
+BENCHES = {"startup": (startup, "startup.txt", True), "hold": (hold, "hold.txt", True),
+           "refresh_period": (refresh_period, "refresh_period.txt", True),
+           "line": (line, "line.txt", False), "tempco": (tempco, "tempco.txt", False)}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    name = arguments[0]
+    function, file, needs_supply = BENCHES[name]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"measuring {name} from {os.path.join(folder, file)}")
+    try:
+        table = read_table(os.path.join(folder, file))
+        if needs_supply:
+            supply = float(os.environ["SIGNOFF_VDD"])
+            figures = function(table, supply)
+        else:
+            figures = function(table)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"measure {name} failed: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,24 @@
+* Giasr top level
+
+.subckt giasr_top VDD VSS VREF
+
+* bias and timing
+xbias VDD VSS ib_osc ib_fast ib_core ib_por ptat_ref
+xpor VDD VSS ib_por rst_n por
+xreplica VDD VSS ileak leak_replica
+xosc VDD VSS ib_osc ib_fast ileak fast clk relax_osc
+xseq VDD VSS clk rst_n en trg fast refresh_seq
+
+* core and sample
+xcore VDD VSS en ib_core vout vout vbg bgr_core
+xhold VDD VSS trg vbg VREF hold_switch
+
+* estimated wire loads of the routes between blocks
+cw_clk clk VSS 10f
+cw_en en VSS 20f
+cw_trg trg VSS 20f
+cw_fast fast VSS 10f
+cw_rst rst_n VSS 5f
+cw_vbg vbg VSS 15f
+
+.ends
