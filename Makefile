@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test typical signoff clean
+.PHONY: all netlists rtl test typical clean
 
 all: netlists rtl
 
@@ -21,6 +21,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath build/xschem) -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# synthesise the sequencer onto sky130_fd_sc_hd and write its gates as SPICE
+rtl: build/refresh_seq/refresh_seq.spice
+
+build/refresh_seq/refresh_seq.v: rtl/refresh_seq.sv scripts/synth_seq.tcl
+	@mkdir -p build/refresh_seq
+	yosys -q -l build/refresh_seq/yosys.log -c scripts/synth_seq.tcl
+
+build/refresh_seq/refresh_seq.spice: build/refresh_seq/refresh_seq.v scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $@
 
 clean:
 	rm -rf build

@@ -233,8 +233,9 @@ def line(table):
 
 
 def tempco(table):
-    temperature = column(table, "temp-sweep")
-    return {"tc_ppm": box_tc_ppm(temperature, column(table, "v(vbg)"))}
+    """Box-method temperature coefficient of the held VREF over the swept range."""
+    temperature, vref = column(table, "temp-sweep"), column(table, "v(vref)")
+    return {"tc_ppm": box_tc_ppm(temperature, vref), "vref_low_temp_v": vref[0], "vref_high_temp_v": vref[-1]}
 
 
 BENCHES = {"startup": (startup, "startup.txt", True), "hold": (hold, "hold.txt", True),

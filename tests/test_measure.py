@@ -209,7 +209,7 @@ def test_command_fails_without_its_waveform(tmp_path, monkeypatch, capsys):
 def test_command_reads_a_table(tmp_path, monkeypatch, capsys):
     temperature = list(range(0, 75, 5))
     rows = "".join(f" {degrees} {1.2 + 1e-5 * degrees}\n" for degrees in temperature)
-    (tmp_path / "tempco.txt").write_text(" temp-sweep v(vbg)\n" + rows)
+    (tmp_path / "tempco.txt").write_text(" temp-sweep v(vref)\n" + rows)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["tempco"]) == 0
     printed = capsys.readouterr().out

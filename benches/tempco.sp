@@ -1,0 +1,33 @@
+Giasr bgr_core temperature coefficient
+
+* Supply and logic drive
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source VDD 10
+Venable en_source 0 {vdd}
+Renable en_source en 1k
+Vtrigger trg_source 0 {vdd}
+Rtrigger trg_source trg 1k
+
+* Bias, core, hold switch and load
+Xbias VDD 0 ib_osc ib_fast ib_core ib_por ptat_ref
+Xdut VDD 0 en ib_core out out vbg bgr_core
+Xhold VDD 0 trg vbg vref hold_switch
+XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
+
+* Loads on the unused bias outputs
+XMosc ib_osc ib_osc VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMfast ib_fast ib_fast VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+save vref
+
+* Sweep the die temperature
+dc temp 0 70 2
+
+* Keep the sweep for the box method
+set wr_singlescale
+set wr_vecnames
+wrdata tempco.txt v(vref)
+.endc
+.end

@@ -1,0 +1,6 @@
+False hold-node leakage from gmin
+=================================
+
+The first leakage runs of the hold switch gave about 2 pA at every corner. That was ngspice's default gmin of 1e-12 S across the junctions, together with an abstol that hides currents below a picoampere. The true leakage is 0.03 pA at tt 27 C and 0.5 pA at ff 70 C.
+
+Leakage runs of the hold switch use gmin = 1e-18, abstol = 1e-17 and reltol = 1e-5. The hold bench sets gmin = 1e-15, so the false droop over its run stays well below the hold error limit.

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# Power-on reset schematic
+
+import sys
+
+sys.dont_write_bytecode = True
+
+from sheet import Sheet, mim, nfet, pfet, wire_load  # noqa: E402
+
+PORTS = [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'ib_por'), ('opin', 'rst_n')]
+
+# name, drain, gate, source, body, W, L, reason
+BIAS = [
+    pfet('MDP', 'ib_por', 'ib_por', 'VDD', 'VDD', 1, 8, 'W/L 1/8, same diode as the other bias consumers'),
+    pfet('MCB', 'nbias', 'ib_por', 'VDD', 'VDD', 1, 16, 'half copy by length, feeds the NMOS bias line'),
+    nfet('MNB', 'nbias', 'nbias', 'VSS', 'VSS', 1, 8, 'NMOS bias diode'),
+]
+
+TRIP = [
+    pfet('MPS', 'sense', 'sense', 'VDD', 'VDD', 0.42, 16, 'W/L 0.42/16 for a large Vsg at 1 nA, sets the supply trip'),
+    nfet('MNK', 'sense', 'nbias', 'VSS', 'VSS', 4, 8, '4x the bias line, sets Vsg of MPS and so the trip'),
+    nfet('MND', 'trip', 'sense', 'VSS', 'VSS', 0.42, 16, 'W/L 0.42/16, trips when sense reaches about 0.45 V'),
+    pfet('MPU', 'trip', 'ib_por', 'VDD', 'VDD', 1, 8, '1:1 copy, pull-up of the trip node'),
+    pfet('MPH', 'hyst', 'ib_por', 'VDD', 'VDD', 2, 8, '2x copy, extra pull-up while reset for hysteresis'),
+    pfet('MPHS', 'trip', 'ok', 'hyst', 'VDD', 0.42, 1, 'switch of the hysteresis current'),
+    pfet('MOKP', 'ok', 'trip', 'VDD', 'VDD', 0.42, 1, 'L=1 to limit crossing current at the trip'),
+    nfet('MOKN', 'ok', 'trip', 'VSS', 'VSS', 0.42, 1, 'L=1 to limit crossing current at the trip'),
+]
+
+DELAY = [
+    pfet('MPD', 'delay', 'ib_por', 'VDD', 'VDD', 1, 8, '1:1 copy of ib_por charges the delay capacitor'),
+    nfet('MRD', 'delay', 'trip', 'VSS', 'VSS', 0.42, 1, 'empties the delay capacitor on every supply trip'),
+    mim('CD', 'delay', 'VSS', 20, 20, '20 x 20 um, about 0.8 pF, 0.3 ms at 1 nA to the comparator trip'),
+    wire_load('CWD', 'delay', '2f'),
+    nfet('MNC', 'wait', 'delay', 'VSS', 'VSS', 1, 1, 'delay comparator input'),
+    pfet('MPE', 'wait', 'ib_por', 'VDD', 'VDD', 1, 16, 'half copy by length, starved pull-up of the comparator'),
+    mim('CE', 'wait', 'VDD', 5, 5, 'holds wait at VDD during the supply ramp before the bias is up'),
+    nfet('MNF', 'wait', 'done', 'latch', 'VSS', 0.42, 1, 'feedback switch of the delay comparator'),
+    nfet('MNF2', 'latch', 'nbias', 'VSS', 'VSS', 0.42, 16,
+         'W/L 0.42/16, feedback sink weaker than the pull-up, so no latch'),
+    pfet('MPW', 'wait', 'ok', 'VDD', 'VDD', 0.42, 1, 'forces wait high while the supply is below the trip'),
+    pfet('MDOP', 'done', 'wait', 'VDD', 'VDD', 0.42, 1, 'L=1 to limit crossing current'),
+    nfet('MDON', 'done', 'wait', 'VSS', 'VSS', 0.42, 1, 'L=1 to limit crossing current'),
+]
+
+OUTPUT = [
+    pfet('MAP1', 'rst_b', 'ok', 'VDD', 'VDD', 0.42, 0.5, 'NAND of ok and done'),
+    pfet('MAP2', 'rst_b', 'done', 'VDD', 'VDD', 0.42, 0.5, 'NAND of ok and done'),
+    nfet('MAN1', 'rst_b', 'ok', 'and_mid', 'VSS', 0.42, 0.5, 'NAND of ok and done'),
+    nfet('MAN2', 'and_mid', 'done', 'VSS', 'VSS', 0.42, 0.5, 'NAND of ok and done'),
+    pfet('MOP', 'rst_n', 'rst_b', 'VDD', 'VDD', 0.84, 0.15, 'drives one reset pin and 5 fF of wire'),
+    nfet('MON', 'rst_n', 'rst_b', 'VSS', 'VSS', 0.42, 0.15, 'drives one reset pin and 5 fF of wire'),
+]
+
+
+def main():
+    sheet = Sheet('Power-on reset', 'por')
+
+    # place ports in subcircuit order
+    sheet.ports(PORTS)
+
+    # place the device groups
+    sheet.group('bias', BIAS)
+    sheet.group('supply trip with hysteresis', TRIP)
+    sheet.group('delay and Schmitt trigger', DELAY)
+    sheet.group('output', OUTPUT)
+
+    sheet.write()
+
+
+if __name__ == '__main__':
+    main()

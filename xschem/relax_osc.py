@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+# Relaxation oscillator schematic
+
+import sys
+
+sys.dont_write_bytecode = True
+
+from sheet import Sheet, mim, nfet, pfet, wire_load  # noqa: E402
+
+PORTS = [
+    ('iopin', 'VDD'), ('iopin', 'VSS'),
+    ('ipin', 'ib_osc'), ('ipin', 'ib_fast'), ('ipin', 'ileak'), ('ipin', 'fast'),
+    ('opin', 'clk'),
+]
+
+# name, drain, gate, source, body, W, L, reason
+DECODE = [
+    pfet('MFI_P', 'fastb', 'fast', 'VDD', 'VDD', 0.42, 0.5, 'L=0.5, fast changes only once per refresh'),
+    nfet('MFI_N', 'fastb', 'fast', 'VSS', 'VSS', 0.42, 0.5, 'L=0.5, fast changes only once per refresh'),
+    pfet('MDO', 'ib_osc', 'ib_osc', 'VDD', 'VDD', 1, 8, 'W/L 1/8, leaves the PTAT sink about 0.8 V at 1.7 V'),
+    pfet('MDL', 'ileak', 'ileak', 'VDD', 'VDD', 1, 8, 'same as the ib_osc diode, so ileak adds 1:1'),
+    pfet('MDF', 'gate_fast', 'gate_fast', 'VDD', 'VDD', 1, 2,
+         'W/L 1/2, small gate so the branch settles in 0.5 us at each wake'),
+    nfet('MSF', 'gate_fast', 'fast', 'ib_fast', 'VSS', 1, 0.5,
+         'NMOS switch, its source sits near 0.9 V where a PMOS would be off'),
+    pfet('MUF', 'gate_fast', 'fast', 'VDD', 'VDD', 0.42, 0.5,
+         'parks the fast gate line at VDD, so the copies leak only'),
+]
+
+RAMP = [
+    pfet('MCO', 'slow', 'ib_osc', 'VDD', 'VDD', 1, 8, '1:1 copy of ib_osc onto the ramp'),
+    pfet('MCL', 'slow', 'ileak', 'VDD', 'VDD', 1, 8, '1:1 copy of ileak onto the ramp'),
+    pfet('MSTP', 'ramp', 'fast', 'slow', 'VDD', 0.42, 1, 'passes the upper part of the ramp'),
+    nfet('MSTN', 'slow', 'fastb', 'ramp', 'VSS', 0.42, 1, 'passes the lower part of the ramp'),
+    nfet('MSTD', 'slow', 'fast', 'VSS', 'VSS', 0.42, 2, 'L=2 to keep its leakage off the ramp while fast is low'),
+    pfet('MCF', 'ramp', 'gate_fast', 'VDD', 'VDD', 1, 2, '1:1 copy of ib_fast, same size as its diode'),
+    mim('COSC', 'ramp', 'VSS', 16.6, 16.6, '16.6 x 16.6 um, about 0.55 pF, 1 ms sleep tick at 0.5 nA'),
+    wire_load('CWR', 'ramp', '5f'),
+    nfet('MRST', 'ramp', 'clk', 'VSS', 'VSS', 1, 0.5, 'empties 0.55 pF within the shortest pulse of about 0.3 us'),
+]
+
+BIAS = [
+    pfet('MBO', 'bias', 'ib_osc', 'VDD', 'VDD', 1, 8, 'comparator bias follows the charge current'),
+    pfet('MBL', 'bias', 'ileak', 'VDD', 'VDD', 1, 8, 'comparator bias follows the charge current'),
+    pfet('MBF', 'bias', 'gate_fast', 'VDD', 'VDD', 1, 2, 'comparator bias follows the charge current'),
+    nfet('MBN', 'bias', 'bias', 'VSS', 'VSS', 0.5, 2, 'bias diode, W/L 1/4, small gate for fast settling at a wake'),
+]
+
+TRIGGER = [
+    pfet('M1P', 'x1', 'ramp', 'VDD', 'VDD', 1, 1, 'trip near VDD - Vsg, which rises with VDD at the fast corner'),
+    nfet('M1N', 'x1', 'bias', 'VSS', 'VSS', 0.5, 1, '2x the bias, the only standing current of the comparator'),
+    nfet('M1F', 'x1', 'bias', 'f1', 'VSS', 5, 0.5,
+         '40x the bias while clk is high, so the loop cannot settle with clk half on'),
+    nfet('M1S', 'f1', 'clk', 'VSS', 'VSS', 0.42, 0.5, 'taken from clk, after all the gain of the chain'),
+    wire_load('CW1', 'x1', '1f'),
+    pfet('M2P', 'x2', 'x1', 'VDD', 'VDD', 0.42, 0.5, 'minimum size, its rise is not starved'),
+    nfet('M2N', 'x2', 'x1', 't2', 'VSS', 0.42, 0.5, 'minimum size'),
+    nfet('M2S', 't2', 'bias', 'VSS', 'VSS', 0.5, 1, '2x the bias, limits crossing current and sets the pulse width'),
+    pfet('M3P', 'x3', 'x2', 'VDD', 'VDD', 0.42, 0.5, 'minimum size'),
+    nfet('M3N', 'x3', 'x2', 't3', 'VSS', 0.42, 0.5, 'minimum size'),
+    nfet('M3S', 't3', 'bias', 'VSS', 'VSS', 50, 0.5, '400x the bias, so x3 falls fast and clk rises in 4 ns',
+         fingers=10),
+]
+
+DRIVER = [
+    pfet('M4P', 'clk', 'x3', 'VDD', 'VDD', 2, 0.35,
+         'full strength, L=0.35 because at L=0.15 it leaks 28 nA at ff 70 C while clk is low'),
+    nfet('M4N', 'clk', 'x3', 'VSS', 'VSS', 0.5, 0.15, 'minimum length, off only during the short clk pulse'),
+]
+
+
+def main():
+    sheet = Sheet('Relaxation oscillator', 'relax_osc')
+
+    # place ports in subcircuit order
+    sheet.ports(PORTS)
+
+    # place the device groups
+    sheet.group('fast decode and input diodes', DECODE)
+    sheet.group('ramp charge and steering', RAMP)
+    sheet.group('comparator bias', BIAS)
+    sheet.group('current-starved Schmitt trigger', TRIGGER)
+    sheet.group('clock driver', DRIVER)
+
+    sheet.write()
+
+
+if __name__ == '__main__':
+    main()
