@@ -44,12 +44,12 @@ DELAY = [
 ]
 
 OUTPUT = [
-    pfet('MAP1', 'rst_b', 'ok', 'VDD', 'VDD', 0.42, 0.5, 'NAND of ok and done'),
-    pfet('MAP2', 'rst_b', 'done', 'VDD', 'VDD', 0.42, 0.5, 'NAND of ok and done'),
-    nfet('MAN1', 'rst_b', 'ok', 'and_mid', 'VSS', 0.42, 0.5, 'NAND of ok and done'),
-    nfet('MAN2', 'and_mid', 'done', 'VSS', 'VSS', 0.42, 0.5, 'NAND of ok and done'),
-    pfet('MOP', 'rst_n', 'rst_b', 'VDD', 'VDD', 0.84, 0.15, 'drives one reset pin and 5 fF of wire'),
-    nfet('MON', 'rst_n', 'rst_b', 'VSS', 'VSS', 0.42, 0.15, 'drives one reset pin and 5 fF of wire'),
+    pfet('MAP1', 'rst_b', 'ok', 'VDD', 'VDD', 0.42, 0.5, 'NAND of ok and done, L=0.5 against leakage, its inputs move slowly'),
+    pfet('MAP2', 'rst_b', 'done', 'VDD', 'VDD', 0.42, 0.5, 'NAND of ok and done, L=0.5 against leakage, its inputs move slowly'),
+    nfet('MAN1', 'rst_b', 'ok', 'and_mid', 'VSS', 0.42, 0.5, 'NAND of ok and done, L=0.5 against leakage, its inputs move slowly'),
+    nfet('MAN2', 'and_mid', 'done', 'VSS', 'VSS', 0.42, 0.5, 'NAND of ok and done, L=0.5 against leakage, its inputs move slowly'),
+    pfet('MOP', 'rst_n', 'rst_b', 'VDD', 'VDD', 0.84, 0.15, 'twice the NMOS width for equal edges into two reset pins and their wire'),
+    nfet('MON', 'rst_n', 'rst_b', 'VSS', 'VSS', 0.42, 0.15, 'minimum length, fast edge into two reset pins and their wire'),
 ]
 
 

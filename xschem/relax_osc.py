@@ -56,6 +56,7 @@ TRIGGER = [
     pfet('M2P', 'x2', 'x1', 'VDD', 'VDD', 0.42, 0.5, 'minimum size, its rise is not starved'),
     nfet('M2N', 'x2', 'x1', 't2', 'VSS', 0.42, 0.5, 'minimum size'),
     nfet('M2S', 't2', 'bias', 'VSS', 'VSS', 0.5, 1, '2x the bias, limits crossing current and sets the pulse width'),
+    mim('CP2', 'x2', 'VSS', 5, 5, 'about 50 fF, stretches the awake clk pulse to about 0.1 us so every flop sees a whole pulse'),
     pfet('M3P', 'x3', 'x2', 'VDD', 'VDD', 0.42, 0.5, 'minimum size'),
     nfet('M3N', 'x3', 'x2', 't3', 'VSS', 0.42, 0.5, 'minimum size'),
     nfet('M3S', 't3', 'bias', 'VSS', 'VSS', 50, 0.5, '400x the bias, so x3 falls fast and clk rises in 4 ns',

@@ -16,20 +16,21 @@ def device(symbol, name, attributes, pins, reason):
     return {'symbol': symbol, 'name': name, 'attributes': attributes, 'pins': pins, 'reason': reason}
 
 
-def mos(kind, name, drain, gate, source, body, width, length, reason, fingers):
-    attributes = ('L=%g\nW=%g\nnf=%d\nmult=1\n%s\nmodel=%s_01v8\nspiceprefix=X\n'
-                  % (length, width, fingers, MOS_AREAS, kind))
+def mos(kind, name, drain, gate, source, body, width, length, reason, fingers, flavour=''):
+    model = '%s_01v8%s' % (kind, flavour)
+    attributes = ('L=%g\nW=%g\nnf=%d\nmult=1\n%s\nmodel=%s\nspiceprefix=X\n'
+                  % (length, width, fingers, MOS_AREAS, model))
     top, bottom = (drain, source) if kind == 'nfet' else (source, drain)
     pins = [(20, -30, top, 1), (-20, 0, gate, 0), (20, 30, bottom, 1), (20, 0, body, 1)]
-    return device('sky130_fd_pr/%s_01v8.sym' % kind, name, attributes, pins, reason)
+    return device('sky130_fd_pr/%s.sym' % model, name, attributes, pins, reason)
 
 
-def nfet(name, drain, gate, source, body, width, length, reason, fingers=1):
-    return mos('nfet', name, drain, gate, source, body, width, length, reason, fingers)
+def nfet(name, drain, gate, source, body, width, length, reason, fingers=1, flavour=''):
+    return mos('nfet', name, drain, gate, source, body, width, length, reason, fingers, flavour)
 
 
-def pfet(name, drain, gate, source, body, width, length, reason, fingers=1):
-    return mos('pfet', name, drain, gate, source, body, width, length, reason, fingers)
+def pfet(name, drain, gate, source, body, width, length, reason, fingers=1, flavour=''):
+    return mos('pfet', name, drain, gate, source, body, width, length, reason, fingers, flavour)
 
 
 def mim(name, top, bottom, width, length, reason):
@@ -42,6 +43,13 @@ def resistor(name, plus, minus, body, width, length, reason):
     attributes = 'W=%g L=%g model=res_high_po spiceprefix=X mult=1' % (width, length)
     pins = [(0, -30, plus, 1), (0, 30, minus, 1), (-20, 0, body, 0)]
     return device('sky130_fd_pr/res_high_po.sym', name, attributes, pins, reason)
+
+
+def chain(prefix, start, end, units, width, length, reason, body='VSS'):
+    nets = [start] + ['%s_%d' % (prefix.lower(), index) for index in range(1, units)] + [end]
+    reasons = [reason] + ['unit'] * (units - 1)
+    return [resistor('%s%d' % (prefix, index + 1), nets[index], nets[index + 1], body, width, length, text)
+            for index, text in enumerate(reasons)]
 
 
 def pnp(name, emitter, base, collector, reason, model='pnp_05v5_W3p40L3p40'):
