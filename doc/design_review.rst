@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, and the first cut of the core added P1. A run named as done is a row of ``signoff/giasr.toml`` in the sign-off run that the README names. A run named as pending stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, and the first cut of the core added P1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - At ff and 70 C the awake tick falls to 2.6 us once leakage adds to the charge current, and trg samples a core that is still settling.
      - high
      - While fast is high, the timing capacitor is charged by ib_fast alone. en to trg is at least 1.2 times the core_wake limit.
-     - wake_before_sample (hold bench at ff). The oscillator run at ff with ileak forced to 90 nA, pending.
+     - wake_before_sample (hold bench at ff), done. The oscillator run at ff with ileak forced to 90 nA, pending.
    * - DR5
      - A 3 ms startup run ended before the first ordinary refresh, so a poor first sample read as settled.
      - high
      - One sleep tick after the power-up refresh. The startup bench runs 4 ms and judges VREF after the first ordinary refresh.
-     - startup bench at every corner. The planted logic fault that cuts the power-up trg, pending.
+     - startup bench at every corner, done. The planted logic fault that cuts the power-up trg, pending.
    * - DR6
      - The amplifier output and the top of both branches were one net, so no probe could break the loop of the extracted core.
      - high
