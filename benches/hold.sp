@@ -14,7 +14,7 @@ XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 
 .option method=gear reltol=1e-4 trtol=1 gmin=1e-15 klu
 .save v(vref) v(xdut.vbg) v(xdut.en) v(xdut.trg)
 
-* run through start-up and three ordinary refreshes
+* run through start-up and two ordinary refreshes, one whole hold interval
 .control
 set wr_singlescale
 set wr_vecnames
