@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test typical clean
+.PHONY: all netlists rtl test typical clean dips crossings
 
 all: netlists rtl
 
@@ -42,3 +42,11 @@ test:
 # whole circuit at typical through one refresh period
 typical: all
 	signoff sim signoff/giasr.toml refresh_period --corner tt
+
+# whole circuit through supply dips at tt, ss and ff, recorded in doc/dips.rst
+dips: all
+	$(PYTHON) scripts/dips.py
+
+# each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
+crossings: all
+	$(PYTHON) scripts/crossings.py

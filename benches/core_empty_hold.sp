@@ -5,7 +5,9 @@ Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source VDD 10
 Venable en_source 0 pwl(0 0 5u 0 5.002u {vdd})
 Renable en_source en 1k
-Vtrigger trg_source 0 pwl(0 0 50u 0 50.002u {vdd} 122u {vdd} 122.002u 0)
+* Sample 30 us after en for 48 us, the shortest wake and power-up trg that
+* the awake tick of at least 6 us allows at any corner
+Vtrigger trg_source 0 pwl(0 0 35u 0 35.002u {vdd} 83u {vdd} 83.002u 0)
 Rtrigger trg_source trg 1k
 
 * Bias, core, hold switch and load
@@ -24,12 +26,12 @@ XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29
 
 .control
 save vbg vref out
-tran 20n 140u 0 50n
+tran 20n 120u 0 50n
 
-* Compare the held value with the core 10 us after the sample
-meas tran vref_held_v find v(vref) at=132u
-meas tran vbg_settled_v find v(vbg) at=132u
-meas tran vbg_min_v min v(vbg) from=50u to=122u
+* Compare the held value with the settled core
+meas tran vref_held_v find v(vref) at=118u
+meas tran vbg_settled_v find v(vbg) at=118u
+meas tran vbg_min_v min v(vbg) from=35u to=83u
 let vref_err_mv = (vref_held_v - vbg_settled_v) * 1000
 echo "vref_err_mv = $&vref_err_mv"
 echo "vbg_min_v = $&vbg_min_v"
