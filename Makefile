@@ -35,8 +35,8 @@ build/refresh_seq/refresh_seq.spice: build/refresh_seq/refresh_seq.v scripts/gat
 clean:
 	rm -rf build
 
-# tests of the project's own scripts
-test:
+# tests of the project's own scripts and of the sequencer in Icarus
+test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at typical through one refresh period

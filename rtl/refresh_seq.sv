@@ -25,6 +25,7 @@ module refresh_seq (
     logic       boot;
     logic       boot_n;
     logic       en_next;
+    logic       sample;
 
     // Store the count and the boot flag so that every one of these flops
     // resets to 0. The set flop of the kit flipped its state with the clock
@@ -55,7 +56,7 @@ module refresh_seq (
             count_stored <= SLEEP_LAST ^ COUNT_FLIP;
             boot_n       <= 1'b0;
             en           <= 1'b0;
-            trg          <= 1'b0;
+            sample       <= 1'b0;
             fast         <= 1'b1;
         end else begin
             en   <= en_next;
@@ -70,11 +71,18 @@ module refresh_seq (
                 count_stored <= (count + 4'd1) ^ COUNT_FLIP;
             end
 
-            if (en && count == TRG_RISE)
-                trg <= 1'b1;
+            // Clear the sample whenever en is about to fall, so an upset of the
+            // count can never leave the hold switch on with the core asleep
+            if (!en || !en_next)
+                sample <= 1'b0;
+            else if (count == TRG_RISE)
+                sample <= 1'b1;
             else if (count == (boot ? TRG_FALL_BOOT : TRG_FALL))
-                trg <= 1'b0;
+                sample <= 1'b0;
         end
     end
+
+    // Gate the sample by en
+    assign trg = sample & en;
 
 endmodule
