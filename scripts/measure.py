@@ -123,29 +123,150 @@ def box_tc_ppm(temperature, voltage):
 
 # judge refresh sequences
 
+WAKE_TICKS = 5
+SAMPLE_TICKS = 1
+SAMPLE_TICKS_BOOT = 8
+RELEASE_TICKS = 1
+SLEEP_TICKS = 10
+SLEEP_TICKS_BOOT = 1
+
+# an output edge must follow its clock edge within this time
+CLOCK_TO_OUTPUT = 0.5e-6
+
+
 def logic_edges(time, signal, supply):
-    """Rising and falling edges of a logic signal at half of its supply."""
-    level = supply / 2
-    return crossings(time, signal, level, True), crossings(time, signal, level, False)
+    """Rising and falling edges of a logic signal, timed at half of its supply.
+
+    An edge counts only once the signal has passed 70 % (or 30 %) of the supply, so a
+    slow edge that wanders about the middle is one edge, not several."""
+    level, high, low = supply / 2, 0.7 * supply, 0.3 * supply
+    rises, falls = [], []
+    state = signal[0] > level
+    middle = time[0]
+    for index in range(1, len(time)):
+        before, after = signal[index - 1], signal[index]
+        if (before < level <= after) or (before > level >= after):
+            share = (level - before) / (after - before)
+            middle = time[index - 1] + share * (time[index] - time[index - 1])
+        if not state and after >= high:
+            state = True
+            rises.append(middle)
+        elif state and after <= low:
+            state = False
+            falls.append(middle)
+    return rises, falls
 
 
-def refreshes(time, en, trg, supply):
-    """One entry a refresh: en rise, trg rise, trg fall and en fall, in order."""
-    en_rise, en_fall = logic_edges(time, en, supply)
-    trg_rise, trg_fall = logic_edges(time, trg, supply)
+def pulses(time, signal, supply, name):
+    """High intervals of a logic signal as (rise, fall), with fall None if the run ends high."""
+    rises, falls = logic_edges(time, signal, supply)
+    if signal[0] > supply / 2:
+        raise MeasureError(f"{name} is high at the start of the run")
     found = []
-    for start in en_rise:
-        sample = next((moment for moment in trg_rise if moment > start), None)
-        if sample is None:
+    for index, rise in enumerate(rises):
+        fall = falls[index] if index < len(falls) else None
+        found.append((rise, fall))
+    return found
+
+
+def ticks(edges, start, stop):
+    """Clock edges after start up to and including stop."""
+    return sum(1 for edge in edges if start < edge <= stop)
+
+
+def microseconds(moment):
+    return f"{moment * 1e6:.1f} us"
+
+
+def check_clocked(edges, moments, name):
+    """Every output edge must follow a clock edge closely, or a flip-flop changed state on its own."""
+    for moment in moments:
+        cause = [edge for edge in edges if moment - CLOCK_TO_OUTPUT <= edge <= moment]
+        if not cause:
+            raise MeasureError(f"wrong sequence: {name} changed at {microseconds(moment)} with no clk edge "
+                               f"in the {CLOCK_TO_OUTPUT * 1e6:g} us before it")
+
+
+def refreshes(time, clk, en, trg, supply):
+    """Every refresh of the run, checked tick by tick against the sequencer's sequence.
+
+    Each entry holds the en rise, trg rise, trg fall and en fall of a complete refresh, with its
+    tick counts. The first refresh is the power-up one. A wrong sequence raises MeasureError."""
+    edges, _ = logic_edges(time, clk, supply)
+    if not edges:
+        raise MeasureError("clk has no edges")
+    en_pulses = pulses(time, en, supply, "en")
+    trg_pulses = pulses(time, trg, supply, "trg")
+    end = time[-1]
+    # an edge so close to the end that the outputs cannot have answered yet is not counted
+    counted = [edge for edge in edges if edge < end - CLOCK_TO_OUTPUT]
+
+    # trg only while en is high, where trg gated by en may fall just after it
+    for trg_rise, trg_fall in trg_pulses:
+        inside = [pulse for pulse in en_pulses if pulse[0] < trg_rise and (
+            pulse[1] is None or (trg_fall is not None and trg_fall < pulse[1] + CLOCK_TO_OUTPUT))]
+        if not inside:
+            ending = "the end of the run" if trg_fall is None else microseconds(trg_fall)
+            raise MeasureError(f"wrong sequence: trg is high from {microseconds(trg_rise)} to {ending} "
+                               "outside a pulse of en")
+
+    check_clocked(edges, [moment for pulse in en_pulses for moment in pulse if moment is not None], "en")
+    check_clocked(edges, [moment for pulse in trg_pulses for moment in pulse if moment is not None], "trg")
+
+
+    found = []
+    for number, (en_rise, en_fall) in enumerate(en_pulses):
+        boot = number == 0
+        kind = "power-up refresh" if boot else "refresh"
+        where = f"{kind} at {microseconds(en_rise)}"
+        width = SAMPLE_TICKS_BOOT if boot else SAMPLE_TICKS
+        samples = [pulse for pulse in trg_pulses if en_rise < pulse[0] and (en_fall is None or pulse[0] < en_fall)]
+        if len(samples) > 1:
+            raise MeasureError(f"wrong sequence: {where} has {len(samples)} trg pulses")
+        stop = end if en_fall is None else en_fall
+
+        # en to trg
+        if not samples:
+            if en_fall is not None or ticks(counted, en_rise, stop) > WAKE_TICKS:
+                raise MeasureError(f"wrong sequence: {where} has no trg after {ticks(counted, en_rise, stop)} ticks")
             break
-        end = next((moment for moment in trg_fall if moment > sample), None)
-        sleep = next((moment for moment in en_fall if moment > start), None)
-        if end is None or sleep is None:
+        trg_rise, trg_fall = samples[0]
+        wake = ticks(edges, en_rise, trg_rise)
+        if wake != WAKE_TICKS:
+            raise MeasureError(f"wrong sequence: {where} raised trg after {wake} ticks of en, not {WAKE_TICKS}")
+
+        # trg width
+        if trg_fall is None:
+            if ticks(counted, trg_rise, end) > width:
+                raise MeasureError(f"wrong sequence: trg of the {where} is still high after "
+                                   f"{ticks(counted, trg_rise, end)} ticks, not {width}")
             break
-        if not start < sample < end < sleep:
-            raise MeasureError(f"refresh at {start * 1e6:.1f} us is out of order: en rise, trg rise {sample * 1e6:.1f} us, "
-                               f"trg fall {end * 1e6:.1f} us, en fall {sleep * 1e6:.1f} us")
-        found.append({"en_rise": start, "trg_rise": sample, "trg_fall": end, "en_fall": sleep})
+        held = ticks(edges, trg_rise, trg_fall)
+        if held != width:
+            raise MeasureError(f"wrong sequence: trg of the {where} lasted {held} ticks, not {width}")
+
+        # trg fall to en fall
+        if en_fall is None:
+            if ticks(counted, trg_fall, end) > RELEASE_TICKS:
+                raise MeasureError(f"wrong sequence: en of the {where} is still high "
+                                   f"{ticks(counted, trg_fall, end)} ticks after trg fell")
+            break
+        release = ticks(edges, trg_fall, en_fall)
+        if release != RELEASE_TICKS:
+            raise MeasureError(f"wrong sequence: en of the {where} fell {release} ticks after trg, "
+                               f"not {RELEASE_TICKS}")
+
+        # sleep until the next refresh
+        sleep = SLEEP_TICKS_BOOT if boot else SLEEP_TICKS
+        following = en_pulses[number + 1][0] if number + 1 < len(en_pulses) else None
+        slept = ticks(edges if following else counted, en_fall, following or end)
+        if (following and slept != sleep) or (not following and slept > sleep):
+            raise MeasureError(f"wrong sequence: the {kind} at {microseconds(en_rise)} was followed by "
+                               f"{slept} sleep ticks, not {sleep}")
+
+        found.append({"en_rise": en_rise, "trg_rise": trg_rise, "trg_fall": trg_fall, "en_fall": en_fall,
+                      "wake_ticks": wake, "sample_ticks": held, "sleep_ticks": slept if following else None})
+    print(f"sequence checked: {len(found)} whole refreshes, {len(edges)} clk edges")
     return found
 
 
@@ -172,7 +293,8 @@ def worst(values):
 def startup(table, supply):
     """Settling of VREF after power-up, against VREF after the first ordinary refresh."""
     time, vref = column(table, "time"), column(table, "v(vref)")
-    done = refreshes(time, column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"), supply)
+    done = refreshes(time, column(table, "v(xdut.clk)"), column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"),
+                     supply)
     if len(done) < 2:
         raise MeasureError(f"{len(done)} refreshes in the run; the first ordinary refresh never came")
     final = value_at(time, vref, done[1]["trg_fall"] + 1e-6)
@@ -188,7 +310,8 @@ def startup(table, supply):
 def hold(table, supply):
     """Sample step plus droop of the ordinary refreshes, and the wake time before each sample."""
     time, vref, vbg = column(table, "time"), column(table, "v(vref)"), column(table, "v(xdut.vbg)")
-    done = refreshes(time, column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"), supply)
+    done = refreshes(time, column(table, "v(xdut.clk)"), column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"),
+                     supply)
     # the power-up sample fills an empty node and is judged by the startup bench
     ordinary = done[1:]
     if len(ordinary) < 2:
@@ -207,7 +330,8 @@ def hold(table, supply):
 def refresh_period(table, supply):
     """Average supply current and held VREF over one whole ordinary refresh period."""
     time, vref = column(table, "time"), column(table, "v(vref)")
-    done = refreshes(time, column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"), supply)
+    done = refreshes(time, column(table, "v(xdut.clk)"), column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"),
+                     supply)
     if len(done) < 3:
         raise MeasureError(f"{len(done)} refreshes in the run; a whole ordinary period needs three")
     start, stop = done[1]["en_rise"], done[2]["en_rise"]

@@ -12,16 +12,21 @@ import measure  # noqa: E402
 SUPPLY = 1.8
 
 
-def pulse_train(time, edges):
-    """A logic signal that is high between each pair of edges, with 10 ns ramps."""
+AWAKE_TICK = 9e-6
+CLOCK_TO_OUTPUT = 2e-9
+
+
+def pulse_train(time, edges, ramp=10e-9):
+    """A logic signal that is high between each pair of edges, with linear ramps; a fall of None stays high."""
     values = []
     for moment in time:
         level = 0.0
         for rise, fall in edges:
+            fall = math.inf if fall is None else fall
             if rise <= moment < fall:
-                level = min(1.0, (moment - rise) / 10e-9)
-            elif fall <= moment < fall + 10e-9:
-                level = max(level, 1.0 - (moment - fall) / 10e-9)
+                level = max(level, min(1.0, (moment - rise) / ramp))
+            elif fall <= moment < fall + ramp:
+                level = max(level, 1.0 - (moment - fall) / ramp)
         values.append(level * SUPPLY)
     return values
 
@@ -31,22 +36,65 @@ def grid(stop, step):
     return [index * step for index in range(count + 1)]
 
 
+def sequence(starts, stop, wake=None, width=None, release=None, sleep=None):
+    """Clock edges and en and trg pulses of a refresh at each start, 9 us awake ticks.
+
+    The tick counts of each refresh may be given, so that wrong sequences can be built. Sleep
+    ticks are spread evenly up to the next start, and run at 1 ms after the last refresh."""
+    count = len(starts)
+    wake = wake or [5] * count
+    width = width or [8] + [1] * (count - 1)
+    release = release or [1] * count
+    sleep = sleep or [1] + [10] * (count - 1)
+    edges = [starts[0] - AWAKE_TICK * step for step in (3, 2, 1)]
+    en, trg = [], []
+    for number, start in enumerate(starts):
+        last = wake[number] + width[number] + release[number]
+        awake = [start + AWAKE_TICK * step for step in range(last + 1)]
+        edges += awake
+        en.append((awake[0] + CLOCK_TO_OUTPUT, awake[-1] + CLOCK_TO_OUTPUT))
+        trg.append((awake[wake[number]] + CLOCK_TO_OUTPUT, awake[wake[number] + width[number]] + CLOCK_TO_OUTPUT))
+        if number + 1 < count:
+            period = (starts[number + 1] - awake[-1]) / sleep[number]
+            edges += [awake[-1] + period * step for step in range(1, sleep[number])]
+        else:
+            moment = awake[-1] + 1e-3
+            while moment < stop:
+                edges.append(moment)
+                moment += 1e-3
+    return edges, en, trg
+
+
+def sample_times(stop, edges):
+    near = [edge + offset for edge in edges for offset in (0, 1e-9, 2e-9, 4e-9, 12e-9, 14e-9, 0.1e-6, 0.11e-6)]
+    return sorted(set(grid(stop, 20e-6) + [moment for moment in near if moment <= stop]))
+
+
+def logic_table(edges, en, trg, stop):
+    time = sample_times(stop, edges + [moment for pulse in en + trg for moment in pulse if moment is not None])
+    return {"time": time, "v(xdut.clk)": pulse_train(time, [(edge, edge + 0.1e-6) for edge in edges], ramp=1e-9),
+            "v(xdut.en)": pulse_train(time, en), "v(xdut.trg)": pulse_train(time, trg)}
+
+
 def refresh_table(starts, drops, stop=40e-3):
-    """Three-column refresh waveform: each refresh at a start time leaves VREF dropping by its own amount."""
-    time = sorted(set(grid(stop, 20e-6) + [start + offset for start in starts
-                                           for offset in (0, 5e-9, 10e-9, 20e-9, 45e-6, 45.02e-6, 54e-6, 54.02e-6,
-                                                          63e-6, 63.02e-6)]))
-    en = pulse_train(time, [(start, start + 63e-6) for start in starts])
-    trg = pulse_train(time, [(start + 45e-6, start + 54e-6) for start in starts])
-    vbg = [1.2 for _ in time]
+    """Refresh waveform with a right sequence: each refresh leaves VREF dropping by its own amount."""
+    edges, en, trg = sequence(starts, stop)
+    table = logic_table(edges, en, trg, stop)
+    time = table["time"]
     vref = []
     for moment in time:
         value = 1.2
-        for start, drop in zip(starts, drops):
-            if moment >= start + 54e-6:
-                value = 1.2 - drop * min(1.0, (moment - start - 54e-6) / 5e-3)
+        for (_, fall), drop in zip(trg, drops):
+            if moment >= fall:
+                value = 1.2 - drop * min(1.0, (moment - fall) / 5e-3)
         vref.append(value)
-    return {"time": time, "v(vref)": vref, "v(xdut.vbg)": vbg, "v(xdut.en)": en, "v(xdut.trg)": trg}
+    table["v(vref)"] = vref
+    table["v(xdut.vbg)"] = [1.2 for _ in time]
+    return table
+
+
+def check(table):
+    return measure.refreshes(table["time"], table["v(xdut.clk)"], table["v(xdut.en)"], table["v(xdut.trg)"], SUPPLY)
 
 
 # edges and averages
@@ -120,12 +168,85 @@ def test_box_tc_needs_a_span():
 
 # refresh sequences
 
-def test_refresh_edges_in_order():
-    table = refresh_table([1e-3, 11e-3], [1e-3, 1e-3], stop=15e-3)
-    done = measure.refreshes(table["time"], table["v(xdut.en)"], table["v(xdut.trg)"], SUPPLY)
-    assert len(done) == 2
+def test_right_sequence_passes():
+    table = refresh_table([1e-3, 2.5e-3, 12.5e-3], [0.0, 0.0, 0.0], stop=14e-3)
+    done = check(table)
+    print("right sequence", done)
+    assert len(done) == 3
+    assert [one["sample_ticks"] for one in done] == [8, 1, 1]
+    assert [one["sleep_ticks"] for one in done] == [1, 10, None]
     assert done[0]["trg_rise"] - done[0]["en_rise"] == pytest.approx(45e-6, abs=0.1e-6)
+    assert done[0]["trg_fall"] - done[0]["trg_rise"] == pytest.approx(72e-6, abs=0.1e-6)
     assert done[1]["trg_fall"] - done[1]["trg_rise"] == pytest.approx(9e-6, abs=0.1e-6)
+
+
+def test_run_ending_inside_a_refresh_passes():
+    edges, en, trg = sequence([1e-3, 2.5e-3], 4e-3)
+    stop = trg[1][0] + 3e-6
+    done = check(logic_table([edge for edge in edges if edge < stop], en[:1] + [(en[1][0], None)],
+                             trg[:1] + [(trg[1][0], None)], stop))
+    assert len(done) == 1
+
+
+@pytest.mark.parametrize("fault, message", [
+    ({"wake": [5, 4, 5]}, "raised trg after 4 ticks"),
+    ({"wake": [5, 6, 5]}, "raised trg after 6 ticks"),
+    ({"width": [10, 1, 1]}, "lasted 10 ticks, not 8"),
+    ({"width": [8, 2, 1]}, "lasted 2 ticks, not 1"),
+    ({"release": [1, 0, 1]}, "fell 0 ticks after trg"),
+    ({"sleep": [1, 9, 10]}, "9 sleep ticks, not 10"),
+    ({"sleep": [2, 10, 10]}, "2 sleep ticks, not 1"),
+])
+def test_wrong_sequence_fails(fault, message):
+    edges, en, trg = sequence([1e-3, 2.5e-3, 12.5e-3], 14e-3, **fault)
+    print(f"sequence with {fault}")
+    with pytest.raises(measure.MeasureError, match=message):
+        check(logic_table(edges, en, trg, 14e-3))
+
+
+def test_skipped_count_fails():
+    # the count steps over one awake tick: trg rises on the fourth edge after en
+    edges, en, trg = sequence([1e-3, 2.5e-3, 12.5e-3], 14e-3)
+    skipped = edges.index(en[1][0] - CLOCK_TO_OUTPUT) + 2
+    del edges[skipped]
+    with pytest.raises(measure.MeasureError, match="raised trg after 4 ticks"):
+        check(logic_table(edges, en, trg, 14e-3))
+
+
+def test_trg_outliving_en_fails():
+    edges, en, trg = sequence([1e-3, 2.5e-3, 12.5e-3], 14e-3)
+    late = [edge for edge in edges if edge > en[1][1]][3]
+    trg[1] = (trg[1][0], late + CLOCK_TO_OUTPUT)
+    with pytest.raises(measure.MeasureError, match="outside a pulse of en"):
+        check(logic_table(edges, en, trg, 14e-3))
+
+
+def test_trg_held_at_the_end_of_the_run_fails():
+    edges, en, trg = sequence([1e-3, 2.5e-3], 6e-3)
+    trg[1] = (trg[1][0], None)
+    with pytest.raises(measure.MeasureError, match="outside a pulse of en"):
+        check(logic_table(edges, en, trg, 6e-3))
+
+
+def test_output_edge_without_a_clock_edge_fails():
+    # en falls half a tick after its edge, as when a flip-flop changes state with clk steady
+    edges, en, trg = sequence([1e-3, 2.5e-3, 12.5e-3], 14e-3)
+    en[1] = (en[1][0], en[1][1] + AWAKE_TICK / 2)
+    with pytest.raises(measure.MeasureError, match="no clk edge"):
+        check(logic_table(edges, en, trg, 14e-3))
+
+
+def test_missing_power_up_trg_fails():
+    edges, en, trg = sequence([1e-3, 2.5e-3, 12.5e-3], 14e-3)
+    with pytest.raises(measure.MeasureError, match="has no trg"):
+        check(logic_table(edges, en, trg[1:], 14e-3))
+
+
+def test_missing_clock_fails():
+    table = refresh_table([1e-3, 2.5e-3, 12.5e-3], [0.0, 0.0, 0.0], stop=14e-3)
+    del table["v(xdut.clk)"]
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.hold(table, SUPPLY)
 
 
 @pytest.mark.parametrize("drops", [(0.5e-3, 1e-3, 3e-3, 0.5e-3), (0.5e-3, 3e-3, 1e-3, 0.5e-3)])
@@ -149,7 +270,7 @@ def test_startup_settles_against_the_first_ordinary_refresh():
     table = refresh_table([1e-3, 2.5e-3], [0.0, 0.0], stop=4e-3)
     time = table["time"]
     # a first sample 30 mV low, corrected by the ordinary refresh
-    table["v(vref)"] = [0.0 if moment < 1.054e-3 else (1.17 if moment < 2.554e-3 else 1.2) for moment in time]
+    table["v(vref)"] = [0.0 if moment < 1.117e-3 else (1.17 if moment < 2.554e-3 else 1.2) for moment in time]
     figures = measure.startup(table, SUPPLY)
     print("startup", figures)
     assert figures["vref_v"] == pytest.approx(1.2)
@@ -168,7 +289,7 @@ def test_refresh_period_current_and_worst_vref():
     table = refresh_table(starts, [0.0, 4e-3, 0.0], stop=14e-3)
     time = table["time"]
     # 4 uA while awake, 60 nA asleep, drawn from the supply as a negative source current
-    table["i(vsupply)"] = [-(4e-6 if any(start <= moment < start + 63e-6 for start in starts) else 60e-9)
+    table["i(vsupply)"] = [-(4e-6 if any(start <= moment < start + 63e-6 for start in starts[1:]) else 60e-9)
                            for moment in time]
     figures = measure.refresh_period(table, SUPPLY)
     expected = (4e-6 * 63e-6 + 60e-9 * (10e-3 - 63e-6)) / 10e-3 * 1e9
