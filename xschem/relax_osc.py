@@ -63,10 +63,21 @@ TRIGGER = [
          fingers=10),
 ]
 
+SQUARE = [
+    pfet('M5P1', 'p5', 'x3', 'VDD', 'VDD', 0.42, 2, 'L=2 limits the crossing current while x3 falls slowly'),
+    pfet('M5P2', 'sq', 'x3', 'p5', 'VDD', 0.42, 0.5, 'Schmitt trigger, PMOS stack'),
+    nfet('M5N2', 'sq', 'x3', 'n5', 'VSS', 0.42, 0.5, 'Schmitt trigger, NMOS stack'),
+    nfet('M5N1', 'n5', 'x3', 'VSS', 'VSS', 0.42, 2, 'L=2 limits the crossing current while x3 rises slowly'),
+    nfet('M5NF', 'VDD', 'sq', 'n5', 'VSS', 0.42, 0.5, 'holds n5 up until the NMOS stack wins, then lets go'),
+    pfet('M5PF', 'VSS', 'sq', 'p5', 'VDD', 0.42, 0.5, 'holds p5 down until the PMOS stack wins, then lets go'),
+    pfet('M6P', 'sqb', 'sq', 'VDD', 'VDD', 0.84, 0.35, 'buffer between the Schmitt trigger and the clock driver'),
+    nfet('M6N', 'sqb', 'sq', 'VSS', 'VSS', 0.42, 0.35, 'buffer between the Schmitt trigger and the clock driver'),
+]
+
 DRIVER = [
-    pfet('M4P', 'clk', 'x3', 'VDD', 'VDD', 2, 0.35,
+    pfet('M4P', 'clk', 'sqb', 'VDD', 'VDD', 2, 0.35,
          'full strength, L=0.35 because at L=0.15 it leaks 28 nA at ff 70 C while clk is low'),
-    nfet('M4N', 'clk', 'x3', 'VSS', 'VSS', 0.5, 0.15, 'minimum length, off only during the short clk pulse'),
+    nfet('M4N', 'clk', 'sqb', 'VSS', 'VSS', 0.5, 0.15, 'minimum length, off only during the short clk pulse'),
 ]
 
 
@@ -81,6 +92,7 @@ def main():
     sheet.group('ramp charge and steering', RAMP)
     sheet.group('comparator bias', BIAS)
     sheet.group('current-starved Schmitt trigger', TRIGGER)
+    sheet.group('regenerative squaring stage', SQUARE)
     sheet.group('clock driver', DRIVER)
 
     sheet.write()
