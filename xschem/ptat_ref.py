@@ -7,9 +7,12 @@ sys.dont_write_bytecode = True
 
 from sheet import Sheet, mim, nfet, pfet  # noqa: E402
 
-RESISTOR_UNITS = 60
+RESISTOR_UNITS = 7
 RESISTOR_WIDTH = 0.42
 RESISTOR_LENGTH = 16
+GATE_DIODE_UNITS = 14
+GATE_DIODE_LENGTH = 16.5
+FLOOR_UNITS = 9
 
 PORTS = [
     ('iopin', 'VDD'), ('iopin', 'VSS'),
@@ -21,8 +24,21 @@ CORE = [
     pfet('MP2', 'n2', 'n2', 'VDD', 'VDD', 2, 8, 'long L for mirror accuracy at 5 nA'),
     pfet('MP1', 'n1', 'n2', 'VDD', 'VDD', 2, 8, '1:1 with MP2'),
     nfet('MN1', 'n1', 'n1', 'VSS', 'VSS', 2, 8, 'unit of every output ratio, weak inversion'),
-    nfet('MN2', 'n2', 'n1', 's2', 'VSS', 8, 8, 'K = 4, about 55 mV across the resistor', fingers=4),
+    nfet('MN2', 'n2', 'n1', 's2', 'VSS', 8, 8, 'K = 4, about 46 mV across the resistor', fingers=4),
 ]
+
+
+def gate_diode():
+    nets = ['ng'] + ['d%d' % index for index in range(1, GATE_DIODE_UNITS)] + ['VSS']
+    reasons = ['%d units of W/L 0.42/%g in series, about twice the length of the resistor, '
+               'which sets the current near 5 nA' % (GATE_DIODE_UNITS, GATE_DIODE_LENGTH)]
+    reasons += ['as MD1'] * (GATE_DIODE_UNITS - 1)
+    units = [pfet('MP3', 'ng', 'n2', 'VDD', 'VDD', 2, 8, '1:1 with MP1, feeds the gate diode')]
+    for index, reason in enumerate(reasons):
+        units.append(nfet('MD%d' % (index + 1), nets[index], 'ng', nets[index + 1], 'VSS',
+                          RESISTOR_WIDTH, GATE_DIODE_LENGTH, reason))
+    return units
+
 
 START = [
     nfet('MK', 'sense', 'n1', 'VSS', 'VSS', 0.42, 8, 'pulls sense low once the core runs, then carries nothing'),
@@ -33,12 +49,19 @@ START = [
 ]
 
 OUTPUTS = [
-    nfet('MOSC', 'ib_osc', 'n1', 'VSS', 'VSS', 0.42, 16, 'W/L 0.42/16, about 0.6 nA'),
     nfet('MFAST', 'ib_fast', 'n1', 'VSS', 'VSS', 8, 2,
          'L=2 keeps the drain coupling small when fast switches, about 57 nA'),
     nfet('MCORE', 'ib_core', 'n1', 'VSS', 'VSS', 2, 8, '1:1 with MN1, 5 nA'),
     nfet('MPOR', 'ib_por', 'n1', 'VSS', 'VSS', 0.42, 8, 'W/L 0.42/8, about 1 nA'),
 ]
+
+
+def floor_output():
+    nets = ['ib_osc'] + ['o%d' % index for index in range(1, FLOOR_UNITS)] + ['VSS']
+    reasons = ['%d units of MN1 in series, so ib_osc keeps its temperature behaviour' % FLOOR_UNITS]
+    reasons += ['as MOSC1'] * (FLOOR_UNITS - 1)
+    return [nfet('MOSC%d' % (index + 1), nets[index], 'n1', nets[index + 1], 'VSS', 2, 8, reason)
+            for index, reason in enumerate(reasons)]
 
 
 def resistor_string():
@@ -47,7 +70,7 @@ def resistor_string():
     reasons += ['as MR1'] * (RESISTOR_UNITS - 1)
     units = []
     for index, reason in enumerate(reasons):
-        units.append(nfet('MR%d' % (index + 1), nets[index], 'VDD', nets[index + 1], 'VSS',
+        units.append(nfet('MR%d' % (index + 1), nets[index], 'ng', nets[index + 1], 'VSS',
                           RESISTOR_WIDTH, RESISTOR_LENGTH, reason))
     return units
 
@@ -61,13 +84,16 @@ def main():
     # place the beta multiplier
     sheet.group('beta multiplier', CORE)
 
-    # chain the triode resistor from s2 to VSS
-    sheet.group('triode resistor, %d units in series with the gate at VDD, about 11 MOhm at tt' % RESISTOR_UNITS,
+    # chain the resistor from s2 to VSS and its gate diode, a self-cascode pair
+    # whose current scales with mobility times the square of kT/q, so it rises with temperature
+    sheet.group('MOS resistor, %d units in series with the gate at ng' % RESISTOR_UNITS,
                 resistor_string(), columns=10, pitch=200, row_height=160)
+    sheet.group('gate diode of the resistor', gate_diode(), columns=10, pitch=200, row_height=160)
 
     # place the start-up, the decoupling and the outputs
     sheet.group('injection start-up and decoupling', START)
     sheet.group('outputs, NMOS sinks into each consumer diode', OUTPUTS)
+    sheet.group('floor output into the oscillator', floor_output(), columns=8, pitch=200, row_height=160)
 
     sheet.write()
 
