@@ -128,7 +128,7 @@ def judge(table, supply):
     trg_rises, trg_falls = crossings(time, trg, supply / 2, True), crossings(time, trg, supply / 2, False)
     pulses = list(zip(trg_rises, trg_falls + [time[-1]]))
     settle, worst = recovery(time, vref, reference, returned)
-    resets = reset_pulses(time, rst_n, supply, before[0]["en_rise"])
+    resets = reset_pulses(time, normalised(rst_n, vdd, supply), supply, before[0]["en_rise"])
     return {
         "dip_start_ms": start * 1e3,
         "return_ms": returned * 1e3,

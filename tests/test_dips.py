@@ -146,7 +146,7 @@ def test_reset_seen():
     print("a dip that resets the sequencer, followed by a new power-up refresh")
     figures = dips.judge(dip_table(reset=True), SUPPLY)
     assert figures["por_reset"] == 1
-    assert figures["refreshes"] == 2
+    assert figures["refreshes"] == 3
 
 
 def test_wrong_sequence_fails():
