@@ -41,7 +41,7 @@ include = "signoff/giasr.toml"
 """ + CORNERS
 
 # Shortest bench of each block, and the whole circuit once
-BLOCK_BENCHES = ["ptat_start", "ptat_floor", "por_trip", "osc_edge", "osc_awake", "core_dc", "loop",
+BLOCK_BENCHES = ["ptat_start", "ptat_temp", "por_trip", "osc_edge", "osc_awake", "core_dc", "loop",
                  "core_wake", "core_empty_hold"]
 BLOCK_CORNERS = ["ss", "ff_hot_low", "ss_low_rc", "ff_high_rc"]
 WHOLE_BENCHES = ["startup"]
