@@ -57,3 +57,53 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - high
      - The pair uses pfet_01v8_lvt devices of 2000 um2 each.
      - amp_offset_sigma and the loop bench, done.
+   * - R3-1
+     - With gear, reltol 1e-4, trtol 1 and a 0.2 us step, a count flip-flop of the sequencer changed state with clk steady high. At ff, 70 C and 1.7 V the power-up trg never came and VREF fell to 0.26 V. At tt the power-up trg lasted 10 ticks and at ss en to trg was 4 ticks, and the measurement passed both.
+     - high
+     - Step control in every whole-circuit bench with which the sequence holds at every corner, and a measurement that counts clk edges and fails any refresh whose sequence is wrong.
+     - pytest cases with a skipped count, a 10-tick power-up trg and a trg that outlives en. startup, hold and refresh_period in the sign-off run.
+   * - R3-2
+     - trg was cleared only when the count reached its fall value, so one skipped count left the hold node on a sleeping core for 3.2 ms.
+     - high
+     - trg is cleared whenever en is about to fall, and the trg output is gated by en.
+     - Icarus test of the sequencer with a forced skipped count under ``make test``. The whole circuit at ff, 70 C and 1.7 V in the crossing runs.
+   * - R3-3
+     - The loop at ff and 0 C over 30 samples gave 52.9 to 61.8 deg, 6 samples under 55. The six 4/20 mirror-load devices put about 3 pF on d1, a pole near the unity-gain frequency.
+     - high
+     - A mirror load with far less gate capacitance, and the offset balanced again.
+     - loop_mismatch, 30 samples at tt, ss and ff, each at 0 C and 70 C.
+   * - R3-4
+     - core_dc sample 15 at ff and 0 C failed gmin and source stepping and took ngspice's transient fallback, 1.250 V, where a transient from power-up settles at 1.196 V. The false sample doubled that group's sigma.
+     - high
+     - core_dc, loop and tempco start from the state that the circuit reaches, in the same way for every sample, and a run that falls back fails.
+     - vref_untrimmed and loop_mismatch in the sign-off run.
+   * - R3-5
+     - The core drew 5.4 uA awake at tt (3.5 to 7.5 uA over 30 samples) against 4 uA, because the output stage's PMOS was a fixed 4.25 uA source into about 2.2 uA of load.
+     - medium
+     - An output stage that sources what the load needs, and a larger bias diode.
+     - core_wake prints the awake current. average_current.
+   * - R3-6
+     - The schematic had no dummy pnp, resistor or MOS, and the input pair was one finger each, so a drawn core with dummies and quads could not pass LVS.
+     - medium
+     - Every dummy that the layout draws is in the schematic with its terminals as drawn, and the pair and load are split into their drawn instances.
+     - LVS of the drawn core in ``signoff/bgr_core.toml``.
+   * - R3-7
+     - clk left relax_osc with a 25 ns (ff, 1.7 V) to 52 ns (ss) edge in sleep, against the 1.5 ns that the kit's Liberty characterises.
+     - medium
+     - A regenerative last stage in relax_osc within its current budget.
+     - clk_edge at tt, ss and ff.
+   * - R3-8
+     - ib_osc, the floor of the refresh timer, fell 20 % from 0 C to 70 C at tt, because the beta multiplier's resistor was a triode nfet with its gate at VDD.
+     - medium
+     - A floor current that rises with temperature, within the budget of ptat_ref.
+     - osc_floor_ptat at tt, ss and ff.
+   * - R3-9
+     - Dips to 0.9 V and 0.5 V lie below every trip in question, so they cannot decide the trip. With the first-cut trip at 1.17 V, a dip to 1.3 V during trg samples a core without headroom, and the low VREF is held for 9.45 ms at tt.
+     - high
+     - Dips to 50 mV above the measured trip and to 1.45 V, timed to overlap trg, and a trip above the core's minimum supply or trg held off below it.
+     - ``make dips``, whose results are recorded with the commit that made them.
+   * - R3-10
+     - At reltol 1e-5 refresh_period needs about 20 minutes for 14 ms, the 270 core_dc runs are queued ahead of it, and the faults run after the rows, so CI reaches about 37 minutes.
+     - medium
+     - core_dc stays an operating point from a known state, whole-circuit runs end soon after their last event, and the faults aim at short benches.
+     - The wall time of ``.ci/run``, recorded at each landing.
