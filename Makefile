@@ -9,9 +9,9 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test typical clean
+.PHONY: all netlists rtl layout test typical clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # netlist each leaf with its top as a subcircuit
 netlists: $(NETLISTS)
@@ -31,6 +31,16 @@ build/refresh_seq/refresh_seq.v: rtl/refresh_seq.sv scripts/synth_seq.tcl
 
 build/refresh_seq/refresh_seq.spice: build/refresh_seq/refresh_seq.v scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $@
+
+# draw the bandgap core and write its GDS
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/bgr_core.gds
+
+build/layout/bgr_core.gds: layout/bgr_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/bgr_core.tcl) > magic.log 2>&1 < /dev/null
+	@grep -q "^bgr_core written" build/layout/magic.log || { tail -20 build/layout/magic.log; echo "magic wrote no layout for bgr_core"; exit 1; }
 
 clean:
 	rm -rf build
