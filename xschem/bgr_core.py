@@ -5,7 +5,7 @@ import sys
 
 sys.dont_write_bytecode = True
 
-from sheet import Sheet, chain, mim, nfet, pfet, pnp, wire_load  # noqa: E402
+from sheet import Sheet, mim, nfet, pfet, pnp, resistor  # noqa: E402
 
 # Resistor units, all 1 um wide
 UNIT_WIDTH = 1
@@ -17,9 +17,29 @@ DIVIDER_UNIT_LENGTH = 200
 DIVIDER_BOTTOM_UNITS = 74
 NULLING_UNITS = 3
 
+# Layout plan. The layout script draws these arrays row by row, in this order,
+# and every dummy named here is in the schematic with its terminals as drawn.
+# Main resistor array: RTA, RTB, RP and RZ units interleaved, one dummy unit at
+# each end of every row (both ends and body on VSS).
+RESISTOR_ROWS = 3
+RESISTOR_ROW_UNITS = 59
+# Divider array: one row of RDB units and one row of RDT units, each row with a
+# dummy of its own unit at both ends.
+DIVIDER_BOTTOM_ROWS = 1
+DIVIDER_TOP_ROWS = 1
+
+# Input pair: M1 and M2 each as PAIR_SPLIT equal instances, ABBA over BAAB in two
+# rows, a dummy of the same size at both ends of each row (all terminals on VDD).
 PAIR_WIDTH = 100
-LOAD_WIDTH = 4
+PAIR_LENGTH = 20
+PAIR_SPLIT = 4
+# Mirror load: each side as LOAD_SPLIT equal instances, each a series stack of
+# LOAD_STACK devices, drawn as a common-centroid quad in two rows with a dummy
+# stack at each row end (every terminal on VSS).
+LOAD_WIDTH = 2
+LOAD_LENGTH = 20
 LOAD_STACK = 3
+LOAD_SPLIT = 2
 TAIL_FINGERS = 80
 
 PORTS = [
@@ -53,21 +73,55 @@ BIAS = [
 # drive at 0.1 uA and leaves no room for the tail above a 0.72 V input at 1.7 V and 0 C.
 # Its well is tied to VDD, because on the tail the well and gate-bulk capacitance of
 # the large pair held the tail back for microseconds at wake.
-PAIR = [
-    pfet('M1', 'd1', 'vb', 'tail', 'VDD', PAIR_WIDTH, 20,
-         '%d um2, %.2f mV pair sigma with the lvt coefficient'
-         % (PAIR_WIDTH * 20, 10.89 * 2 ** 0.5 / (PAIR_WIDTH * 20) ** 0.5),
-         flavour='_lvt'),
-    pfet('M2', 'x', 'va', 'tail', 'VDD', PAIR_WIDTH, 20, '%d um2, matched to M1' % (PAIR_WIDTH * 20),
-         flavour='_lvt'),
+PAIR_UNIT = PAIR_WIDTH / PAIR_SPLIT
+PAIR_ROWS = [
+    ['MPD1', 'M1A', 'M2A', 'M2B', 'M1B', 'MPD2'],
+    ['MPD3', 'M2C', 'M1C', 'M1D', 'M2D', 'MPD4'],
 ]
+
+
+def pair_device(name):
+    if name.startswith('MPD'):
+        return pfet(name, 'VDD', 'VDD', 'VDD', 'VDD', PAIR_UNIT, PAIR_LENGTH, 'pair dummy, all on VDD',
+                    flavour='_lvt')
+    drain, gate = ('d1', 'vb') if name.startswith('M1') else ('x', 'va')
+    if name in ('M1A', 'M2A'):
+        reason = '%s of %d, %g um2 a side, %.2f mV pair sigma with the lvt coefficient' % (
+            name[:2], PAIR_SPLIT, PAIR_WIDTH * PAIR_LENGTH,
+            10.89 * 2 ** 0.5 / (PAIR_WIDTH * PAIR_LENGTH) ** 0.5)
+    else:
+        reason = 'instance of %s' % name[:2]
+    return pfet(name, drain, gate, 'tail', 'VDD', PAIR_UNIT, PAIR_LENGTH, reason, flavour='_lvt')
+
+
+# Mirror load: instance names of the quad, rows as drawn.
+LOAD_ROWS = [
+    ['MLD1', 'M3A', 'M4A', 'MLD2'],
+    ['MLD3', 'M4B', 'M3B', 'MLD4'],
+]
+
+
+def load_stack(name):
+    """One instance of the mirror load, a series stack of LOAD_STACK devices."""
+    if name.startswith('MLD'):
+        return [nfet('%s_%d' % (name, index + 1), 'VSS', 'VSS', 'VSS', 'VSS', LOAD_WIDTH, LOAD_LENGTH,
+                     'load dummy, every terminal on VSS' if index == 0 else 'dummy stack member')
+                for index in range(LOAD_STACK)]
+    drain = 'd1' if name.startswith('M3') else 'x'
+    nets = [drain] + ['%s_%d' % (name.lower(), index) for index in range(1, LOAD_STACK)] + ['VSS']
+    reasons = ['stack of %d, %g um2 a side, strong inversion at 0.2 uA'
+               % (LOAD_STACK, LOAD_WIDTH * LOAD_LENGTH * LOAD_STACK * LOAD_SPLIT)]
+    reasons += ['stack member, L=20 is the longest model bin'] * (LOAD_STACK - 1)
+    return [nfet('%s%d' % (name, index + 1), nets[index], 'd1', nets[index + 1], 'VSS',
+                 LOAD_WIDTH, LOAD_LENGTH, reason)
+            for index, reason in enumerate(reasons)]
+
 
 SECOND_STAGE = [
     nfet('M5', 'out', 'x', 'VSS', 'VSS', 16, 2, 'about 1 uA, small gate so that x slews fast', fingers=8),
     pfet('M6', 'out', 'pbias', 'VDD', 'VDD', 64, 2,
          'x16 of load diode, 4 uA, margin for bias mismatch over 2.3 uA of load', fingers=16),
     mim('CC', 'out', 'xc', 16, 16, 'Miller cap, 0.5 pF'),
-] + chain('RZ', 'xc', 'x', NULLING_UNITS, UNIT_WIDTH, UNIT_LENGTH, 'nulling resistor, near 1/gm of M5') + [
     nfet('MXOFF', 'x', 'enb', 'VSS', 'VSS', 0.42, 1, 'holds the second stage off in sleep'),
 ]
 
@@ -90,26 +144,87 @@ START = [
     nfet('MLN', 'low', 'out', 'VSS', 'VSS', 1, 1, 'out inverter'),
 ]
 
-WIRE_LOADS = [
-    wire_load('CWX', 'x', '20f'),
-    wire_load('CWD', 'd1', '20f'),
-    wire_load('CWO', 'out', '50f'),
-    wire_load('CWS', 'sense', '10f'),
+# pnp array, 5 x 5 as drawn: Q1 in the middle, Q2 to Q9 around it, a ring of
+# 16 dummies with emitter, base and collector on VSS.
+PNP_ROWS = [
+    ['QD1', 'QD2', 'QD3', 'QD4', 'QD5'],
+    ['QD6', 'Q2', 'Q3', 'Q4', 'QD7'],
+    ['QD8', 'Q5', 'Q1', 'Q6', 'QD9'],
+    ['QD10', 'Q7', 'Q8', 'Q9', 'QD11'],
+    ['QD12', 'QD13', 'QD14', 'QD15', 'QD16'],
 ]
 
-PNP = [pnp('Q1', 'va', 'VSS', 'VSS', 'single pnp, 1 uA')] + [
-    pnp('Q%d' % number, 've8', 'VSS', 'VSS', 'array of eight' if number == 2 else 'array member')
-    for number in range(2, 10)
-]
+
+def pnp_device(name):
+    if name.startswith('QD'):
+        return pnp(name, 'VSS', 'VSS', 'VSS', 'dummy, all on VSS')
+    if name == 'Q1':
+        return pnp(name, 'va', 'VSS', 'VSS', 'single pnp, 1 uA, centre of the array')
+    return pnp(name, 've8', 'VSS', 'VSS', 'member of the array of eight')
 
 
-def load_stack(side, drain):
-    nets = [drain] + ['m%s_%d' % (side, index) for index in range(1, LOAD_STACK)] + ['VSS']
-    reasons = ['stack of %d, %d um2, strong inversion at 0.2 uA' % (LOAD_STACK, LOAD_WIDTH * 20 * LOAD_STACK)]
-    reasons += ['stack member, L=20 is the longest model bin'] * (LOAD_STACK - 1)
-    return [nfet('M%s%s' % (side, 'abcdef'[index]), nets[index], 'd1', nets[index + 1], 'VSS',
-                 LOAD_WIDTH, 20, reason)
-            for index, reason in enumerate(reasons)]
+# Resistor chains: name prefix, first net, last net, units, unit length, reason of the first unit
+CHAINS = {
+    'RTA': ('fb', 'va', TOP_UNITS, UNIT_LENGTH, 'Rtop to the single pnp, %d units, zero-TC ratio' % TOP_UNITS),
+    'RTB': ('fb', 'vb', TOP_UNITS, UNIT_LENGTH, 'Rtop to the PTAT branch, %d units' % TOP_UNITS),
+    'RP': ('vb', 've8', PTAT_UNITS, UNIT_LENGTH, 'Rptat, %d units, 1 uA at tt 27 C' % PTAT_UNITS),
+    'RZ': ('xc', 'x', NULLING_UNITS, UNIT_LENGTH, 'nulling resistor, near 1/gm of M5'),
+    'RDT': ('out', 'vbg', DIVIDER_TOP_UNITS, UNIT_LENGTH, 'divider top, 1.200 V at tt 27 C'),
+    'RDB': ('vbg', 'div_s', DIVIDER_BOTTOM_UNITS, DIVIDER_UNIT_LENGTH, 'divider bottom, about 4.8 MOhm'),
+}
+
+
+def chain_unit(name):
+    """The resistor unit NAME: chain member PREFIX + position, or a dummy."""
+    prefix = name.rstrip('0123456789')
+    if prefix in ('RXD', 'RDD', 'RTD'):
+        length = DIVIDER_UNIT_LENGTH if prefix == 'RDD' else UNIT_LENGTH
+        return resistor(name, 'VSS', 'VSS', 'VSS', UNIT_WIDTH, length, 'dummy unit, ends and body on VSS')
+    start, end, units, length, reason = CHAINS[prefix]
+    index = int(name[len(prefix):])
+    nets = [start] + ['%s_%d' % (prefix.lower(), k) for k in range(1, units)] + [end]
+    return resistor(name, nets[index - 1], nets[index], 'VSS', UNIT_WIDTH, length,
+                    reason if index == 1 else 'unit')
+
+
+def resistor_rows():
+    """Main array: RP in the middle of the middle row, RZ at the start of the first
+    row, RTA and RTB alternating in the rest, each row wrapped in two dummies."""
+    rows, columns = RESISTOR_ROWS, RESISTOR_ROW_UNITS
+    assert rows * columns == 2 * TOP_UNITS + PTAT_UNITS + NULLING_UNITS, 'main array does not fill'
+    slots = [[None] * columns for _ in range(rows)]
+    middle, first = rows // 2, (columns - PTAT_UNITS) // 2
+    for k in range(PTAT_UNITS):
+        slots[middle][first + k] = 'RP%d' % (k + 1)
+    for k in range(NULLING_UNITS):
+        slots[0][k] = 'RZ%d' % (k + 1)
+    count = {'RTA': 0, 'RTB': 0}
+    turn = 0
+    for row in slots:
+        for column, slot in enumerate(row):
+            if slot is None:
+                prefix = ('RTA', 'RTB')[turn % 2]
+                count[prefix] += 1
+                row[column] = '%s%d' % (prefix, count[prefix])
+                turn += 1
+    assert count == {'RTA': TOP_UNITS, 'RTB': TOP_UNITS}
+    dummies = iter(range(1, 2 * rows + 1))
+    return [['RXD%d' % next(dummies)] + row + ['RXD%d' % next(dummies)] for row in slots]
+
+
+def divider_rows():
+    """Divider array: rows of RDB units, then rows of RDT units, each with its end dummies."""
+    rows = []
+    dummies = {'RDD': iter(range(1, 100)), 'RTD': iter(range(1, 100))}
+    for prefix, dummy, units, count in (('RDB', 'RDD', DIVIDER_BOTTOM_UNITS, DIVIDER_BOTTOM_ROWS),
+                                        ('RDT', 'RTD', DIVIDER_TOP_UNITS, DIVIDER_TOP_ROWS)):
+        assert units % count == 0, '%s rows do not fill' % prefix
+        per_row = units // count
+        for row in range(count):
+            body = ['%s%d' % (prefix, row * per_row + k + 1) for k in range(per_row)]
+            rows.append(['%s%d' % (dummy, next(dummies[dummy]))] + body
+                        + ['%s%d' % (dummy, next(dummies[dummy]))])
+    return rows
 
 
 def main():
@@ -122,31 +237,29 @@ def main():
     sheet.group('enable inverter', ENABLE)
     sheet.group('bias mirrors', BIAS)
 
-    # place the amplifier
-    sheet.group('first stage, lvt input pair and stacked mirror load',
-                PAIR + load_stack('3', 'd1') + load_stack('4', 'x'))
+    # place the input pair and the mirror load, row by row as drawn
+    sheet.group('lvt input pair, ABBA over BAAB, dummies at the row ends',
+                [pair_device(name) for row in PAIR_ROWS for name in row], columns=len(PAIR_ROWS[0]))
+    sheet.group('mirror load, common-centroid quad of %d-device stacks, dummy stacks at the row ends'
+                % LOAD_STACK,
+                [device for row in LOAD_ROWS for name in row for device in load_stack(name)],
+                columns=len(LOAD_ROWS[0]) * LOAD_STACK, pitch=200)
     sheet.group('second stage and compensation', SECOND_STAGE)
     sheet.group('start-up comparator and kick', START)
-    sheet.group('wire loads', WIRE_LOADS)
 
-    # chain the resistor branches and place the pnp pair
-    sheet.group('Rtop, both branches', chain('RTA', 'fb', 'va', TOP_UNITS, UNIT_WIDTH, UNIT_LENGTH,
-                                             'Rtop, %d units, zero-TC ratio' % TOP_UNITS)
-                + chain('RTB', 'fb', 'vb', TOP_UNITS, UNIT_WIDTH, UNIT_LENGTH,
-                        'Rtop, %d units, zero-TC ratio' % TOP_UNITS),
-                columns=12, pitch=200, row_height=160)
-    sheet.group('Rptat', chain('RP', 'vb', 've8', PTAT_UNITS, UNIT_WIDTH, UNIT_LENGTH,
-                               'Rptat, %d units, 1 uA at tt 27 C' % PTAT_UNITS),
-                columns=12, pitch=200, row_height=160)
-    sheet.group('pnp pair, 1 to 8', PNP, columns=9, pitch=200)
+    # place the pnp array as drawn
+    sheet.group('pnp array, 1 to 8 with a ring of dummies',
+                [pnp_device(name) for row in PNP_ROWS for name in row], columns=5, pitch=200)
 
-    # chain the output divider
-    sheet.group('output divider', chain('RDT', 'out', 'vbg', DIVIDER_TOP_UNITS, UNIT_WIDTH, UNIT_LENGTH,
-                                        'divider top, 1.200 V at tt 27 C')
-                + chain('RDB', 'vbg', 'div_s', DIVIDER_BOTTOM_UNITS, UNIT_WIDTH, DIVIDER_UNIT_LENGTH,
-                        'divider bottom, about 4.8 MOhm')
-                + [nfet('MDIV', 'div_s', 'en', 'VSS', 'VSS', 1, 0.5, 'en switch at the divider foot')],
-                columns=12, pitch=200, row_height=160)
+    # place the resistor arrays as drawn
+    sheet.group('resistor array: Rtop of both branches, Rptat and the nulling resistor, %d rows of %d units'
+                % (RESISTOR_ROWS, RESISTOR_ROW_UNITS),
+                [chain_unit(name) for row in resistor_rows() for name in row],
+                columns=RESISTOR_ROW_UNITS + 2, pitch=120, row_height=160)
+    sheet.group('output divider array',
+                [chain_unit(name) for row in divider_rows() for name in row] +
+                [nfet('MDIV', 'div_s', 'en', 'VSS', 'VSS', 1, 0.5, 'en switch at the divider foot')],
+                columns=max(len(row) for row in divider_rows()), pitch=120, row_height=160)
 
     sheet.write()
 
