@@ -39,6 +39,7 @@ layout: build/layout/bgr_core.gds
 
 build/layout/bgr_core.gds: layout/bgr_core.tcl
 	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/bgr_core.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/bgr_core.tcl) > magic.log 2>&1 < /dev/null
 	@grep -q "^bgr_core written" build/layout/magic.log || { tail -20 build/layout/magic.log; echo "magic wrote no layout for bgr_core"; exit 1; }
 

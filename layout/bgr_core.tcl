@@ -1,5 +1,6 @@
 # Bandgap core layout
 
+units internal
 snap internal
 drc off
 load bgr_core -silent
@@ -195,7 +196,7 @@ proc pnp_array {x0 y0} {
 set unit_width 1.0
 set unit_pitch 2.0
 set head_length 2.16
-set row_gap 2.0
+set row_gap 3.0
 
 proc unit_height {length} {
     global head_length
@@ -230,16 +231,20 @@ proc unit_pad {x y} {
 }
 
 # Draw an array of resistor rows and chain its units.
-# rows lists the chain of every inner position of each row, bottom row first; rows
+# rows lists the chain of every inner position of each row, bottom row first. Rows
 # are walked in turn, left to right then right to left. starts maps a chain to the
-# head (bottom or top) where it begins and bands maps it to its contact band.
-# Returns, for each chain, the pad of its first and of its last unit.
+# head (bottom or top) where it begins, and bands maps it to its contact band.
+# Neighbours of a chain one unit apart are strapped on metal1 in the chain's band;
+# longer straps and the steps between rows go over the other units on metal2, or
+# on metal3 for band 1. Returns, for each chain, x, y and head of its first and of
+# its last pad.
 proc resistor_array {x0 y0 length rows starts bands} {
     global unit_width unit_pitch row_gap
     set height [unit_height $length]
     set columns [expr {[llength [lindex $rows 0]] + 2}]
     array set last {}
-    array set ends {}
+    array set first {}
+    array set finish {}
 
     for {set row 0} {$row < [llength $rows]} {incr row} {
         set y [expr {$y0 + $row * ($height + $row_gap)}]
@@ -250,25 +255,20 @@ proc resistor_array {x0 y0 length rows starts bands} {
             resistor_unit [expr {$x0 + $column * $unit_pitch}] $y $length
         }
 
-        # tie each dummy, ends and body, to the guard ring side
-        for {set column 0} {$column < $columns} {incr column} {
-            set chain [expr {$column == 0 || $column == $columns - 1 ? "" : [lindex $chains [expr {$column - 1}]]}]
-            if {$chain ne ""} {
-                continue
-            }
+        # tie each end dummy, both heads, to the guard ring beside it
+        foreach column [list 0 [expr {$columns - 1}]] {
             set x [expr {$x0 + $column * $unit_pitch}]
             foreach end {bottom top} {
-                foreach band {0 1} {
-                    unit_pad $x [band_y $y $length $end $band]
-                }
                 set low [band_y $y $length $end 0]
                 set high [band_y $y $length $end 1]
-                paint_rect metal1 $x [expr {min($low, $high)}] [expr {$x + $unit_width}] [expr {max($low, $high)}]
+                unit_pad $x $low
+                unit_pad $x $high
+                set bottom [expr {min($low, $high) - 0.25}]
+                set top [expr {max($low, $high) + 0.25}]
                 if {$column == 0} {
-                    paint_rect metal1 [expr {$x0 - 2.0}] [expr {min($low, $high) - 0.25}] [expr {$x + 0.5}] [expr {max($low, $high) + 0.25}]
-                } elseif {$column == $columns - 1} {
-                    set far [expr {$x0 + ($columns - 1) * $unit_pitch + $unit_width + 2.0}]
-                    paint_rect metal1 [expr {$x + 0.5}] [expr {min($low, $high) - 0.25}] $far [expr {max($low, $high) + 0.25}]
+                    paint_rect metal1 [expr {$x0 - 2.6}] $bottom [expr {$x + $unit_width}] $top
+                } else {
+                    paint_rect metal1 $x $bottom [expr {$x + $unit_width + 2.6}] $top
                 }
             }
         }
@@ -280,82 +280,112 @@ proc resistor_array {x0 y0 length rows starts bands} {
         }
         foreach index $order {
             set chain [lindex $chains $index]
-            if {$chain eq ""} {
-                continue
-            }
             set x [expr {$x0 + ($index + 1) * $unit_pitch}]
+            set centre [expr {$x + $unit_width / 2.0}]
             set band [dict get $bands $chain]
+            set layer [expr {$band == 0 ? "metal2" : "metal3"}]
+            set level [expr {$band == 0 ? 2 : 3}]
             if {![info exists last($chain)]} {
                 set in [dict get $starts $chain]
-                set ends($chain) [list [expr {$x + $unit_width / 2.0}] [band_y $y $length $in $band]]
+                set first($chain) [list $centre [band_y $y $length $in $band] $in]
             } else {
                 lassign $last($chain) last_row last_x last_out
+                set last_centre [expr {$last_x + $unit_width / 2.0}]
                 if {$last_row == $row} {
                     set in $last_out
                     set strap_y [band_y $y $length $in $band]
-                    paint_rect metal1 [expr {min($x, $last_x)}] [expr {$strap_y - 0.25}] \
-                        [expr {max($x, $last_x) + $unit_width}] [expr {$strap_y + 0.25}]
-                } else {
-                    if {$last_out ne "top" || $last_x != $x} {
-                        error "chain $chain cannot step from row $last_row to row $row at x $x"
+                    if {abs($x - $last_x) <= 2 * $unit_pitch + 0.01} {
+                        paint_rect metal1 [expr {min($x, $last_x)}] [expr {$strap_y - 0.25}] \
+                            [expr {max($x, $last_x) + $unit_width}] [expr {$strap_y + 0.25}]
+                    } else {
+                        via_stack $centre $strap_y 2
+                        via_stack $last_centre $strap_y 2
+                        wire metal2 0.5 $centre $strap_y $last_centre $strap_y
                     }
+                } else {
+                    # step up a row through the gap between the rows
                     set in bottom
                     set last_y [expr {$y0 + $last_row * ($height + $row_gap)}]
-                    set from [band_y $last_y $length top $band]
+                    set from [band_y $last_y $length $last_out $band]
                     set to [band_y $y $length bottom $band]
-                    paint_rect metal1 [expr {$x + 0.2}] $from [expr {$x + $unit_width - 0.2}] $to
+                    set jog [expr {$y - $row_gap / 2.0 + ($band == 0 ? -0.5 : 0.5)}]
+                    via_stack $last_centre $from $level
+                    via_stack $centre $to $level
+                    wire $layer 0.6 $last_centre $from $last_centre $jog
+                    wire $layer 0.6 $last_centre $jog $centre $jog
+                    wire $layer 0.6 $centre $jog $centre $to
                 }
             }
             set out [expr {$in eq "bottom" ? "top" : "bottom"}]
             unit_pad $x [band_y $y $length $in $band]
             unit_pad $x [band_y $y $length $out $band]
             set last($chain) [list $row $x $out]
-            set finish($chain) [list [expr {$x + $unit_width / 2.0}] [band_y $y $length $out $band]]
+            set finish($chain) [list $centre [band_y $y $length $out $band] $out]
         }
     }
 
     set result {}
-    foreach chain [lsort [array names ends]] {
-        dict set result $chain [concat $ends($chain) $finish($chain)]
+    foreach chain [lsort [array names first]] {
+        dict set result $chain [concat $first($chain) $finish($chain)]
     }
     return $result
 }
 
+# Bring a chain end out of its head on metal1 and up to metal3, clear of the row
+proc escape {pad band} {
+    lassign $pad x y end
+    set edge [expr {$band == 0 ? 0.45 : 1.71}]
+    if {$end eq "bottom"} {
+        set target [expr {$y - $edge - 1.2}]
+    } else {
+        set target [expr {$y + $edge + 1.2}]
+    }
+    wire metal1 0.5 $x $y $x $target
+    via_stack $x $target 3
+    return [list $x $target]
+}
+
 # Main resistor array
-# Rtop of both branches is interleaved unit by unit, three rows of 59 units. The last
-# row holds the end of both Rtop chains, Rptat and the third nulling unit, and each row
-# carries one nulling unit in its last column so that the nulling chain runs straight up.
+# Rtop of both branches alternates unit by unit in three rows of 59. The nulling
+# resistor starts the bottom row and Rptat sits in the middle of the middle row.
+# The Rtop chains step between rows at the row ends, so the top row swaps the
+# column parity to give each chain 83 units.
+set main_columns 59
 set main_rows {}
 for {set row 0} {$row < 3} {incr row} {
     set chains {}
-    set pairs [expr {$row < 2 ? 29 : 25}]
-    for {set index 0} {$index < $pairs} {incr index} {
-        lappend chains RTA RTB
+    for {set column 1} {$column <= $main_columns} {incr column} {
+        if {$row == 0 && $column <= 3} {
+            lappend chains RZ
+        } elseif {$row == 1 && $column >= 26 && $column <= 33} {
+            lappend chains RP
+        } elseif {($column + ($row == 2)) % 2 == 0} {
+            lappend chains RTA
+        } else {
+            lappend chains RTB
+        }
     }
-    if {$row == 2} {
-        lappend chains {*}[lrepeat 8 RP]
-    }
-    lappend chains RZ
     lappend main_rows $chains
 }
 set main_x 6.0
 set main_y 70.0
 set main [resistor_array $main_x $main_y 20 $main_rows \
               {RTA bottom RTB bottom RP top RZ bottom} {RTA 0 RTB 1 RP 1 RZ 0}]
-set main_right [expr {$main_x + 61 * $unit_pitch - 1.0}]
+set main_right [expr {$main_x + ($main_columns + 1) * $unit_pitch + $unit_width}]
 set main_top [expr {$main_y + 3 * [unit_height 20] + 2 * $row_gap}]
-guard_ring [expr {$main_x - 2.8}] [expr {$main_y - 2.8}] [expr {$main_right + 2.8}] [expr {$main_top + 2.8}]
+guard_ring [expr {$main_x - 3.0}] [expr {$main_y - 3.0}] [expr {$main_right + 3.0}] [expr {$main_top + 3.0}]
+puts "main array $main"
 
 # Output divider
 set divider_y 10.0
 set rdt_x 190.0
 set rdt [resistor_array $rdt_x $divider_y 20 [list [lrepeat 22 RDT]] {RDT bottom} {RDT 0}]
 set rdt_right [expr {$rdt_x + 23 * $unit_pitch + $unit_width}]
-guard_ring [expr {$rdt_x - 2.8}] [expr {$divider_y - 2.8}] [expr {$rdt_right + 2.8}] [expr {$divider_y + [unit_height 20] + 2.8}]
+guard_ring [expr {$rdt_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdt_right + 3.0}] [expr {$divider_y + [unit_height 20] + 3.0}]
 set rdb_x 250.0
 set rdb [resistor_array $rdb_x $divider_y 200 [list [lrepeat 74 RDB]] {RDB bottom} {RDB 0}]
 set rdb_right [expr {$rdb_x + 75 * $unit_pitch + $unit_width}]
-guard_ring [expr {$rdb_x - 2.8}] [expr {$divider_y - 2.8}] [expr {$rdb_right + 2.8}] [expr {$divider_y + [unit_height 200] + 2.8}]
+guard_ring [expr {$rdb_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdb_right + 3.0}] [expr {$divider_y + [unit_height 200] + 3.0}]
 
 # pnp array
 set pnp_x 145.0
@@ -366,7 +396,7 @@ guard_ring [expr {$pnp_x - 2.5}] [expr {$pnp_y - 2.5}] [expr {$pnp_x + $pnp_span
 
 # Write the layout
 select top cell
-save bgr_core
+
 gds write bgr_core.gds
 puts "bgr_core written"
 quit -noprompt
