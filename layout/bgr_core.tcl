@@ -345,6 +345,376 @@ proc escape {pad band} {
     return [list $x $target]
 }
 
+# MOS devices
+# Each device is placed by the kit's generator with its tap ring, gate contacts on top
+# only, and its outline's lower-left corner at x y. The generator puts the ring on
+# the outline, the drain and source stripes at a pitch of l + 0.29 um, the stripes
+# 0.475 um above the outline and the gate contact bar 0.51 um below its top.
+array set devices {}
+
+proc mos {name model x y w l nf} {
+    global devices
+    place $model $name $x $y w $w l $l nf $nf guard 1 topc 1 botc 0 \
+        viagb 0 viagt 0 viagl 0 viagr 0
+    set def [instance list celldef $name]
+    lassign [cellname list property $def FIXED_BBOX] x0 y0 x1 y1
+    set width [expr {($x1 - $x0) / 200.0}]
+    set height [expr {($y1 - $y0) / 200.0}]
+    set devices($name) [list $x $y $width $height $l $nf]
+    return [expr {$x + $width}]
+}
+
+proc stripe_x {name index} {
+    global devices
+    lassign $devices($name) x y width height l nf
+    return [expr {$x + $width / 2.0 + ($index - $nf / 2.0) * ($l + 0.29)}]
+}
+
+# Source and drain levels below a row: body rail, source strap, drain strap
+set rail_drop 0.8
+set source_drop 1.6
+set drain_drop 2.4
+
+# Run each stripe down to its strap and join the straps on metal2. Stripes 0, 2, ...
+# form terminal s and stripes 1, 3, ... terminal d. Returns the strap points.
+proc mos_straps {name} {
+    global devices source_drop drain_drop
+    lassign $devices($name) x y width height l nf
+    set top [expr {$y + 0.475 + 0.3}]
+    set points {}
+    foreach terminal {s d} first {0 1} drop [list $source_drop $drain_drop] {
+        set level [expr {$y - $drop}]
+        set xs {}
+        for {set index $first} {$index <= $nf} {incr index 2} {
+            set stripe [stripe_x $name $index]
+            lappend xs $stripe
+            paint_rect metal1 [expr {$stripe - 0.115}] [expr {$level - 0.25}] [expr {$stripe + 0.115}] $top
+            paint_rect metal1 [expr {$stripe - 0.13}] [expr {$level - 0.25}] [expr {$stripe + 0.13}] [expr {$level + 0.25}]
+            paint_rect via1 [expr {$stripe - 0.13}] [expr {$level - 0.13}] [expr {$stripe + 0.13}] [expr {$level + 0.13}]
+            paint_rect metal2 [expr {$stripe - 0.13}] [expr {$level - 0.25}] [expr {$stripe + 0.13}] [expr {$level + 0.25}]
+        }
+        wire metal2 0.5 [lindex $xs 0] $level [lindex $xs end] $level
+        lappend points $terminal [list [lindex $xs 0] [lindex $xs end] $level]
+    }
+    return $points
+}
+
+# Join the gate bars and bring the gate up to metal2 above the ring
+proc mos_gate {name} {
+    global devices
+    lassign $devices($name) x y width height l nf
+    set bar [expr {$y + $height - 0.51}]
+    set first [expr {[stripe_x $name 0] + ($l + 0.29) / 2.0}]
+    set last [expr {[stripe_x $name $nf] - ($l + 0.29) / 2.0}]
+    if {$nf > 1} {
+        paint_rect metal1 $first [expr {$bar - 0.115}] $last [expr {$bar + 0.115}]
+    }
+    set level [expr {$y + $height + 0.6}]
+    paint_rect metal1 [expr {$first - 0.15}] $bar [expr {$first + 0.15}] $level
+    via_stack $first $level 2
+    return [list $first $level]
+}
+
+# Tie the gate to the tap ring, for dummies
+proc mos_gate_to_ring {name} {
+    global devices
+    lassign $devices($name) x y width height l nf
+    set bar [expr {$y + $height - 0.51}]
+    for {set finger 0} {$finger < $nf} {incr finger} {
+        set centre [expr {[stripe_x $name $finger] + ($l + 0.29) / 2.0}]
+        paint_rect metal1 [expr {$centre - 0.15}] $bar [expr {$centre + 0.15}] [expr {$y + $height}]
+        paint_rect metal1 [expr {$centre - 0.25}] [expr {$y + $height - 0.15}] [expr {$centre + 0.25}] [expr {$y + $height + 0.15}]
+        li_contact $centre [expr {$y + $height}]
+    }
+}
+
+# Tie the rings on both sides of a gap to the row's body rail
+set ring_gap 0.8
+
+proc ring_tap {x y} {
+    global rail_drop ring_gap
+    set half [expr {$ring_gap / 2.0 + 0.085}]
+    paint_rect locali [expr {$x - $half}] [expr {$y + 0.3}] [expr {$x + $half}] [expr {$y + 0.5}]
+    li_contact $x [expr {$y + 0.4}]
+    paint_rect metal1 [expr {$x - 0.13}] [expr {$y - $rail_drop - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.55}]
+    paint_rect via1 [expr {$x - 0.13}] [expr {$y - $rail_drop - 0.13}] [expr {$x + 0.13}] [expr {$y - $rail_drop + 0.13}]
+}
+
+# Place a row of devices side by side and draw the body rail. The rings are kept
+# apart by a small gap, because rings that overlap put their contacts too close.
+# Each entry is name model w l nf. Returns the row's right edge and tallest height.
+proc mos_row {x y entries} {
+    global devices rail_drop ring_gap
+    set left $x
+    set tallest 0
+    set x [expr {$x + $ring_gap / 2.0}]
+    foreach entry $entries {
+        lassign $entry name model w l nf
+        ring_tap [expr {$x - $ring_gap / 2.0}] $y
+        set x [expr {[mos $name $model $x $y $w $l $nf] + $ring_gap}]
+        set tallest [expr {max($tallest, [lindex $devices($name) 3])}]
+    }
+    set x [expr {$x - $ring_gap / 2.0}]
+    ring_tap $x $y
+    wire metal2 0.5 $left [expr {$y - $rail_drop}] $x [expr {$y - $rail_drop}]
+    return [list $x $tallest]
+}
+
+# Connect a strap point up to the body rail
+proc to_rail {x level y} {
+    global rail_drop
+    wire metal2 0.26 $x $level $x [expr {$y - $rail_drop}]
+}
+
+# Channel routing
+# Every net of the amplifier has a vertical trunk on metal4 at the left of the block.
+# Each row drops its drain and source straps on metal2 to a track of the channel
+# below it, and lifts its gates to a track of the channel above it. Tracks run on
+# metal3 to the trunk of their net.
+set track_pitch 1.2
+array set track_y {}
+array set track_span {}
+array set trunk_span {}
+set trunk_nets {VSS VDD en enb kick low sense nbias pbias out x d1 tail va vb ib_core div_s}
+array set trunk_x {}
+set index 0
+foreach net $trunk_nets {
+    set trunk_x($net) [expr {4.0 + 1.6 * $index}]
+    incr index
+}
+
+proc via23 {x y} {
+    paint_rect metal2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+    paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+proc via34 {x y} {
+    paint_rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    paint_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_rect metal4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+}
+
+# Lay out the tracks of a channel, first net nearest the row, going away from it
+proc channel {name start direction nets} {
+    global track_y track_pitch
+    set index 0
+    foreach net $nets {
+        set track_y($name,$net) [expr {$start + $direction * $index * $track_pitch}]
+        incr index
+    }
+    return [expr {$start + $direction * ($index - 1) * $track_pitch}]
+}
+
+# Drop a point on metal2 to the net's track in a channel
+proc drop {x y name net} {
+    global track_y track_span
+    set level $track_y($name,$net)
+    wire metal2 0.3 $x $y $x $level
+    via23 $x $level
+    lappend track_span($name,$net) $x
+}
+
+# Extend a trunk over a height
+proc trunk_reach {net y} {
+    global trunk_span
+    lappend trunk_span($net) $y
+}
+
+# Draw every track out to its trunk, then every trunk
+proc draw_tracks {} {
+    global track_y track_span trunk_x
+    foreach key [array names track_span] {
+        lassign [split $key ,] name net
+        set level $track_y($key)
+        set xs $track_span($key)
+        if {[info exists trunk_x($net)]} {
+            lappend xs $trunk_x($net)
+            via34 $trunk_x($net) $level
+            trunk_reach $net $level
+        }
+        wire metal3 0.6 [tcl::mathfunc::min {*}$xs] $level [tcl::mathfunc::max {*}$xs] $level
+    }
+}
+
+proc draw_trunks {} {
+    global trunk_span trunk_x
+    foreach net [array names trunk_span] {
+        set ys $trunk_span($net)
+        wire metal4 0.8 $trunk_x($net) [tcl::mathfunc::min {*}$ys] $trunk_x($net) [tcl::mathfunc::max {*}$ys]
+    }
+}
+
+# Connect a row's body rail to its supply trunk
+proc rail_to_trunk {y net left} {
+    global trunk_x rail_drop
+    set level [expr {$y - $rail_drop}]
+    set x $trunk_x($net)
+    wire metal2 0.5 $x $level $left $level
+    via23 $x $level
+    via34 $x $level
+    trunk_reach $net $level
+}
+
+# Wire a placed device: supplies to the body rail, other nets to the channels
+proc mos_wire {name source drain gate below above} {
+    global devices
+    lassign $devices($name) x y
+    set straps [mos_straps $name]
+    foreach terminal {s d} net [list $source $drain] {
+        lassign [dict get $straps $terminal] first last level
+        if {$net eq "VDD" || $net eq "VSS"} {
+            to_rail $first $level $y
+        } elseif {$net ne ""} {
+            drop $first $level $below $net
+        }
+    }
+    if {$gate eq "VDD" || $gate eq "VSS"} {
+        mos_gate_to_ring $name
+    } else {
+        lassign [mos_gate $name] gate_x gate_y
+        drop $gate_x $gate_y $above $gate
+    }
+    return $straps
+}
+
+# Draw a row of the amplifier: open the channel below it, place it, open the channel
+# above it and wire every device. Each entry is name model w l nf source drain gate.
+# Returns the top of the channel above.
+proc amplifier_row {row x y entries below_nets above_nets supply} {
+    global devices drain_drop
+    channel ${row}_sd [expr {$y - $drain_drop - 1.2}] -1 $below_nets
+    set placed {}
+    foreach entry $entries {
+        lappend placed [lrange $entry 0 4]
+    }
+    lassign [mos_row $x $y $placed] right tallest
+    rail_to_trunk $y $supply $x
+
+    # merge the wells of a pfet row into one
+    if {$supply eq "VDD"} {
+        paint_rect nwell [expr {$x - 0.4}] [expr {$y - 0.45}] [expr {$right + 0.4}] [expr {$y + $tallest + 0.45}]
+    }
+    set top [channel ${row}_gate [expr {$y + $tallest + 1.8}] 1 $above_nets]
+    foreach entry $entries {
+        lassign $entry name model w l nf source drain gate
+        mos_wire $name $source $drain $gate ${row}_sd ${row}_gate
+    }
+    return [list $top $right]
+}
+
+# Depth of the channel below a row with this many tracks
+proc channel_depth {count} {
+    global drain_drop track_pitch
+    return [expr {$drain_drop + 1.2 + ($count - 1) * $track_pitch + 1.0}]
+}
+
+# Amplifier
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set lvt sky130_fd_pr__pfet_01v8_lvt
+set amp_x 36.0
+
+# bias, start-up and second-stage nfets
+set row0 [list \
+    [list MDIV $nfet 1 0.5 1 VSS div_s en] \
+    [list MENN $nfet 0.5 0.15 1 VSS enb en] \
+    [list MXOFF $nfet 0.42 1 1 VSS x enb] \
+    [list MKICK $nfet 0.42 1 1 kick_s x kick] \
+    [list MKG $nfet 0.42 1 1 VSS kick_s low] \
+    [list MKN $nfet 0.42 1 1 VSS kick sense] \
+    [list MLN $nfet 1 1 1 VSS low out] \
+    [list MSN $nfet 2 2 1 VSS sense x] \
+    [list MSR $nfet 2 4 1 VSS sense nbias] \
+    [list MNB0 $nfet 2 2 1 VSS nbias nbias] \
+    [list MNB1 $nfet 2.5 2 2 VSS pbias nbias] \
+    [list M5 $nfet 2 2 8 VSS out x]]
+set below0 {div_s enb x kick_s kick low sense nbias pbias out}
+set y [expr {2.0 + [channel_depth [llength $below0]]}]
+lassign [amplifier_row r0 $amp_x $y $row0 $below0 {en enb kick low sense out x nbias} VSS] top right
+
+# Mirror load, a common-centroid quad of three-device stacks with dummy stacks at the row ends
+proc load_entries {names} {
+    global nfet
+    set entries {}
+    foreach name $names {
+        if {[string match MLD* $name]} {
+            foreach index {1 2 3} {
+                lappend entries [list ${name}_$index $nfet 2 20 1 VSS VSS VSS]
+            }
+        } else {
+            set drain [expr {[string match M3* $name] ? "d1" : "x"}]
+            lappend entries [list ${name}1 $nfet 2 20 1 $drain "" d1]
+            lappend entries [list ${name}2 $nfet 2 20 1 "" "" d1]
+            lappend entries [list ${name}3 $nfet 2 20 1 "" VSS d1]
+        }
+    }
+    return $entries
+}
+
+# Join one stack member's lower end to the next member's upper end
+proc stack_link {upper lower} {
+    global devices source_drop drain_drop
+    lassign $devices($upper) x y
+    set from [stripe_x $upper 1]
+    set to [stripe_x $lower 0]
+    wire metal2 0.5 $from [expr {$y - $drain_drop}] $to [expr {$y - $drain_drop}]
+    wire metal2 0.26 $to [expr {$y - $drain_drop}] $to [expr {$y - $source_drop}]
+}
+
+foreach row {r1 r2} names {{MLD1 M3A M4A MLD2} {MLD3 M4B M3B MLD4}} {
+    set y [expr {$top + [channel_depth 2]}]
+    lassign [amplifier_row $row $amp_x $y [load_entries $names] {d1 x} {d1} VSS] top right
+    foreach name [lrange $names 1 2] {
+        stack_link ${name}1 ${name}2
+        stack_link ${name}2 ${name}3
+    }
+}
+
+# Input pair, ABBA over BAAB with dummies at the row ends
+proc pair_entries {names} {
+    global lvt
+    set entries {}
+    foreach name $names {
+        if {[string match MPD* $name]} {
+            lappend entries [list $name $lvt 25 20 1 VDD VDD VDD]
+        } elseif {[string match M1* $name]} {
+            lappend entries [list $name $lvt 25 20 1 tail d1 vb]
+        } else {
+            lappend entries [list $name $lvt 25 20 1 tail x va]
+        }
+    }
+    return $entries
+}
+
+foreach row {r3 r4} names {{MPD1 M1A M2A M2B M1B MPD2} {MPD3 M2C M1C M1D M2D MPD4}} {
+    set y [expr {$top + [channel_depth 3]}]
+    lassign [amplifier_row $row $amp_x $y [pair_entries $names] {tail d1 x} {va vb} VDD] top right
+}
+
+# Bias mirrors, switches and the output stage
+set row5 [list \
+    [list MENP $pfet 1 0.15 1 VDD enb en] \
+    [list MPOFF $pfet 0.42 1 1 VDD pbias en] \
+    [list MSOFF $pfet 0.42 1 1 VDD sense en] \
+    [list MKP $pfet 0.42 1 1 VDD kick sense] \
+    [list MLP $pfet 0.42 6 1 VDD low out] \
+    [list MB0 $pfet 1 1 1 VDD ib_core ib_core] \
+    [list MBT $pfet 1 1 80 VDD tail_m ib_core] \
+    [list MST $pfet 2 0.5 1 tail_m tail enb] \
+    [list MBA $pfet 1 1 20 VDD aux_m ib_core] \
+    [list MSA $pfet 2 0.5 1 aux_m nbias enb] \
+    [list MPL0 $pfet 4 2 1 VDD pbias pbias] \
+    [list MSC $pfet 4 2 2 VDD sense pbias] \
+    [list M6 $pfet 4 2 16 VDD out pbias]]
+set below5 {enb pbias sense kick low ib_core tail_m tail aux_m nbias out}
+set y [expr {$top + [channel_depth [llength $below5]]}]
+lassign [amplifier_row r5 $amp_x $y $row5 $below5 {en sense out ib_core enb pbias} VDD] top right
+set amp_top $top
+
+draw_tracks
+draw_trunks
+
 # Main resistor array
 # Rtop of both branches alternates unit by unit in three rows of 59. The nulling
 # resistor starts the bottom row and Rptat sits in the middle of the middle row.
@@ -368,7 +738,7 @@ for {set row 0} {$row < 3} {incr row} {
     lappend main_rows $chains
 }
 set main_x 6.0
-set main_y 70.0
+set main_y [expr {$amp_top + 10.0}]
 set main [resistor_array $main_x $main_y 20 $main_rows \
               {RTA bottom RTB bottom RP top RZ bottom} {RTA 0 RTB 1 RP 1 RZ 0}]
 set main_right [expr {$main_x + ($main_columns + 1) * $unit_pitch + $unit_width}]
@@ -377,7 +747,7 @@ guard_ring [expr {$main_x - 3.0}] [expr {$main_y - 3.0}] [expr {$main_right + 3.
 puts "main array $main"
 
 # Output divider
-set divider_y 10.0
+set divider_y [expr {$amp_top + 10.0}]
 set rdt_x 190.0
 set rdt [resistor_array $rdt_x $divider_y 20 [list [lrepeat 22 RDT]] {RDT bottom} {RDT 0}]
 set rdt_right [expr {$rdt_x + 23 * $unit_pitch + $unit_width}]
@@ -389,7 +759,7 @@ guard_ring [expr {$rdb_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdb_right + 3
 
 # pnp array
 set pnp_x 145.0
-set pnp_y 90.0
+set pnp_y [expr {$amp_top + 40.0}]
 set pnp [pnp_array $pnp_x $pnp_y]
 set pnp_span [lindex $pnp 4]
 guard_ring [expr {$pnp_x - 2.5}] [expr {$pnp_y - 2.5}] [expr {$pnp_x + $pnp_span + 2.5}] [expr {$pnp_y + $pnp_span + 2.5}]
