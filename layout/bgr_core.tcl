@@ -331,8 +331,10 @@ proc resistor_array {x0 y0 length rows starts bands} {
     return $result
 }
 
-# Bring a chain end out of its head on metal1 and up to metal3, clear of the row
-proc escape {pad band} {
+# Bring a chain end out of its head and up to metal3, clear of the row. A pad in
+# band 1 crosses the band 0 straps on its way out, so it leaves on metal2 unless
+# a long metal2 strap runs over it.
+proc escape {pad band layer} {
     lassign $pad x y end
     set edge [expr {$band == 0 ? 0.45 : 1.71}]
     if {$end eq "bottom"} {
@@ -340,7 +342,10 @@ proc escape {pad band} {
     } else {
         set target [expr {$y + $edge + 1.2}]
     }
-    wire metal1 0.5 $x $y $x $target
+    if {$layer eq "metal2"} {
+        via_stack $x $y 2
+    }
+    wire $layer 0.5 $x $y $x $target
     via_stack $x $target 3
     return [list $x $target]
 }
@@ -713,7 +718,47 @@ lassign [amplifier_row r5 $amp_x $y $row5 $below5 {en sense out ib_core enb pbia
 set amp_top $top
 
 draw_tracks
-draw_trunks
+
+# Global band
+# Nets between the blocks run on metal3 tracks in a band above the amplifier. Each
+# block reaches down to its tracks on metal4, which crosses the arrays freely.
+set band_nets {VSS va vb ve8 fb xc x out vbg div_s}
+array set band_y {}
+array set band_span {}
+set index 0
+foreach net $band_nets {
+    set band_y($net) [expr {$amp_top + 2.0 + 1.5 * $index}]
+    incr index
+}
+set band_top [expr {$amp_top + 2.0 + 1.5 * ($index - 1)}]
+
+# Reach a net's band track from a metal3 point above it, or below it
+proc band_link {net x y} {
+    global band_y band_span
+    via34 $x $y
+    via34 $x $band_y($net)
+    wire metal4 0.8 $x $y $x $band_y($net)
+    lappend band_span($net) $x
+}
+
+proc draw_band {} {
+    global band_y band_span trunk_x
+    foreach net [array names band_span] {
+        set xs $band_span($net)
+        if {[info exists trunk_x($net)]} {
+            lappend xs $trunk_x($net)
+            via34 $trunk_x($net) $band_y($net)
+            trunk_reach $net $band_y($net)
+        }
+        wire metal3 0.6 [tcl::mathfunc::min {*}$xs] $band_y($net) [tcl::mathfunc::max {*}$xs] $band_y($net)
+    }
+}
+
+# Tie a guard ring to the VSS track from a point on its metal1
+proc ring_to_vss {x y} {
+    via_stack $x $y 3
+    band_link VSS $x $y
+}
 
 # Main resistor array
 # Rtop of both branches alternates unit by unit in three rows of 59. The nulling
@@ -737,36 +782,95 @@ for {set row 0} {$row < 3} {incr row} {
     }
     lappend main_rows $chains
 }
-set main_x 6.0
-set main_y [expr {$amp_top + 10.0}]
+set main_x 40.0
+set main_y [expr {$band_top + 7.0}]
+set main_bands {RTA 0 RTB 1 RP 1 RZ 0}
 set main [resistor_array $main_x $main_y 20 $main_rows \
-              {RTA bottom RTB bottom RP top RZ bottom} {RTA 0 RTB 1 RP 1 RZ 0}]
+              {RTA bottom RTB bottom RP top RZ bottom} $main_bands]
 set main_right [expr {$main_x + ($main_columns + 1) * $unit_pitch + $unit_width}]
 set main_top [expr {$main_y + 3 * [unit_height 20] + 2 * $row_gap}]
 guard_ring [expr {$main_x - 3.0}] [expr {$main_y - 3.0}] [expr {$main_right + 3.0}] [expr {$main_top + 3.0}]
-puts "main array $main"
+ring_to_vss [expr {$main_x - 2.6}] [expr {$main_y - 2.6}]
+
+# bring the chain ends to the band
+foreach {chain end net layer} {RTA first fb metal1 RTB first fb metal2 RZ first xc metal1
+                               RZ last x metal1 RTA last va metal1 RTB last vb metal2
+                               RP first vb metal1 RP last ve8 metal1} {
+    set pad [dict get $main $chain]
+    set pad [expr {$end eq "first" ? [lrange $pad 0 2] : [lrange $pad 3 5]}]
+    band_link $net {*}[escape $pad [dict get $main_bands $chain] $layer]
+}
+
+# pnp array
+set pnp_x [expr {$main_right + 12.0}]
+set pnp_y [expr {$main_y + 20.0}]
+lassign [pnp_array $pnp_x $pnp_y] ve8_x ve8_y va_x va_y pnp_span
+guard_ring [expr {$pnp_x - 2.5}] [expr {$pnp_y - 2.5}] [expr {$pnp_x + $pnp_span + 2.5}] [expr {$pnp_y + $pnp_span + 2.5}]
+ring_to_vss [expr {$pnp_x - 2.1}] [expr {$pnp_y - 2.1}]
+ring_to_vss [expr {$pnp_x - 2.1}] [expr {$pnp_y + $pnp_span / 2.0}]
+
+# run ve8 out below the ring on metal2 and Q1's emitter down on metal4
+set exit_y [expr {$pnp_y - 4.5}]
+wire metal2 1.0 $ve8_x $ve8_y $ve8_x $exit_y
+wire metal2 1.0 $ve8_x $exit_y [expr {$ve8_x + 3.0}] $exit_y
+via_stack [expr {$ve8_x + 3.0}] $exit_y 3
+band_link ve8 [expr {$ve8_x + 3.0}] $exit_y
+band_link va $va_x $va_y
 
 # Output divider
-set divider_y [expr {$amp_top + 10.0}]
-set rdt_x 190.0
+set divider_y [expr {$band_top + 7.0}]
+set rdt_x [expr {$pnp_x + $pnp_span + 12.0}]
 set rdt [resistor_array $rdt_x $divider_y 20 [list [lrepeat 22 RDT]] {RDT bottom} {RDT 0}]
 set rdt_right [expr {$rdt_x + 23 * $unit_pitch + $unit_width}]
 guard_ring [expr {$rdt_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdt_right + 3.0}] [expr {$divider_y + [unit_height 20] + 3.0}]
-set rdb_x 250.0
+ring_to_vss [expr {$rdt_x - 2.6}] [expr {$divider_y - 2.6}]
+set rdb_x [expr {$rdt_right + 10.0}]
 set rdb [resistor_array $rdb_x $divider_y 200 [list [lrepeat 74 RDB]] {RDB bottom} {RDB 0}]
 set rdb_right [expr {$rdb_x + 75 * $unit_pitch + $unit_width}]
 guard_ring [expr {$rdb_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdb_right + 3.0}] [expr {$divider_y + [unit_height 200] + 3.0}]
+ring_to_vss [expr {$rdb_x - 2.6}] [expr {$divider_y - 2.6}]
+foreach {block end net} {rdt first out rdt last vbg rdb first vbg rdb last div_s} {
+    set pad [dict get [set $block] [string toupper $block]]
+    set pad [expr {$end eq "first" ? [lrange $pad 0 2] : [lrange $pad 3 5]}]
+    band_link $net {*}[escape $pad 0 metal1]
+}
 
-# pnp array
-set pnp_x 145.0
-set pnp_y [expr {$amp_top + 40.0}]
-set pnp [pnp_array $pnp_x $pnp_y]
-set pnp_span [lindex $pnp 4]
-guard_ring [expr {$pnp_x - 2.5}] [expr {$pnp_y - 2.5}] [expr {$pnp_x + $pnp_span + 2.5}] [expr {$pnp_y + $pnp_span + 2.5}]
+# Miller capacitor beside the input pair, top plate to out and bottom plate to xc
+set mim_x 225.0
+set mim_y [expr {[lindex $devices(M1A) 1] + 8.0}]
+place sky130_fd_pr__cap_mim_m3_1 CC $mim_x $mim_y w 16 l 16
+set mim_centre_x [expr {$mim_x + 8.93}]
+set mim_centre_y [expr {$mim_y + 8.2}]
+
+# take the top plate straight up on metal4, because a via down here would meet the bottom plate
+set top_x [expr {$mim_centre_x - 1.0}]
+wire metal4 0.8 $top_x $mim_centre_y $top_x $band_y(out)
+via34 $top_x $band_y(out)
+lappend band_span(out) $top_x
+set bottom_x [expr {$mim_centre_x + 8.67}]
+wire metal4 0.8 $bottom_x $mim_centre_y $bottom_x $band_y(xc)
+via34 $bottom_x $band_y(xc)
+lappend band_span(xc) $bottom_x
+
+draw_band
+foreach net {VDD VSS en ib_core} {
+    trunk_reach $net [expr {$band_top + 3.0}]
+}
+draw_trunks
+
+# Ports on metal
+set port_y [expr {$band_top + 3.0}]
+foreach net {VDD VSS en ib_core} {
+    port_label $net metal4 [expr {$trunk_x($net) - 0.4}] [expr {$port_y - 1.0}] [expr {$trunk_x($net) + 0.4}] $port_y
+}
+foreach net {out fb vbg} {
+    set xs $band_span($net)
+    set left [tcl::mathfunc::min {*}$xs]
+    port_label $net metal3 [expr {$left - 0.3}] [expr {$band_y($net) - 0.3}] [expr {$left + 0.3}] [expr {$band_y($net) + 0.3}]
+}
 
 # Write the layout
 select top cell
-
 gds write bgr_core.gds
 puts "bgr_core written"
 quit -noprompt
