@@ -670,6 +670,7 @@ proc stack_link {upper lower} {
 foreach row {r1 r2} names {{MLD1 M3A M4A MLD2} {MLD3 M4B M3B MLD4}} {
     set y [expr {$top + [channel_depth 2]}]
     lassign [amplifier_row $row $amp_x $y [load_entries $names] {d1 x} {d1} VSS] top right
+    set amp_right $right
     foreach name [lrange $names 1 2] {
         stack_link ${name}1 ${name}2
         stack_link ${name}2 ${name}3
@@ -824,11 +825,14 @@ set rdt [resistor_array $rdt_x $divider_y 20 [list [lrepeat 22 RDT]] {RDT bottom
 set rdt_right [expr {$rdt_x + 23 * $unit_pitch + $unit_width}]
 guard_ring [expr {$rdt_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdt_right + 3.0}] [expr {$divider_y + [unit_height 20] + 3.0}]
 ring_to_vss [expr {$rdt_x - 2.6}] [expr {$divider_y - 2.6}]
-set rdb_x [expr {$rdt_right + 10.0}]
-set rdb [resistor_array $rdb_x $divider_y 200 [list [lrepeat 74 RDB]] {RDB bottom} {RDB 0}]
+
+# the long divider units stand beside the amplifier, with their ends at the bottom
+set rdb_x [expr {$amp_right + 12.0}]
+set rdb_y 6.0
+set rdb [resistor_array $rdb_x $rdb_y 200 [list [lrepeat 74 RDB]] {RDB bottom} {RDB 0}]
 set rdb_right [expr {$rdb_x + 75 * $unit_pitch + $unit_width}]
-guard_ring [expr {$rdb_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdb_right + 3.0}] [expr {$divider_y + [unit_height 200] + 3.0}]
-ring_to_vss [expr {$rdb_x - 2.6}] [expr {$divider_y - 2.6}]
+guard_ring [expr {$rdb_x - 3.0}] [expr {$rdb_y - 3.0}] [expr {$rdb_right + 3.0}] [expr {$rdb_y + [unit_height 200] + 3.0}]
+ring_to_vss [expr {$rdb_x - 2.6}] [expr {$rdb_y + 20.0}]
 foreach {block end net} {rdt first out rdt last vbg rdb first vbg rdb last div_s} {
     set pad [dict get [set $block] [string toupper $block]]
     set pad [expr {$end eq "first" ? [lrange $pad 0 2] : [lrange $pad 3 5]}]
