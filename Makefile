@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout test typical clean
+.PHONY: all netlists rtl layout layout-plot test typical clean
 
 all: netlists rtl layout
 
@@ -42,6 +42,11 @@ build/layout/bgr_core.gds: layout/bgr_core.tcl
 	rm -f build/layout/*.mag build/layout/bgr_core.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/bgr_core.tcl) > magic.log 2>&1 < /dev/null
 	@grep -q "^bgr_core written" build/layout/magic.log || { tail -20 build/layout/magic.log; echo "magic wrote no layout for bgr_core"; exit 1; }
+
+# picture of the drawn core, with the klayout module of $(PYTHON_EXE)
+layout-plot: build/layout/bgr_core.gds scripts/plot_layout.py
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bgr_core.gds doc/plots/bgr_core_layout.png --cell bgr_core --width 1100
 
 clean:
 	rm -rf build
