@@ -359,7 +359,11 @@ array set devices {}
 
 proc mos {name model x y w l nf} {
     global devices
-    place $model $name $x $y w $w l $l nf $nf guard 1 topc 1 botc 0 \
+
+    # cover a tenth of a long gate with its contact, because a contact bar along the
+    # whole 20 um gate loads the mirror node with several femtofarads a device
+    set cover [expr {$l >= 10 ? 10 : 100}]
+    place $model $name $x $y w $w l $l nf $nf guard 1 topc 1 botc 0 polycov $cover \
         viagb 0 viagt 0 viagl 0 viagr 0
     set def [instance list celldef $name]
     lassign [cellname list property $def FIXED_BBOX] x0 y0 x1 y1
@@ -480,13 +484,23 @@ set track_pitch 1.2
 array set track_y {}
 array set track_span {}
 array set trunk_span {}
-set trunk_nets {VSS VDD en enb kick low sense nbias pbias out x d1 tail va vb ib_core div_s}
+set trunk_nets {VSS VDD en enb kick low sense nbias pbias ib_core div_s}
 array set trunk_x {}
 set index 0
 foreach net $trunk_nets {
     set trunk_x($net) [expr {4.0 + 1.6 * $index}]
     incr index
 }
+
+# Keep the trunks of the first stage over the middle of the input pair, and the
+# output's near the middle of its loads, so that their tracks stay short. They sit
+# clear of the metal4 that comes down from the arrays.
+set index 0
+foreach net {va d1 tail x vb} {
+    set trunk_x($net) [expr {96.0 + 1.6 * $index}]
+    incr index
+}
+set trunk_x(out) 88.0
 
 proc via23 {x y} {
     paint_rect metal2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
@@ -636,7 +650,7 @@ set row0 [list \
     [list M5 $nfet 2 2 8 VSS out x]]
 set below0 {div_s enb x kick_s kick low sense nbias pbias out}
 set y [expr {2.0 + [channel_depth [llength $below0]]}]
-lassign [amplifier_row r0 $amp_x $y $row0 $below0 {en enb kick low sense out x nbias} VSS] top right
+lassign [amplifier_row r0 $amp_x $y $row0 $below0 {en out enb kick low sense x nbias} VSS] top right
 
 # Mirror load, a common-centroid quad of three-device stacks with dummy stacks at the row ends
 proc load_entries {names} {
@@ -668,8 +682,8 @@ proc stack_link {upper lower} {
 }
 
 foreach row {r1 r2} names {{MLD1 M3A M4A MLD2} {MLD3 M4B M3B MLD4}} {
-    set y [expr {$top + [channel_depth 2]}]
-    lassign [amplifier_row $row $amp_x $y [load_entries $names] {d1 x} {d1} VSS] top right
+    set y [expr {$top + [channel_depth 3]}]
+    lassign [amplifier_row $row $amp_x $y [load_entries $names] {d1 gap x} {d1} VSS] top right
     set amp_right $right
     foreach name [lrange $names 1 2] {
         stack_link ${name}1 ${name}2
@@ -695,7 +709,7 @@ proc pair_entries {names} {
 
 foreach row {r3 r4} names {{MPD1 M1A M2A M2B M1B MPD2} {MPD3 M2C M1C M1D M2D MPD4}} {
     set y [expr {$top + [channel_depth 3]}]
-    lassign [amplifier_row $row $amp_x $y [pair_entries $names] {tail d1 x} {va vb} VDD] top right
+    lassign [amplifier_row $row $amp_x $y [pair_entries $names] {d1 tail x} {va vb} VDD] top right
 }
 
 # Bias mirrors, switches and the output stage
@@ -723,7 +737,7 @@ draw_tracks
 # Global band
 # Nets between the blocks run on metal3 tracks in a band above the amplifier. Each
 # block reaches down to its tracks on metal4, which crosses the arrays freely.
-set band_nets {VSS va vb ve8 fb xc x out vbg div_s}
+set band_nets {x VSS va ve8 vb fb xc div_s out vbg}
 array set band_y {}
 array set band_span {}
 set index 0
