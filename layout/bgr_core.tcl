@@ -709,27 +709,27 @@ proc pair_entries {names} {
 
 foreach row {r3 r4} names {{MPD1 M1A M2A M2B M1B MPD2} {MPD3 M2C M1C M1D M2D MPD4}} {
     set y [expr {$top + [channel_depth 3]}]
-    lassign [amplifier_row $row $amp_x $y [pair_entries $names] {d1 tail x} {va vb} VDD] top right
+    lassign [amplifier_row $row $amp_x $y [pair_entries $names] {x d1 tail} {va vb} VDD] top right
 }
 
 # Bias mirrors, switches and the output stage
 set row5 [list \
-    [list MENP $pfet 1 0.15 1 VDD enb en] \
-    [list MPOFF $pfet 0.42 1 1 VDD pbias en] \
-    [list MSOFF $pfet 0.42 1 1 VDD sense en] \
-    [list MKP $pfet 0.42 1 1 VDD kick sense] \
     [list MLP $pfet 0.42 6 1 VDD low out] \
+    [list MKP $pfet 0.42 1 1 VDD kick sense] \
+    [list MSOFF $pfet 0.42 1 1 VDD sense en] \
+    [list MPOFF $pfet 0.42 1 1 VDD pbias en] \
+    [list MENP $pfet 1 0.15 1 VDD enb en] \
+    [list M6 $pfet 4 2 16 VDD out pbias] \
+    [list MSC $pfet 4 2 2 VDD sense pbias] \
+    [list MPL0 $pfet 4 2 1 VDD pbias pbias] \
+    [list MSA $pfet 2 0.5 1 aux_m nbias enb] \
+    [list MBA $pfet 1 1 20 VDD aux_m ib_core] \
     [list MB0 $pfet 1 1 1 VDD ib_core ib_core] \
     [list MBT $pfet 1 1 80 VDD tail_m ib_core] \
-    [list MST $pfet 2 0.5 1 tail_m tail enb] \
-    [list MBA $pfet 1 1 20 VDD aux_m ib_core] \
-    [list MSA $pfet 2 0.5 1 aux_m nbias enb] \
-    [list MPL0 $pfet 4 2 1 VDD pbias pbias] \
-    [list MSC $pfet 4 2 2 VDD sense pbias] \
-    [list M6 $pfet 4 2 16 VDD out pbias]]
-set below5 {enb pbias sense kick low ib_core tail_m tail aux_m nbias out}
+    [list MST $pfet 2 0.5 1 tail_m tail enb]]
+set below5 {out sense kick low pbias tail_m tail aux_m nbias ib_core enb}
 set y [expr {$top + [channel_depth [llength $below5]]}]
-lassign [amplifier_row r5 $amp_x $y $row5 $below5 {en sense out ib_core enb pbias} VDD] top right
+lassign [amplifier_row r5 $amp_x $y $row5 $below5 {out en sense enb pbias ib_core} VDD] top right
 set amp_top $top
 
 draw_tracks
@@ -854,7 +854,7 @@ foreach {block end net} {rdt first out rdt last vbg rdb first vbg rdb last div_s
 }
 
 # Miller capacitor beside the input pair, top plate to out and bottom plate to xc
-set mim_x 225.0
+set mim_x 170.0
 set mim_y [expr {[lindex $devices(M1A) 1] + 8.0}]
 place sky130_fd_pr__cap_mim_m3_1 CC $mim_x $mim_y w 16 l 16
 set mim_centre_x [expr {$mim_x + 8.93}]
@@ -871,15 +871,15 @@ via34 $bottom_x $band_y(xc)
 lappend band_span(xc) $bottom_x
 
 draw_band
-foreach net {VDD VSS en ib_core} {
-    trunk_reach $net [expr {$band_top + 3.0}]
-}
 draw_trunks
 
 # Ports on metal
-set port_y [expr {$band_top + 3.0}]
+# Label the supplies and inputs on their trunks where they already end. ib_core must
+# never cross the band, because the 5 nA diode leaves it at megohms and a few
+# femtofarads from out or div_s cost degrees of phase margin.
 foreach net {VDD VSS en ib_core} {
-    port_label $net metal4 [expr {$trunk_x($net) - 0.4}] [expr {$port_y - 1.0}] [expr {$trunk_x($net) + 0.4}] $port_y
+    set port_y [tcl::mathfunc::max {*}$trunk_span($net)]
+    port_label $net metal4 [expr {$trunk_x($net) - 0.4}] [expr {$port_y - 0.4}] [expr {$trunk_x($net) + 0.4}] [expr {$port_y + 0.4}]
 }
 foreach net {out fb vbg} {
     set xs $band_span($net)
