@@ -629,6 +629,7 @@ proc channel_depth {count} {
 }
 
 # Amplifier
+puts "drawing the amplifier"
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set lvt sky130_fd_pr__pfet_01v8_lvt
@@ -683,6 +684,7 @@ proc stack_link {upper lower} {
 
 foreach row {r1 r2} names {{MLD1 M3A M4A MLD2} {MLD3 M4B M3B MLD4}} {
     set y [expr {$top + [channel_depth 3]}]
+    # leave an empty track between d1 and x
     lassign [amplifier_row $row $amp_x $y [load_entries $names] {d1 gap x} {d1} VSS] top right
     set amp_right $right
     foreach name [lrange $names 1 2] {
@@ -727,6 +729,8 @@ set row5 [list \
     [list MB0 $pfet 1 1 1 VDD ib_core ib_core] \
     [list MBT $pfet 1 1 80 VDD tail_m ib_core] \
     [list MST $pfet 2 0.5 1 tail_m tail enb]]
+# Keep ib_core's tracks away from out and x. The 5 nA diode leaves ib_core at
+# megohms, and 4 fF between ib_core and out cost about 2 degrees of phase margin at ff.
 set below5 {out sense kick low pbias tail_m tail aux_m nbias ib_core enb}
 set y [expr {$top + [channel_depth [llength $below5]]}]
 lassign [amplifier_row r5 $amp_x $y $row5 $below5 {out en sense enb pbias ib_core} VDD] top right
@@ -737,6 +741,7 @@ draw_tracks
 # Global band
 # Nets between the blocks run on metal3 tracks in a band above the amplifier. Each
 # block reaches down to its tracks on metal4, which crosses the arrays freely.
+puts "routing the band between the blocks"
 set band_nets {x VSS va ve8 vb fb xc div_s out vbg}
 array set band_y {}
 array set band_span {}
@@ -780,6 +785,7 @@ proc ring_to_vss {x y} {
 # resistor starts the bottom row and Rptat sits in the middle of the middle row.
 # The Rtop chains step between rows at the row ends, so the top row swaps the
 # column parity to give each chain 83 units.
+puts "drawing the main resistor array"
 set main_columns 59
 set main_rows {}
 for {set row 0} {$row < 3} {incr row} {
@@ -817,6 +823,7 @@ foreach {chain end net layer} {RTA first fb metal1 RTB first fb metal2 RZ first 
 }
 
 # pnp array
+puts "drawing the pnp array"
 set pnp_x [expr {$main_right + 12.0}]
 set pnp_y [expr {$main_y + 20.0}]
 lassign [pnp_array $pnp_x $pnp_y] ve8_x ve8_y va_x va_y pnp_span
@@ -833,6 +840,7 @@ band_link ve8 [expr {$ve8_x + 3.0}] $exit_y
 band_link va $va_x $va_y
 
 # Output divider
+puts "drawing the output divider"
 set divider_y [expr {$band_top + 7.0}]
 set rdt_x [expr {$pnp_x + $pnp_span + 12.0}]
 set rdt [resistor_array $rdt_x $divider_y 20 [list [lrepeat 22 RDT]] {RDT bottom} {RDT 0}]
@@ -854,6 +862,7 @@ foreach {block end net} {rdt first out rdt last vbg rdb first vbg rdb last div_s
 }
 
 # Miller capacitor beside the input pair, top plate to out and bottom plate to xc
+puts "placing the Miller capacitor"
 set mim_x 170.0
 set mim_y [expr {[lindex $devices(M1A) 1] + 8.0}]
 place sky130_fd_pr__cap_mim_m3_1 CC $mim_x $mim_y w 16 l 16
@@ -874,9 +883,8 @@ draw_band
 draw_trunks
 
 # Ports on metal
-# Label the supplies and inputs on their trunks where they already end. ib_core must
-# never cross the band, because the 5 nA diode leaves it at megohms and a few
-# femtofarads from out or div_s cost degrees of phase margin.
+# Label the supplies and inputs where their trunks already end, so that no trunk is
+# stretched across the band.
 foreach net {VDD VSS en ib_core} {
     set port_y [tcl::mathfunc::max {*}$trunk_span($net)]
     port_label $net metal4 [expr {$trunk_x($net) - 0.4}] [expr {$port_y - 0.4}] [expr {$trunk_x($net) + 0.4}] [expr {$port_y + 0.4}]
