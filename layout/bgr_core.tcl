@@ -863,18 +863,23 @@ foreach {block end net} {rdt first out rdt last vbg rdb first vbg rdb last div_s
 
 # Miller capacitor beside the input pair, top plate to out and bottom plate to xc
 puts "placing the Miller capacitor"
+set mim_size 16
 set mim_x 170.0
-set mim_y [expr {[lindex $devices(M1A) 1] + 8.0}]
-place sky130_fd_pr__cap_mim_m3_1 CC $mim_x $mim_y w 16 l 16
-set mim_centre_x [expr {$mim_x + 8.93}]
-set mim_centre_y [expr {$mim_y + 8.2}]
+set mim_y [expr {[lindex $devices(M1A) 1] + 4.0}]
+place sky130_fd_pr__cap_mim_m3_1 CC $mim_x $mim_y w $mim_size l $mim_size
+lassign [cellname list property [instance list celldef CC] FIXED_BBOX] x0 y0 x1 y1
+set mim_centre_x [expr {$mim_x - $x0 / 200.0}]
+set mim_centre_y [expr {$mim_y - $y0 / 200.0}]
+
+# the generator's strip of bottom-plate vias lies 1.2 um beyond the outline
+set strip_x [expr {$mim_centre_x + $x1 / 200.0 + 1.2}]
 
 # take the top plate straight up on metal4, because a via down here would meet the bottom plate
 set top_x [expr {$mim_centre_x - 1.0}]
 wire metal4 0.8 $top_x $mim_centre_y $top_x $band_y(out)
 via34 $top_x $band_y(out)
 lappend band_span(out) $top_x
-set bottom_x [expr {$mim_centre_x + 8.67}]
+set bottom_x $strip_x
 wire metal4 0.8 $bottom_x $mim_centre_y $bottom_x $band_y(xc)
 via34 $bottom_x $band_y(xc)
 lappend band_span(xc) $bottom_x
