@@ -484,7 +484,7 @@ set track_pitch 1.2
 array set track_y {}
 array set track_span {}
 array set trunk_span {}
-set trunk_nets {VSS VDD en enb kick low sense nbias pbias ib_core div_s}
+set trunk_nets {VSS VDD en enb kick low sense nbias pbias ib_core div_s ab}
 array set trunk_x {}
 set index 0
 foreach net $trunk_nets {
@@ -601,13 +601,14 @@ proc mos_wire {name source drain gate below above} {
 # above it and wire every device. Each entry is name model w l nf source drain gate.
 # Returns the top of the channel above.
 proc amplifier_row {row x y entries below_nets above_nets supply} {
-    global devices drain_drop
+    global devices drain_drop amp_right
     channel ${row}_sd [expr {$y - $drain_drop - 1.2}] -1 $below_nets
     set placed {}
     foreach entry $entries {
         lappend placed [lrange $entry 0 4]
     }
     lassign [mos_row $x $y $placed] right tallest
+    set amp_right [expr {max($amp_right, $right)}]
     rail_to_trunk $y $supply $x
 
     # merge the wells of a pfet row into one
@@ -634,6 +635,7 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set lvt sky130_fd_pr__pfet_01v8_lvt
 set amp_x 36.0
+set amp_right 0
 
 # bias, start-up and second-stage nfets
 set row0 [list \
@@ -643,30 +645,34 @@ set row0 [list \
     [list MKICK $nfet 0.42 1 1 kick_s x kick] \
     [list MKG $nfet 0.42 1 1 VSS kick_s low] \
     [list MKN $nfet 0.42 1 1 VSS kick sense] \
-    [list MLN $nfet 1 1 1 VSS low out] \
+    [list MLN $nfet 1 1 1 low_s low out] \
+    [list MLEN $nfet 2 0.5 1 VSS low_s en] \
     [list MSN $nfet 2 2 1 VSS sense x] \
-    [list MSR $nfet 2 4 1 VSS sense nbias] \
-    [list MNB0 $nfet 2 2 1 VSS nbias nbias] \
-    [list MNB1 $nfet 2.5 2 2 VSS pbias nbias] \
-    [list M5 $nfet 2 2 8 VSS out x]]
-set below0 {div_s enb x kick_s kick low sense nbias pbias out}
+    [list MSR $nfet 2 2 1 VSS sense nbias] \
+    [list MNB0 $nfet 2 2 2 VSS nbias nbias] \
+    [list MNB1 $nfet 2 2 7 VSS pbias nbias] \
+    [list M5 $nfet 2 2 8 VSS out x] \
+    [list MAB1 $nfet 2 2 1 VSS ab x]]
+set below0 {div_s enb x kick_s kick low low_s sense nbias pbias out ab}
 set y [expr {2.0 + [channel_depth [llength $below0]]}]
 lassign [amplifier_row r0 $amp_x $y $row0 $below0 {en out enb kick low sense x nbias} VSS] top right
 
-# Mirror load, a common-centroid quad of three-device stacks with dummy stacks at the row ends
+# Mirror load, a common-centroid quad of series stacks with dummy stacks at the row ends
+set load_width 1
+set load_stack 4
+
 proc load_entries {names} {
-    global nfet
+    global nfet load_width load_stack
     set entries {}
     foreach name $names {
-        if {[string match MLD* $name]} {
-            foreach index {1 2 3} {
-                lappend entries [list ${name}_$index $nfet 2 20 1 VSS VSS VSS]
+        for {set index 1} {$index <= $load_stack} {incr index} {
+            if {[string match MLD* $name]} {
+                lappend entries [list ${name}_$index $nfet $load_width 20 1 VSS VSS VSS]
+                continue
             }
-        } else {
-            set drain [expr {[string match M3* $name] ? "d1" : "x"}]
-            lappend entries [list ${name}1 $nfet 2 20 1 $drain "" d1]
-            lappend entries [list ${name}2 $nfet 2 20 1 "" "" d1]
-            lappend entries [list ${name}3 $nfet 2 20 1 "" VSS d1]
+            set source [expr {$index == 1 ? ([string match M3* $name] ? "d1" : "x") : ""}]
+            set drain [expr {$index == $load_stack ? "VSS" : ""}]
+            lappend entries [list ${name}$index $nfet $load_width 20 1 $source $drain d1]
         }
     }
     return $entries
@@ -686,10 +692,10 @@ foreach row {r1 r2} names {{MLD1 M3A M4A MLD2} {MLD3 M4B M3B MLD4}} {
     set y [expr {$top + [channel_depth 3]}]
     # leave an empty track between d1 and x
     lassign [amplifier_row $row $amp_x $y [load_entries $names] {d1 gap x} {d1} VSS] top right
-    set amp_right $right
     foreach name [lrange $names 1 2] {
-        stack_link ${name}1 ${name}2
-        stack_link ${name}2 ${name}3
+        for {set index 1} {$index < $load_stack} {incr index} {
+            stack_link $name$index $name[expr {$index + 1}]
+        }
     }
 }
 
@@ -721,19 +727,27 @@ set row5 [list \
     [list MSOFF $pfet 0.42 1 1 VDD sense en] \
     [list MPOFF $pfet 0.42 1 1 VDD pbias en] \
     [list MENP $pfet 1 0.15 1 VDD enb en] \
-    [list M6 $pfet 4 2 16 VDD out pbias] \
-    [list MSC $pfet 4 2 2 VDD sense pbias] \
-    [list MPL0 $pfet 4 2 1 VDD pbias pbias] \
+    [list M6 $pfet 2 1.5 32 VDD out pbias] \
+    [list MSC $pfet 2 1.5 4 VDD sense pbias] \
+    [list MPL0 $pfet 2 1.5 2 VDD pbias pbias] \
+    [list MAB3 $pfet 2 1.5 3 VDD pbias ab] \
+    [list MAB2 $pfet 2 1.5 1 VDD ab ab] \
     [list MSA $pfet 2 0.5 1 aux_m nbias enb] \
-    [list MBA $pfet 1 1 20 VDD aux_m ib_core] \
-    [list MB0 $pfet 1 1 1 VDD ib_core ib_core] \
-    [list MBT $pfet 1 1 80 VDD tail_m ib_core] \
+    [list MBA $pfet 1.5 1.5 5 VDD aux_m ib_core] \
+    [list MB0A $pfet 1.5 1.5 1 VDD "" ib_core] \
+    [list MB0B $pfet 1.5 1.5 1 "" "" ib_core] \
+    [list MB0C $pfet 1.5 1.5 1 "" "" ib_core] \
+    [list MB0D $pfet 1.5 1.5 1 "" ib_core ib_core] \
+    [list MBT $pfet 1.5 1.5 26 VDD tail_m ib_core] \
     [list MST $pfet 2 0.5 1 tail_m tail enb]]
 # Keep ib_core's tracks away from out and x. The 5 nA diode leaves ib_core at
 # megohms, and 4 fF between ib_core and out cost about 2 degrees of phase margin at ff.
-set below5 {out sense kick low pbias tail_m tail aux_m nbias ib_core enb}
+set below5 {out sense kick low pbias ab tail_m tail aux_m nbias ib_core enb}
 set y [expr {$top + [channel_depth [llength $below5]]}]
-lassign [amplifier_row r5 $amp_x $y $row5 $below5 {out en sense enb pbias ib_core} VDD] top right
+lassign [amplifier_row r5 $amp_x $y $row5 $below5 {out en ab sense enb pbias ib_core} VDD] top right
+foreach {upper lower} {MB0A MB0B MB0B MB0C MB0C MB0D} {
+    stack_link $upper $lower
+}
 set amp_top $top
 
 draw_tracks
@@ -843,16 +857,18 @@ band_link va $va_x $va_y
 puts "drawing the output divider"
 set divider_y [expr {$band_top + 7.0}]
 set rdt_x [expr {$pnp_x + $pnp_span + 12.0}]
-set rdt [resistor_array $rdt_x $divider_y 20 [list [lrepeat 22 RDT]] {RDT bottom} {RDT 0}]
-set rdt_right [expr {$rdt_x + 23 * $unit_pitch + $unit_width}]
+set rdt_units 17
+set rdt [resistor_array $rdt_x $divider_y 20 [list [lrepeat $rdt_units RDT]] {RDT bottom} {RDT 0}]
+set rdt_right [expr {$rdt_x + ($rdt_units + 1) * $unit_pitch + $unit_width}]
 guard_ring [expr {$rdt_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdt_right + 3.0}] [expr {$divider_y + [unit_height 20] + 3.0}]
 ring_to_vss [expr {$rdt_x - 2.6}] [expr {$divider_y - 2.6}]
 
 # the long divider units stand beside the amplifier, with their ends at the bottom
 set rdb_x [expr {$amp_right + 12.0}]
 set rdb_y 6.0
-set rdb [resistor_array $rdb_x $rdb_y 200 [list [lrepeat 74 RDB]] {RDB bottom} {RDB 0}]
-set rdb_right [expr {$rdb_x + 75 * $unit_pitch + $unit_width}]
+set rdb_units 74
+set rdb [resistor_array $rdb_x $rdb_y 200 [list [lrepeat $rdb_units RDB]] {RDB bottom} {RDB 0}]
+set rdb_right [expr {$rdb_x + ($rdb_units + 1) * $unit_pitch + $unit_width}]
 guard_ring [expr {$rdb_x - 3.0}] [expr {$rdb_y - 3.0}] [expr {$rdb_right + 3.0}] [expr {$rdb_y + [unit_height 200] + 3.0}]
 ring_to_vss [expr {$rdb_x - 2.6}] [expr {$rdb_y + 20.0}]
 foreach {block end net} {rdt first out rdt last vbg rdb first vbg rdb last div_s} {
@@ -863,8 +879,8 @@ foreach {block end net} {rdt first out rdt last vbg rdb first vbg rdb last div_s
 
 # Miller capacitor beside the input pair, top plate to out and bottom plate to xc
 puts "placing the Miller capacitor"
-set mim_size 16
-set mim_x 170.0
+set mim_size 20
+set mim_x 173.0
 set mim_y [expr {[lindex $devices(M1A) 1] + 4.0}]
 place sky130_fd_pr__cap_mim_m3_1 CC $mim_x $mim_y w $mim_size l $mim_size
 lassign [cellname list property [instance list celldef CC] FIXED_BBOX] x0 y0 x1 y1
