@@ -36,11 +36,10 @@ PAIR_SPLIT = 4
 # Mirror load: each side as LOAD_SPLIT equal instances, each a series stack of
 # LOAD_STACK devices, drawn as a common-centroid quad in two rows with a dummy
 # stack at each row end (every terminal on VSS).
-LOAD_WIDTH = 2
+LOAD_WIDTH = 1
 LOAD_LENGTH = 20
-LOAD_STACK = 3
+LOAD_STACK = 4
 LOAD_SPLIT = 2
-TAIL_FINGERS = 80
 
 PORTS = [
     ('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'en'), ('iopin', 'ib_core'),
@@ -53,19 +52,60 @@ ENABLE = [
     nfet('MENN', 'enb', 'en', 'VSS', 'VSS', 0.5, 0.15, 'logic inverter'),
 ]
 
+# Ratios are set by repeated single-finger units, never by nf or total width, because
+# the kit's models are binned by total width and a multi-finger device extracts as
+# separate fingers.
+BIAS_P = (1.5, 1.5)
+BIAS_N = (2, 2)
+OUTPUT_P = (2, 1.5)
+OUTPUT_N = (2, 2)
+
+
+def units(kind, prefix, count, drain, gate, source, body, size, reason):
+    make = pfet if kind == 'p' else nfet
+    if count == 1:
+        return [make(prefix, drain, gate, source, body, size[0], size[1], reason)]
+    return [make('%s_%d' % (prefix, index + 1), drain, gate, source, body, size[0], size[1],
+                 reason if index == 0 else 'unit of %s' % prefix)
+            for index in range(count)]
+
+
 # Keep the gate line of the tail mirror small, because the 5 nA reference recharges
 # it after every wake and its time constant adds directly to the settling time.
-BIAS = [
-    pfet('MB0', 'ib_core', 'ib_core', 'VDD', 'VDD', 1, 1, 'always-on diode for the 5 nA ib_core sink'),
-    pfet('MBT', 'tail_m', 'ib_core', 'VDD', 'VDD', TAIL_FINGERS, 1,
-         'x%d of ib_core, %.1f uA tail, fingers as wide as MB0' % (TAIL_FINGERS, TAIL_FINGERS / 200),
-         fingers=TAIL_FINGERS),
+# The diode is a series stack of units, so that each mirror unit carries BIAS_STACK
+# times ib_core and the line holds few units, while the diode's own mismatch falls
+# with its larger gate area.
+BIAS_STACK = 4
+TAIL_UNITS = 26
+AUX_UNITS = 5
+
+
+def bias_diode():
+    nets = ['VDD'] + ['mb0_%d' % index for index in range(1, BIAS_STACK)] + ['ib_core']
+    return [pfet('MB0%s' % 'ABCDEFGHIJ'[index], nets[index + 1], 'ib_core', nets[index], 'VDD',
+                 BIAS_P[0], BIAS_P[1],
+                 'always-on diode for the 5 nA ib_core sink, stack of %d units' % BIAS_STACK
+                 if index == 0 else 'diode stack member')
+            for index in range(BIAS_STACK)]
+
+
+# pbias sets the most that M6 can source. M6 carries the load plus the M5 current,
+# and the copy of M5 through MAB1 to MAB3 takes current away from the load diode, so
+# the M5 current stays a fraction of the surplus and the two output devices act push-pull.
+OUTPUT_UNITS = 32
+LOAD_DIODE_UNITS = 2
+PUSH_UNITS = 3
+SINK_UNITS = 8
+
+BIAS = bias_diode() + units('p', 'MBT', TAIL_UNITS, 'tail_m', 'ib_core', 'VDD', 'VDD', BIAS_P,
+                            'x%d units, about %.2f uA tail' % (TAIL_UNITS, TAIL_UNITS * BIAS_STACK * 5.2e-3)) + [
     pfet('MST', 'tail', 'enb', 'tail_m', 'VDD', 2, 0.5, 'en switch in the tail branch, small drop'),
-    pfet('MBA', 'aux_m', 'ib_core', 'VDD', 'VDD', 20, 1, 'x20 of ib_core, 0.1 uA', fingers=20),
+] + units('p', 'MBA', AUX_UNITS, 'aux_m', 'ib_core', 'VDD', 'VDD', BIAS_P,
+          'x%d units, about %.2f uA' % (AUX_UNITS, AUX_UNITS * BIAS_STACK * 5.2e-3)) + [
     pfet('MSA', 'nbias', 'enb', 'aux_m', 'VDD', 2, 0.5, 'en switch in the load bias branch'),
-    nfet('MNB0', 'nbias', 'nbias', 'VSS', 'VSS', 2, 2, 'local diode, recharged at 0.1 uA each wake'),
-    nfet('MNB1', 'pbias', 'nbias', 'VSS', 'VSS', 5, 2, 'x2.5, 0.25 uA into the load diode', fingers=2),
-    pfet('MPL0', 'pbias', 'pbias', 'VDD', 'VDD', 4, 2, 'load diode at 0.25 uA'),
+] + units('n', 'MNB0', 2, 'nbias', 'nbias', 'VSS', 'VSS', BIAS_N, 'local diode, recharged each wake') \
+  + units('n', 'MNB1', 7, 'pbias', 'nbias', 'VSS', 'VSS', BIAS_N, 'x3.5 into the load diode') \
+  + units('p', 'MPL0', LOAD_DIODE_UNITS, 'pbias', 'pbias', 'VDD', 'VDD', OUTPUT_P, 'load diode of M6') + [
     pfet('MPOFF', 'pbias', 'en', 'VDD', 'VDD', 0.42, 1, 'holds M6 off in sleep, no subthreshold leak into out'),
 ]
 
@@ -117,11 +157,15 @@ def load_stack(name):
             for index, reason in enumerate(reasons)]
 
 
-SECOND_STAGE = [
-    nfet('M5', 'out', 'x', 'VSS', 'VSS', 16, 2, 'about 1 uA, small gate so that x slews fast', fingers=8),
-    pfet('M6', 'out', 'pbias', 'VDD', 'VDD', 64, 2,
-         'x16 of load diode, 4 uA, margin for bias mismatch over 2.3 uA of load', fingers=16),
-    mim('CC', 'out', 'xc', 16, 16, 'Miller cap, 0.5 pF'),
+SECOND_STAGE = units('n', 'M5', SINK_UNITS, 'out', 'x', 'VSS', 'VSS', OUTPUT_N,
+                     'sinks the surplus of M6, small gate so that x slews fast') \
+    + units('p', 'M6', OUTPUT_UNITS, 'out', 'pbias', 'VDD', 'VDD', OUTPUT_P,
+            'x%g of the load diode' % (OUTPUT_UNITS / LOAD_DIODE_UNITS)) + [
+    nfet('MAB1', 'ab', 'x', 'VSS', 'VSS', OUTPUT_N[0], OUTPUT_N[1], '1/%d copy of M5' % SINK_UNITS),
+    pfet('MAB2', 'ab', 'ab', 'VDD', 'VDD', OUTPUT_P[0], OUTPUT_P[1], 'diode of the M5 copy'),
+] + units('p', 'MAB3', PUSH_UNITS, 'pbias', 'ab', 'VDD', 'VDD', OUTPUT_P,
+          'x%d into pbias, pushes M6 back as M5 rises' % PUSH_UNITS) + [
+    mim('CC', 'out', 'xc', 20, 20, 'Miller cap, about 0.8 pF'),
     nfet('MXOFF', 'x', 'enb', 'VSS', 'VSS', 0.42, 1, 'holds the second stage off in sleep'),
 ]
 
@@ -130,18 +174,17 @@ SECOND_STAGE = [
 # gate low, because an injection into the first stage leaks through the input pair
 # when both inputs sit at 0 V. The kick is gated by out being low, so that a slew
 # after an overshoot, which also starves out of current, never fires it.
-START = [
-    pfet('MSC', 'sense', 'pbias', 'VDD', 'VDD', 8, 2, '1/8 copy of M6', fingers=2),
-    nfet('MSN', 'sense', 'x', 'VSS', 'VSS', 2, 2,
-         '1/8 copy of M5, same finger width so that the copy holds at every corner'),
-    nfet('MSR', 'sense', 'nbias', 'VSS', 'VSS', 2, 4, 'half of MNB0, trips below about 0.4 uA of out current'),
+START = units('p', 'MSC', OUTPUT_UNITS // 8, 'sense', 'pbias', 'VDD', 'VDD', OUTPUT_P, '1/8 copy of M6') + [
+    nfet('MSN', 'sense', 'x', 'VSS', 'VSS', OUTPUT_N[0], OUTPUT_N[1], '1/%d copy of M5' % SINK_UNITS),
+    nfet('MSR', 'sense', 'nbias', 'VSS', 'VSS', BIAS_N[0], BIAS_N[1], 'half of MNB0, trips below about 0.4 uA of out current'),
     pfet('MSOFF', 'sense', 'en', 'VDD', 'VDD', 0.42, 1, 'holds the start-up off in sleep'),
     pfet('MKP', 'kick', 'sense', 'VDD', 'VDD', 0.42, 1, 'inverter, off while sense is high'),
     nfet('MKN', 'kick', 'sense', 'VSS', 'VSS', 0.42, 1, 'inverter'),
     nfet('MKICK', 'x', 'kick', 'kick_s', 'VSS', 0.42, 1, 'overrides the 0.2 uA of M2, M6 then lifts out'),
     nfet('MKG', 'kick_s', 'low', 'VSS', 'VSS', 0.42, 1, 'series gate of the kick'),
     pfet('MLP', 'low', 'out', 'VDD', 'VDD', 0.42, 6, 'out inverter, weak pull-up for a trip near 0.6 V'),
-    nfet('MLN', 'low', 'out', 'VSS', 'VSS', 1, 1, 'out inverter'),
+    nfet('MLN', 'low', 'out', 'low_s', 'VSS', 1, 1, 'out inverter'),
+    nfet('MLEN', 'low_s', 'en', 'VSS', 'VSS', 2, 0.5, 'opens the out inverter in sleep, where out floats near 0.45 V'),
 ]
 
 # pnp array, 5 x 5 as drawn: Q1 in the middle, Q2 to Q9 around it, a ring of
