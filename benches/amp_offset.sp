@@ -22,8 +22,28 @@ XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29
 * The amplifier is not a cell of its own, so its offset is read across its
 * inputs (va, vb) in the closed core. The figure also holds the small
 * systematic error of the finite loop gain, which is the same in every sample.
+* Start from the powered-up state
+.include benches/core_state.inc
+
 .control
+alterparam state_temp = $temp
+reset
+
+* Solve by Newton from the nodesets alone
+* The reset restores the stepping counts, so optran must follow it.
+optran 1 0 0 0 0 0
 op
+
+* Stop on a failed operating point, because no fallback may replace it
+set op_done = 0
+if length(v(vref)) > 0
+  set op_done = 1
+end
+if $op_done = 0
+  echo "Error: no operating point from the powered-up state; gmin stepping, source stepping and the transient op are off"
+  quit 1
+end
+
 let vos_mv = (v(xdut.va) - v(xdut.vb)) * 1000
 echo "vos_mv = $&vos_mv"
 .endc

@@ -19,8 +19,28 @@ XMosc ib_osc ib_osc VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29
 XMfast ib_fast ib_fast VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
+* Start from the powered-up state
+.include benches/core_state.inc
+
 .control
+alterparam state_temp = $temp
+reset
+
+* Solve by Newton from the nodesets alone
+* The reset restores the stepping counts, so optran must follow it.
+optran 1 0 0 0 0 0
 op
+
+* Stop on a failed operating point, because no fallback may replace it
+set op_done = 0
+if length(v(vref)) > 0
+  set op_done = 1
+end
+if $op_done = 0
+  echo "Error: no operating point from the powered-up state; gmin stepping, source stepping and the transient op are off"
+  quit 1
+end
+
 let vref_v = v(vref)
 let vbg_v = v(vbg)
 let out_v = v(out)

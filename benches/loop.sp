@@ -23,8 +23,28 @@ XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29
 Vprobe fb out 0 ac 1
 Iprobe 0 fb 0 ac 0
 
+* Start from the powered-up state
+.include benches/core_state.inc
+
 .control
 save out fb vprobe#branch
+alterparam state_temp = $temp
+reset
+
+* Solve by Newton from the nodesets alone
+* The reset restores the stepping counts, so optran must follow it.
+optran 1 0 0 0 0 0
+op
+
+* Stop on a failed operating point, because no fallback may replace it
+set op_done = 0
+if length(v(out)) > 0
+  set op_done = 1
+end
+if $op_done = 0
+  echo "Error: no operating point from the powered-up state; gmin stepping, source stepping and the transient op are off"
+  quit 1
+end
 
 * Inject a series voltage
 ac dec 40 10 100meg

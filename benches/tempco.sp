@@ -19,11 +19,28 @@ XMosc ib_osc ib_osc VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29
 XMfast ib_fast ib_fast VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
+* Start from the powered-up state at 0 C, where the sweep begins
+.include benches/core_state.inc
+
 .control
 save vref
+alterparam state_temp = 0
+reset
 
 * Sweep the die temperature
+* The reset restores the stepping counts, so optran must follow it.
+optran 1 0 0 0 0 0
 dc temp 0 70 2
+
+* Stop on a sweep that did not reach 70 C, because no fallback may fill it
+set sweep_done = 0
+if length(v(vref)) = 36
+  set sweep_done = 1
+end
+if $sweep_done = 0
+  echo "Error: the temperature sweep did not converge from the powered-up state at every point"
+  quit 1
+end
 
 * Keep the sweep for the box method
 set wr_singlescale
