@@ -678,14 +678,18 @@ proc load_entries {names} {
     return $entries
 }
 
-# Join one stack member's lower end to the next member's upper end
-proc stack_link {upper lower} {
+# Join one stack member's lower end to the next member's upper end, and name the net
+# as the schematic does, so that the benches' nodesets reach it in the extracted core
+proc stack_link {upper lower net} {
     global devices source_drop drain_drop
     lassign $devices($upper) x y
     set from [stripe_x $upper 1]
     set to [stripe_x $lower 0]
-    wire metal2 0.5 $from [expr {$y - $drain_drop}] $to [expr {$y - $drain_drop}]
-    wire metal2 0.26 $to [expr {$y - $drain_drop}] $to [expr {$y - $source_drop}]
+    set level [expr {$y - $drain_drop}]
+    wire metal2 0.5 $from $level $to $level
+    wire metal2 0.26 $to $level $to [expr {$y - $source_drop}]
+    box values [units $to] [units $level] [units $to] [units $level]
+    label $net c metal2
 }
 
 foreach row {r1 r2} names {{MLD1 M3A M4A MLD2} {MLD3 M4B M3B MLD4}} {
@@ -694,7 +698,7 @@ foreach row {r1 r2} names {{MLD1 M3A M4A MLD2} {MLD3 M4B M3B MLD4}} {
     lassign [amplifier_row $row $amp_x $y [load_entries $names] {d1 gap x} {d1} VSS] top right
     foreach name [lrange $names 1 2] {
         for {set index 1} {$index < $load_stack} {incr index} {
-            stack_link $name$index $name[expr {$index + 1}]
+            stack_link $name$index $name[expr {$index + 1}] [string tolower $name]_$index
         }
     }
 }
@@ -745,8 +749,8 @@ set row5 [list \
 set below5 {out sense kick low pbias ab tail_m tail aux_m nbias ib_core enb}
 set y [expr {$top + [channel_depth [llength $below5]]}]
 lassign [amplifier_row r5 $amp_x $y $row5 $below5 {out en ab sense enb pbias ib_core} VDD] top right
-foreach {upper lower} {MB0A MB0B MB0B MB0C MB0C MB0D} {
-    stack_link $upper $lower
+foreach {upper lower net} {MB0A MB0B mb0_1 MB0B MB0C mb0_2 MB0C MB0D mb0_3} {
+    stack_link $upper $lower $net
 }
 set amp_top $top
 
