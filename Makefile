@@ -9,9 +9,9 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test typical clean dips crossings
+.PHONY: all netlists rtl layout layout-plot test typical clean dips crossings
 
-all: netlists rtl
+all: netlists rtl layout
 
 # netlist each leaf with its top as a subcircuit
 netlists: $(NETLISTS)
@@ -31,6 +31,22 @@ build/refresh_seq/refresh_seq.v: rtl/refresh_seq.sv scripts/synth_seq.tcl
 
 build/refresh_seq/refresh_seq.spice: build/refresh_seq/refresh_seq.v scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $@
+
+# draw the bandgap core and write its GDS
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/bgr_core.gds
+
+build/layout/bgr_core.gds: layout/bgr_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/bgr_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/bgr_core.tcl) > magic.log 2>&1 < /dev/null
+	@grep -q "^bgr_core written" build/layout/magic.log || { tail -20 build/layout/magic.log; echo "magic wrote no layout for bgr_core"; exit 1; }
+
+# picture of the drawn core, with the klayout module of $(PYTHON_EXE)
+layout-plot: build/layout/bgr_core.gds scripts/plot_layout.py
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bgr_core.gds doc/plots/bgr_core_layout.png --cell bgr_core --width 1100
 
 clean:
 	rm -rf build
