@@ -3,7 +3,7 @@ Phase margin lost to the mirror pole
 
 Over 30 mismatch samples at ff and 0 C, the phase margin of the bandgap loop ranged from 52.9 to 61.8 degrees, and 6 samples were below 55. The six 4/20 devices of the first stage's mirror load put about 3 pF on its mirror node (d1), and that pole sat near the unity-gain frequency.
 
-The load is now built from 1/20 units, four in series, with two such stacks on each side. The narrow units cut the gate capacitance on d1, and the deeper stack keeps the gate area, and so the offset, in bounds. loop was run on the schematic at commit 36dc146 over 30 mismatch samples at each corner and at 0 C and 70 C, starting from the powered-up state. The phase margin of every sample is listed below.
+The load is now built from 1/20 units, four in series, with two such stacks on each side. The narrow units cut the gate capacitance on d1, and the deeper stack keeps the gate area, and so the offset, in bounds. loop was run on the schematic at commit 36dc146 over 30 mismatch samples at each corner and at 0 C and 70 C, starting from the powered-up state. The range of each group is listed below.
 
 ======  =====  ===============  ============
 corner  temp   range (deg)      worst sample
@@ -16,4 +16,4 @@ ff      0 C    61.3 to 66.4     7
 ff      70 C   62.4 to 65.9     2
 ======  =====  ===============  ============
 
-The worst sample keeps 61.3 degrees at ff and 0 C, which leaves room for the wiring capacitance of the extracted core.
+The worst sample keeps 61.3 degrees at ff and 0 C, 6 degrees above the row. The extracted core has not been run.
