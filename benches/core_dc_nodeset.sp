@@ -23,7 +23,21 @@ XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29
 .nodeset v(vbg)=0 v(vref)=0
 
 .control
+* Allow gmin and source stepping but never the transient op, whose end
+* point need not be a state of the circuit
+optran 1 1 1 0 0 0
 op
+
+* Stop on a failed operating point
+set op_done = 0
+if length(v(vref)) > 0
+  set op_done = 1
+end
+if $op_done = 0
+  echo "Error: no operating point from the empty output; the transient op is off"
+  quit 1
+end
+
 let vref_v = v(vref)
 echo "vref_v = $&vref_v"
 .endc
