@@ -17,4 +17,6 @@ nominal   1.129                  1.055                  1.475
 4         1.570                  1.516                  1.887
 ========  =====================  =====================  =====================
 
-Samples 3 and 7 give the largest spread of the mismatch part within seeds 1 to 10. A test that needs both signs of the total offset must look beyond seed 10, or judge the mismatch part against the nominal run.
+A negative total offset needs a mismatch part of about -3.4 sigma, so seeds of opposite total sign are rare at any count. A test that needs both signs should take the mismatch part against the nominal run. Within seeds 1 to 10, samples 3 and 7 lie at the two ends of the spread at every corner.
+
+core_empty_hold over the same samples 1 to 10 recovered in every run at tt, ss and ff. The held value was within 0.09 mV of the settled core, and vbg fell no lower than 0.253 V during the sample.
