@@ -7,4 +7,6 @@ core_dc, amp_offset, loop and tempco now start from the powered-up state. ``benc
 
 Note that ``optran`` must come after the ``reset`` that applies the run temperature. ``reset`` reloads the circuit and restores the default stepping counts, so an ``optran`` placed before it leaves gmin and source stepping on. After you change the core or the bias reference, run ``python3 benches/core_state.py`` to write the nodesets again.
 
+With the nodesets regenerated for the core at commit 36dc146, core_dc solved all 270 operating points (tt, ss and ff, at 0 C, 27 C and 70 C, 30 samples each) by Newton's method alone. Sample 15 at ff and 0 C now reads 1.1967 V, and that group spans 1.1850 V to 1.2068 V with a standard deviation of 4.7 mV.
+
 The nodesets are taken at the corner supplies. Far from them, Newton's method can fail: core_dc at ff and 0 C found no operating point between 1.325 V and 1.36 V, although it did at 1.3 V and 1.375 V. Such a run exits with its error and gives no figure.
