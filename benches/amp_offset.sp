@@ -20,8 +20,10 @@ XMfast ib_fast ib_fast VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0
 XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * The amplifier is not a cell of its own, so its offset is read across its
-* inputs (va, vb) in the closed core. The figure also holds the small
-* systematic error of the finite loop gain, which is the same in every sample.
+* inputs (va, vb) in the closed core. The figure also holds the output level
+* over the open-loop gain, about 1.1 mV at tt, so nearly every sample reads
+* positive. Its spread is the mismatch offset.
+
 * Start from the powered-up state
 .include benches/core_state.inc
 
