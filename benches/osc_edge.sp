@@ -25,7 +25,7 @@ XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29
 * sleep tick takes a few hundred microseconds rather than a millisecond
 .ic v(xdut.ramp)=0.8
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 .save v(clk) v(vdd) i(vosc)
 
 .control
