@@ -9,14 +9,16 @@ xreplica VDD VSS ileak leak_replica
 xosc VDD VSS ib_osc ib_fast ileak fast clk relax_osc
 xseq VDD VSS clk rst_n en trg fast refresh_seq
 
-* core and sample
+* core and sample, with trg held off while the supply is too low for the core
 xcore VDD VSS en ib_core vout vout vbg bgr_core
-xhold VDD VSS trg vbg VREF hold_switch
+xgate VDD VSS ib_core en trg VREF trg_held supply_gate
+xhold VDD VSS trg_held vbg VREF hold_switch
 
 * estimated wire loads of the routes between blocks
 cw_clk clk VSS 10f
 cw_en en VSS 20f
-cw_trg trg VSS 20f
+cw_trg trg VSS 10f
+cw_held trg_held VSS 20f
 cw_fast fast VSS 10f
 cw_rst rst_n VSS 5f
 cw_vbg vbg VSS 15f
