@@ -9,16 +9,43 @@ xdut vdd 0 vref giasr_top
 * retention regulator and brown-out comparator gates, 2 pF
 XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
 
-* Keep trtol at 1 and the step at 0.2 us or less: with coarser steps the
-* sequencer's flip-flops lose their state across the oscillator's edges.
-.option method=gear reltol=1e-4 trtol=1 gmin=1e-15 klu
-.save v(vref) v(xdut.vbg) v(xdut.clk) v(xdut.en) v(xdut.trg)
+* Keep reltol at 1e-5: at 1e-4 the sequencer's flip-flops changed state
+* between clock edges and skipped counts.
+.option method=gear reltol=1e-5 trtol=1 gmin=1e-15 klu
+.save v(vref) v(xdut.vbg) v(xdut.clk) v(xdut.en) v(xdut.trg) v(vdd)
 
-* run through start-up and two ordinary refreshes, one whole hold interval
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 8m 0 0.2u uic
+
+* Run until en has fallen after the power-up refresh and after two ordinary
+* ones, which make one whole hold interval, then 20 us more. The run stops
+* at 10 ms whatever happens.
+stop when time > 300u
+tran 0.2u 10m 0 0.2u uic
+let wanted = 3
+let falls = 0
+let last = time[length(time) - 1]
+while falls < wanted
+  if last > 9.9m
+    break
+  end
+  delete all
+  let next = last + 200u
+  stop when time > $&next
+  resume
+  let count = length(time)
+  let level = 0.5 * v(vdd)[count - 1]
+  let high = v(xdut.en) gt level
+  let change = high[0,count-2] - high[1,count-1]
+  let falls = mean(change gt 0) * length(change)
+  let last = time[count - 1]
+  echo "at $&last s en has fallen $&falls times"
+end
+delete all
+let next = last + 20u
+stop when time > $&next
+resume
 wrdata hold.txt v(vref) v(xdut.vbg) v(xdut.clk) v(xdut.en) v(xdut.trg)
 .endc
 .end
