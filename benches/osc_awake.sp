@@ -1,9 +1,11 @@
 Giasr relax_osc awake tick with leakage at zero, at the replica and forced
 
-* Supply and the sequencer's fast output, high for the awake ticks
-Vsupply vdd_source 0 {vdd}
+* Supply ramp and the sequencer's fast output, high for the awake ticks.
+* Start from 0 V with uic, because the operating point is a balanced state of
+* the Schmitt trigger (clk at about 0.48 V) that no transient leaves.
+Vsupply vdd_source 0 pwl(0 0 100u {vdd})
 Rsupply vdd_source VDD 10
-Vfast fast_source 0 {vdd}
+Vfast fast_source 0 pwl(0 0 100u {vdd})
 Rfast fast_source fast 1k
 
 * Three oscillators, each with its own bias reference. clk drives the
@@ -44,10 +46,10 @@ XMpor_forced ib_por_forced ib_por_forced VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=1
 .save v(clk_zero) v(clk_replica) v(clk_forced) v(vdd)
 
 .control
-tran 0.1u 500u 0 0.5u
+tran 0.1u 500u 0 0.5u uic
 
 * Time two ticks from 420 us on. Each bias line settles for a few hundred
-* microseconds after the operating point, and the early ticks are far shorter.
+* microseconds after the ramp, and the early ticks are far shorter.
 let level = 0.5 * mean(v(vdd))
 meas tran zero_s trig v(clk_zero) val=$&level rise=1 from=420u targ v(clk_zero) val=$&level rise=3 from=420u
 meas tran replica_s trig v(clk_replica) val=$&level rise=1 from=420u targ v(clk_replica) val=$&level rise=3 from=420u

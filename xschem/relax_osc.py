@@ -39,9 +39,12 @@ RAMP = [
     nfet('MRST', 'ramp', 'clk', 'VSS', 'VSS', 1, 0.5, 'empties 0.55 pF within the shortest pulse of about 0.3 us'),
 ]
 
+# Steer the ib_osc and ileak copies off the comparator bias while fast is high,
+# because 90 nA of ileak otherwise shortened the awake tick by 6 %.
 BIAS = [
-    pfet('MBO', 'bias', 'ib_osc', 'VDD', 'VDD', 1, 8, 'comparator bias follows the charge current'),
-    pfet('MBL', 'bias', 'ileak', 'VDD', 'VDD', 1, 8, 'comparator bias follows the charge current'),
+    pfet('MBO', 'bias_slow', 'ib_osc', 'VDD', 'VDD', 1, 8, 'comparator bias follows the charge current'),
+    pfet('MBL', 'bias_slow', 'ileak', 'VDD', 'VDD', 1, 8, 'comparator bias follows the charge current'),
+    pfet('MBS', 'bias', 'fast', 'bias_slow', 'VDD', 0.42, 0.5, 'switches the copies in their output branch'),
     pfet('MBF', 'bias', 'gate_fast', 'VDD', 'VDD', 1, 2, 'comparator bias follows the charge current'),
     nfet('MBN', 'bias', 'bias', 'VSS', 'VSS', 0.5, 2, 'bias diode, W/L 1/4, small gate for fast settling at a wake'),
 ]
