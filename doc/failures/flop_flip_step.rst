@@ -10,3 +10,5 @@ trtol = 1 alone was not enough in the whole circuit. There the clk pulse of rela
 relax_osc now has about 50 fF of MIM capacitance on the node that sets its pulse width, which stretches the awake pulse to about 0.11 us. The whole-circuit benches run with gear integration, reltol = 1e-4, trtol = 1 and a maximum step of 0.2 us, with which the power-up and ordinary sequences were right at tt and ff in runs of 1.2 ms. A maximum step of 1 us still fails in the timing chain, so the step limit is needed as well. The KLU solver gave the same sequence and cut the run time by about a third.
 
 An earlier form of the sequencer kept its count in set flip-flops (dfstp_1). At ff 70 C one of them changed state with its clock steady high in a run with a coarse step. The RTL now stores the count and the boot flag inverted where that avoids set flip-flops, so only fast keeps one.
+
+Longer whole-circuit runs at reltol = 1e-4 later showed count flip-flops changing state in the middle of a clk pulse again. The whole-circuit benches (startup, hold, refresh_period and dip) now run at reltol = 1e-5 with the same trtol and maximum step, which costs about 1.4 times the run time. To keep that affordable, startup, hold and refresh_period stop 20 us after en has fallen for the last refresh that their figures need.
