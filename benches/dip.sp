@@ -15,12 +15,17 @@ xdut vdd 0 vref giasr_top
 * retention regulator and brown-out comparator gates, 2 pF
 XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
 
-.option method=gear reltol=1e-4 trtol=1 klu
+* Keep reltol at 1e-5: at 1e-4 the sequencer's flip-flops changed state
+* between clock edges and skipped counts.
+.option method=gear reltol=1e-5 trtol=1 klu
 .save v(vref) v(xdut.vbg) v(xdut.en) v(xdut.trg) v(xdut.clk) v(xdut.rst_n) v(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
+* Write 16 digits, because steps near a clk edge late in the run are shorter
+* than the default digits resolve, and time would repeat in the file.
+set numdgt=15
 tran 0.2u $&stop_time 0 0.2u uic
 wrdata dip.txt v(vref) v(xdut.vbg) v(xdut.en) v(xdut.trg) v(xdut.clk) v(xdut.rst_n) v(vdd)
 .endc

@@ -17,17 +17,20 @@ XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 
 .control
 set wr_singlescale
 set wr_vecnames
+* Write 16 digits, because steps near a clk edge late in the run are shorter
+* than the default digits resolve, and time would repeat in the file.
+set numdgt=15
 
 * Run until en has fallen after the power-up refresh and after two ordinary
 * ones, which make one whole hold interval, then 20 us more. The run stops
-* at 10 ms whatever happens.
+* at 16 ms whatever happens.
 stop when time > 300u
-tran 0.2u 10m 0 0.2u uic
+tran 0.2u 16m 0 0.2u uic
 let wanted = 3
 let falls = 0
 let last = time[length(time) - 1]
 while falls < wanted
-  if last > 9.9m
+  if last > 15.9m
     break
   end
   delete all

@@ -17,6 +17,9 @@ XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 
 .control
 set wr_singlescale
 set wr_vecnames
+* Write 16 digits, because steps near a clk edge late in the run are shorter
+* than the default digits resolve, and time would repeat in the file.
+set numdgt=15
 
 * Run until en has fallen after the power-up refresh and after the first
 * ordinary one, then 20 us more. The run stops at 5 ms whatever happens.
