@@ -41,8 +41,8 @@ include = "signoff/giasr.toml"
 """ + CORNERS
 
 # Shortest bench of each block, and the whole circuit once
-BLOCK_BENCHES = ["ptat_start", "ptat_temp", "por_trip", "osc_edge", "osc_awake", "core_dc", "loop",
-                 "core_wake", "core_empty_hold"]
+BLOCK_BENCHES = ["ptat_start", "ptat_temp", "por_trip", "osc_edge", "osc_awake", "supply_gate", "core_dc",
+                 "loop", "core_wake", "core_empty_hold"]
 BLOCK_CORNERS = ["ss", "ff_hot_low", "ss_low_rc", "ff_high_rc"]
 WHOLE_BENCHES = ["startup"]
 WHOLE_CORNERS = ["ff_hot_low"]
@@ -109,7 +109,8 @@ def main():
         "",
         "Each block's shortest bench runs once at the crossings of the specification's ranges that the sign-off",
         "corners leave out, and the whole circuit runs once fast and hot at low supply. The rows are judged by",
-        "``signoff sim`` on the schematics (``--samples 0``), with every row at every crossing corner.",
+        "``signoff sim`` without mismatch samples (``--samples 0``), with every row at every crossing corner,",
+        "on the schematics of every block but bgr_core, which is extracted from its layout (capacitance only).",
         "",
         f"These tables were written by ``make crossings`` (``scripts/crossings.py``) at commit {commit}.",
         "",
