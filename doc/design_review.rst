@@ -16,42 +16,42 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - An input pair of 100 um2 gives about 0.9 mV offset sigma. With the offset gain of 12.2 the 3-sigma term alone is 31 to 35 mV, and the VREF budget sums to 4 to 4.7 %, over the 3.5 % of vref_untrimmed.
      - high
      - Large input and load devices in strong inversion, pnp_05v5_W3p40L3p40, resistor units 1 um wide.
-     - amp_offset_sigma (30 samples at tt), done. vref_untrimmed on the schematic (270 runs), done. The same row on the extracted core, pending.
+     - amp_offset_sigma (30 samples at tt), done. vref_untrimmed on the extracted core (270 runs), done.
    * - DR2
      - The zero-TC output of the core is about 1.23 V, so mean plus 3 sigma passes 1.242 V. A tap inside the PTAT branch puts the hold load in the feedback path and costs 15 to 25 degrees of phase margin.
      - high
      - A separate divider of about 5 MOhm on the amplifier output, switched off by en and outside both branches, makes vbg 1.200 V.
-     - loop bench with the divider and hold switch as built, done at every corner on the schematic. The extracted core, pending.
+     - loop bench with the divider and hold switch as built, on the extracted core at every corner (phase_margin) and over 30 samples at 0 C and 70 C (loop_mismatch), done.
    * - DR3
      - en rose before ib_core existed, so a start-up acting on the rise of en was spent. The power-up sample then pulls vbg to about 0.1 V and the loop may not recover.
      - high
      - A level-sensitive start-up that injects while en is high and a copy of the branch current is low. During reset en and trg are low. The power-up trg lasts 8 awake ticks.
-     - core_from_zero, core_late_bias and empty_hold_sample at tt, done. Their corner runs and two seeds of opposite offset sign, pending.
+     - core_from_zero, core_late_bias and empty_hold_sample at tt, ss and ff, and empty_hold_mismatch over mismatch samples 1 to 10 at each corner, whose offsets take both signs, done.
    * - DR4
      - At ff and 70 C the awake tick falls to 2.6 us once leakage adds to the charge current, and trg samples a core that is still settling.
      - high
      - While fast is high, the timing capacitor is charged by ib_fast alone. en to trg is at least 1.2 times the core_wake limit.
-     - wake_before_sample (hold bench at ff), done. The oscillator run at ff with ileak forced to 90 nA, pending.
+     - wake_before_sample (hold bench at ff), done. awake_tick, relax_osc with ileak at zero, at the replica's value and forced to 90 nA at tt, ss and ff (ff at 70 C), done.
    * - DR5
      - A 3 ms startup run ended before the first ordinary refresh, so a poor first sample read as settled.
      - high
      - One sleep tick after the power-up refresh. The startup bench runs 4 ms and judges VREF after the first ordinary refresh.
-     - startup bench at every corner, done. The planted logic fault that cuts the power-up trg, pending.
+     - startup bench at every corner, done. The planted logic fault, which the logic bench is to catch, pending.
    * - DR6
      - The amplifier output and the top of both branches were one net, so no probe could break the loop of the extracted core.
      - high
      - Separate pins out and fb on bgr_core, joined at the top level and in every bench but loop.
-     - loop bench, done on the schematic. LVS of the drawn core, pending.
+     - loop bench on the extracted core, and LVS of the drawn core in ``signoff/bgr_core.toml``, done.
    * - DR7
      - A supply dip to 0.9 V that por misses lets the hold switch conduct into the sleeping core, and the next refresh may be 10 ms away.
      - medium
      - por trips when VDD falls low, with hysteresis, and its reset forces the power-up refresh.
-     - The whole-circuit dip runs at tt and ff, pending. The first-cut por trips at 1.17 V to 1.39 V rather than near 1.5 V, so its trip is pending as well.
+     - ``make dips`` at tt, ss and ff, recorded in ``doc/dips.rst``, and R3-9 for the dips that por misses.
    * - R2-1
      - A divider that limits the power-up current to what the output stage can source needs at least 0.6 MOhm above vbg. The hold node then settles too slowly in a 6 us trg and the droop builds up from one refresh to the next.
      - medium
      - The divider stays near 5 MOhm (about 120 kOhm above vbg). The output slews at power-up, and the core must recover and the hold node settle within the 8-tick power-up trg.
-     - empty_hold_sample at tt, done. Its corner runs, pending.
+     - empty_hold_sample and empty_hold_mismatch at tt, ss and ff (the sample is taken 30 us after en for 48 us, the shortest wake and power-up trg that the awake tick allows), done.
    * - P1
      - A pfet_01v8 input pair needs 1.05 to 1.1 V of gate drive at 0.1 to 0.2 uA, which does not fit above a 0.72 V input at a 1.7 V supply. The plan's 300 um2 devices would also miss 0.5 mV, because the low-threshold device that fits has a mismatch coefficient of 10.89 mV um.
      - high
@@ -100,8 +100,8 @@ The plan was read by reviewers who had no part in it, before any design work, an
    * - R3-9
      - Dips to 0.9 V and 0.5 V lie below every trip in question, so they cannot decide the trip. With the first-cut trip at 1.17 V, a dip to 1.3 V during trg samples a core without headroom, and the low VREF is held for 9.45 ms at tt.
      - high
-     - Dips to 50 mV above the measured trip and to 1.45 V, timed to overlap trg, and a trip above the core's minimum supply or trg held off below it.
-     - ``make dips``, whose results are recorded with the commit that made them.
+     - Dips to 50 mV above the measured trip and to 1.45 V, timed to overlap trg. A supply gate between trg and the hold switch opens the switch while the supply is below VREF / 0.75 (about 1.6 V) during trg, and keeps it open until en falls, so a sample is never taken below the core's minimum supply (1.45 V in its worst mismatch sample).
+     - supply_gate_threshold (30 samples at tt, ss and ff, at 0 C and 70 C), supply_gate_open and supply_gate_latched. ``make dips``, whose results are recorded with the commit that made them.
    * - R3-10
      - At reltol 1e-5 refresh_period needs about 20 minutes for 14 ms, the 270 core_dc runs are queued ahead of it, and the faults run after the rows, so CI reaches about 37 minutes.
      - medium
