@@ -6,9 +6,9 @@ Rsupply vdd_source VDD 10
 Venable en_source 0 {vdd}
 Renable en_source en 1k
 
-* Sink ib_core as the bias reference does at tt and 27 C
+* Sink ib_core as the bias reference does at tt and 27 C (26 nA)
 * The bias reference has no layout, so the core's own sign-off biases it ideally.
-Ibias ib_core 0 5.2n
+Ibias ib_core 0 26n
 
 * Core, with out closed onto fb as in the top level
 Xdut VDD 0 en ib_core out out vbg bgr_core

@@ -737,15 +737,15 @@ set row5 [list \
     [list MAB3 $pfet 2 1.5 3 VDD pbias ab] \
     [list MAB2 $pfet 2 1.5 1 VDD ab ab] \
     [list MSA $pfet 2 0.5 1 aux_m nbias enb] \
-    [list MBA $pfet 1.5 1.5 5 VDD aux_m ib_core] \
+    [list MBA $pfet 1.5 1.5 1 VDD aux_m ib_core] \
     [list MB0A $pfet 1.5 1.5 1 VDD "" ib_core] \
     [list MB0B $pfet 1.5 1.5 1 "" "" ib_core] \
     [list MB0C $pfet 1.5 1.5 1 "" "" ib_core] \
     [list MB0D $pfet 1.5 1.5 1 "" ib_core ib_core] \
-    [list MBT $pfet 1.5 1.5 26 VDD tail_m ib_core] \
+    [list MBT $pfet 1.5 1.5 5 VDD tail_m ib_core] \
     [list MST $pfet 2 0.5 1 tail_m tail enb]]
-# Keep ib_core's tracks away from out and x. The 5 nA diode leaves ib_core at
-# megohms, and 4 fF between ib_core and out cost about 2 degrees of phase margin at ff.
+# Keep ib_core's tracks away from out and x. The 26 nA diode leaves ib_core near a
+# megohm, and 4 fF between ib_core and out cost about 2 degrees of phase margin at ff.
 set below5 {out sense kick low pbias ab tail_m tail aux_m nbias ib_core enb}
 set y [expr {$top + [channel_depth [llength $below5]]}]
 lassign [amplifier_row r5 $amp_x $y $row5 $below5 {out en ab sense enb pbias ib_core} VDD] top right

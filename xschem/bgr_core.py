@@ -70,21 +70,25 @@ def units(kind, prefix, count, drain, gate, source, body, size, reason):
             for index in range(count)]
 
 
-# Keep the gate line of the tail mirror small, because the 5 nA reference recharges
-# it after every wake and its time constant adds directly to the settling time.
+# Keep the gate line of the tail mirror small and its reference strong, because the
+# tail's switch kicks the line at every wake and the diode alone recharges it; the
+# recovery time constant adds directly to the settling time. With 5 nA and 26 tail
+# units it took about 5 us (core_wake 30 us in signoff sim at ss on the extracted
+# core); with 26 nA and 5 units it takes well under 1 us.
 # The diode is a series stack of units, so that each mirror unit carries BIAS_STACK
 # times ib_core and the line holds few units, while the diode's own mismatch falls
 # with its larger gate area.
+IB_CORE_UA = 0.026
 BIAS_STACK = 4
-TAIL_UNITS = 26
-AUX_UNITS = 5
+TAIL_UNITS = 5
+AUX_UNITS = 1
 
 
 def bias_diode():
     nets = ['VDD'] + ['mb0_%d' % index for index in range(1, BIAS_STACK)] + ['ib_core']
     return [pfet('MB0%s' % 'ABCDEFGHIJ'[index], nets[index + 1], 'ib_core', nets[index], 'VDD',
                  BIAS_P[0], BIAS_P[1],
-                 'always-on diode for the 5 nA ib_core sink, stack of %d units' % BIAS_STACK
+                 'always-on diode for the 26 nA ib_core sink, stack of %d units' % BIAS_STACK
                  if index == 0 else 'diode stack member')
             for index in range(BIAS_STACK)]
 
@@ -98,10 +102,10 @@ PUSH_UNITS = 3
 SINK_UNITS = 8
 
 BIAS = bias_diode() + units('p', 'MBT', TAIL_UNITS, 'tail_m', 'ib_core', 'VDD', 'VDD', BIAS_P,
-                            'x%d units, about %.2f uA tail' % (TAIL_UNITS, TAIL_UNITS * BIAS_STACK * 5.2e-3)) + [
+                            'x%d units, about %.2f uA tail' % (TAIL_UNITS, TAIL_UNITS * BIAS_STACK * IB_CORE_UA)) + [
     pfet('MST', 'tail', 'enb', 'tail_m', 'VDD', 2, 0.5, 'en switch in the tail branch, small drop'),
 ] + units('p', 'MBA', AUX_UNITS, 'aux_m', 'ib_core', 'VDD', 'VDD', BIAS_P,
-          'x%d units, about %.2f uA' % (AUX_UNITS, AUX_UNITS * BIAS_STACK * 5.2e-3)) + [
+          'x%d units, about %.2f uA' % (AUX_UNITS, AUX_UNITS * BIAS_STACK * IB_CORE_UA)) + [
     pfet('MSA', 'nbias', 'enb', 'aux_m', 'VDD', 2, 0.5, 'en switch in the load bias branch'),
 ] + units('n', 'MNB0', 2, 'nbias', 'nbias', 'VSS', 'VSS', BIAS_N, 'local diode, recharged each wake') \
   + units('n', 'MNB1', 7, 'pbias', 'nbias', 'VSS', 'VSS', BIAS_N, 'x3.5 into the load diode') \

@@ -51,7 +51,9 @@ START = [
 OUTPUTS = [
     nfet('MFAST', 'ib_fast', 'n1', 'VSS', 'VSS', 8, 2,
          'L=2 keeps the drain coupling small when fast switches, about 57 nA'),
-    nfet('MCORE', 'ib_core', 'n1', 'VSS', 'VSS', 2, 8, '1:1 with MN1, 5 nA'),
+    nfet('MCORE', 'ib_core', 'n1', 'VSS', 'VSS', 10, 8,
+         '5 fingers of MN1, 26 nA, so the core bias line recovers within about 1 us of each wake',
+         fingers=5),
     nfet('MPOR', 'ib_por', 'n1', 'VSS', 'VSS', 0.42, 8, 'W/L 0.42/8, about 1 nA'),
 ]
 

@@ -22,7 +22,8 @@ UNIT_LENGTH = 600
 
 # name, drain, gate, source, body, W, L, reason
 BIAS = [
-    pfet('MBC', 'bias_p', 'ib_core', 'VDD', 'VDD', 4, 1, '4x copy of the core bias diode, about 20 nA'),
+    pfet('MBC', 'bias_p', 'ib_core', 'VDD', 'VDD', 0.8, 1,
+         'copy of the core bias diode, W/L 0.8: the bias that W/L 4 gave at 5.2 nA of ib_core'),
     nfet('MBS', 'bias_p', 'en', 'bias_n', 'VSS', 0.42, 1, 'switches the copy in its output branch'),
     nfet('MBD', 'bias_n', 'bias_n', 'VSS', 'VSS', 1, 4, 'NMOS bias diode, decays to off in sleep'),
     nfet('MBT', 'tail', 'bias_n', 'VSS', 'VSS', 1, 4, 'comparator tail'),
