@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, and the first cut of the core added P1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, and the extracted core added E1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - A supply dip to 0.9 V that por misses lets the hold switch conduct into the sleeping core, and the next refresh may be 10 ms away.
      - medium
      - por trips when VDD falls low, with hysteresis, and its reset forces the power-up refresh.
-     - ``make dips`` at tt, ss and ff, recorded in ``doc/dips.rst``, and R3-9 for the dips that por misses.
+     - ``make dips`` at tt, ss and ff, to be recorded in ``doc/dips.rst``: built, but no run has reached its end, so the dips are pending. R3-9's supply gate rows for the dips that por misses.
    * - R2-1
      - A divider that limits the power-up current to what the output stage can source needs at least 0.6 MOhm above vbg. The hold node then settles too slowly in a 6 us trg and the droop builds up from one refresh to the next.
      - medium
@@ -101,9 +101,14 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - Dips to 0.9 V and 0.5 V lie below every trip in question, so they cannot decide the trip. With the first-cut trip at 1.17 V, a dip to 1.3 V during trg samples a core without headroom, and the low VREF is held for 9.45 ms at tt.
      - high
      - Dips to 50 mV above the measured trip and to 1.45 V, timed to overlap trg. A supply gate between trg and the hold switch opens the switch while the supply is below VREF / 0.75 (about 1.6 V) during trg, and keeps it open until en falls, so a sample is never taken below the core's minimum supply (1.45 V in its worst mismatch sample).
-     - supply_gate_threshold (30 samples at tt, ss and ff, at 0 C and 70 C), supply_gate_open and supply_gate_latched. ``make dips``, whose results are recorded with the commit that made them.
+     - supply_gate_threshold (30 samples at tt, ss and ff, at 0 C and 70 C), supply_gate_open and supply_gate_latched, done. ``make dips``, whose results are to be recorded with the commit that made them, pending.
    * - R3-10
      - At reltol 1e-5 refresh_period needs about 20 minutes for 14 ms, the 270 core_dc runs are queued ahead of it, and the faults run after the rows, so CI reaches about 37 minutes.
      - medium
      - core_dc stays an operating point from a known state, whole-circuit runs end soon after their last event, and the faults aim at short benches.
      - The wall time of ``.ci/run``, recorded at each landing.
+   * - E1
+     - On the extracted core, core_wake read 30.0 us at ss. The tail switch kicks the ib_core line by about 50 mV at each wake, and the 5 nA diode recharges 31 mirror units with a time constant near 5 us, so vbg overshoots and follows the line back.
+     - high
+     - ib_core five times larger with a fifth of the mirror units on the line, so the tail and load bias currents stay the same. About 21 nA more sleep current at tt.
+     - core_wake on the extracted core at tt, ss and ff in the sign-off run, done. The spread over mismatch samples at ss stands in the pending list as core_wake_mismatch.

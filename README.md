@@ -18,21 +18,24 @@ A continuous bandgap would burn microamps through the whole of sleep. Giasr wake
    |          | clk    ^ fast
    |          v        |
    |       refresh_seq-+
-   |          |en  |trg
-   | ib_core  v    |
-   +------> bgr_core --vbg--> hold_switch ---> VREF (2 pF)
-                   +---trg--------^
+   |         en |   | trg
+   | ib_core    v   v
+   +------> bgr_core  supply_gate <-- VDD, VREF, en, ib_core
+               | vbg     | trg_held
+               v         v
+             hold_switch ------> VREF (2 pF)
 ```
 
 | block | contents | ports |
 |---|---|---|
 | giasr_top | the whole IP, hand-written SPICE | VDD VSS VREF |
-| ptat_ref | weak-inversion beta multiplier with injection start-up, one mirror output for each consumer | VDD VSS ib_osc ib_fast ib_core ib_por |
-| por | power-on reset, delay from ib_por and a supply trip with hysteresis (aimed at 1.5 V, 1.17 V to 1.39 V in the first cut) | VDD VSS ib_por rst_n |
+| ptat_ref | weak-inversion beta multiplier with injection start-up, one mirror output for each consumer (ib_core 26 nA at tt) | VDD VSS ib_osc ib_fast ib_core ib_por |
+| por | power-on reset, delay from ib_por and a supply trip with hysteresis (1.2 V to 1.4 V, below the core's minimum supply; the supply gate covers the gap) | VDD VSS ib_por rst_n |
 | leak_replica | off replica of the hold switch, scaled in width and mirrored into ileak | VDD VSS ileak |
-| relax_osc | current-starved relaxation oscillator with a Schmitt-trigger comparator | VDD VSS ib_osc ib_fast ileak fast clk |
+| relax_osc | current-starved relaxation oscillator with a Schmitt-trigger comparator and a regenerative last stage | VDD VSS ib_osc ib_fast ileak fast clk |
 | refresh_seq | refresh sequencer, SystemVerilog synthesised onto sky130_fd_sc_hd | VDD VSS clk rst_n en trg fast |
-| bgr_core | op-amp-forced bandgap with a 1:8 pnp_05v5 pair, res_high_po and an en-switched output divider | VDD VSS en ib_core out fb vbg |
+| bgr_core | op-amp-forced bandgap with a 1:8 pnp_05v5 array, res_high_po arrays and an en-switched output divider, drawn in Magic (`layout/bgr_core.tcl`) | VDD VSS en ib_core out fb vbg |
+| supply_gate | comparator of VDD against VREF / 0.75 that opens the hold switch during trg while the supply is below about 1.6 V, and keeps it open until en falls | VDD VSS ib_core en trg vref trg_held |
 | hold_switch | transmission gate with half-size dummies and a cap_mim_m3_1 hold capacitor | VDD VSS trg vbg vref |
 
 ## Results
@@ -75,21 +78,19 @@ At tt the core draws 5.4 uA while en is high and 0.04 nA while it is low, beside
 
 ## Running it
 
-The tools are the ones of this machine: ngspice, xschem, Yosys and the SKY130 kit in `$PDK_ROOT`, and the project's sign-off command `signoff`, which Giasr needs and does not ship. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The tools are the ones of this machine: ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit in `$PDK_ROOT`, and the project's sign-off command `signoff`, which Giasr needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-To build the netlists and the sequencer's gates, and run the whole circuit at typical through one refresh period, printing VREF, the refresh period and the average supply current:
+| command | what it does |
+|---|---|
+| `make all` | netlists of the schematics, the sequencer's gates and the drawn core (`build/layout/bgr_core.gds`) |
+| `make typical` | the whole circuit at typical through one refresh period, printing VREF, the refresh period and the average supply current |
+| `make test` | pytest of the project's scripts and the Icarus test of the sequencer |
+| `make layout` | runs `layout/bgr_core.tcl` in Magic |
+| `make layout-plot` | draws `doc/plots/bgr_core_layout.png` from the built GDS with the klayout module of `$PYTHON_EXE` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, and the whole circuit at ff, 70 C and 1.7 V, written to `doc/crossings.rst` |
+| `make dips` | the whole circuit with supply dips at tt, ss and ff, to be written to `doc/dips.rst` (about 50 minutes of ngspice for each of its 18 dips) |
 
-```
-make typical
-```
-
-To run the tests of the project's scripts:
-
-```
-make test
-```
-
-`signoff run signoff/giasr.toml` runs every bench at its corners and judges it against the limits. `signoff sim signoff/giasr.toml BENCH --corner tt` runs one bench while you work. `.ci/run` does what CI does: it installs what the scripts import, builds everything from source, runs the tests and signs off every configuration.
+`signoff run signoff/giasr.toml` runs every bench at its corners and judges it against the limits; `signoff run signoff/bgr_core.toml` checks the drawn core (DRC, LVS, extraction and its own row). `signoff sim signoff/giasr.toml BENCH --corner tt` runs one bench while you work. `.ci/run` does what CI does: it installs what the scripts import, checks the tools, builds everything from source, runs `make test` and signs off both configurations at once.
 
 ## Layout of the repository
 
@@ -98,7 +99,9 @@ make test
 | `xschem/` | one schematic for each leaf block. Most are typed out by the Python script of the same name through `sheet.py`. Edit the script, then run it. |
 | `rtl/` | the refresh sequencer in SystemVerilog |
 | `spice/giasr_top.spice` | the hand-written top level |
-| `benches/` | ngspice decks, one for each row or design-review run |
-| `scripts/` | synthesis, gate netlist to SPICE, and waveform measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and a short note on each design failure met |
+| `layout/bgr_core.tcl` | the Magic script that draws bgr_core |
+| `benches/` | ngspice decks, one for each row or design-review run, and `core_state.py`, which writes the powered-up state that the operating-point decks start from |
+| `scripts/` | synthesis, gate netlist to SPICE, waveform measurements, the crossing and dip runs and the layout picture |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest cases, the Icarus test of the sequencer and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the crossing runs, the layout picture and a short note on each design failure met (`doc/failures/`) |
