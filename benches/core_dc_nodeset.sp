@@ -22,6 +22,10 @@ XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29
 * Start the solver from the dead state
 .nodeset v(vbg)=0 v(vref)=0
 
+* KLU, as in the whole-circuit decks: with the default solver no homotopy reached
+* the operating point at tt once ib_core had risen to 26 nA
+.option klu
+
 .control
 * Allow gmin and source stepping but never the transient op, whose end
 * point need not be a state of the circuit
