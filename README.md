@@ -40,41 +40,64 @@ A continuous bandgap would burn microamps through the whole of sleep. Giasr wake
 
 ## Results
 
-Every row of the locked limits in `signoff/giasr.limits.toml`, with the figure of the sign-off run named below the table. Figures come from schematics with junction areas and estimated wire loads, simulated in ngspice with the SKY130 models; nothing is extracted yet. A row written as pending stands in `signoff/pending`.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit d0d7de1, with an empty HOME, which built everything from source, ran `make test`, and signed off both configurations in 1247 s. `signoff/bgr_core.toml` ended in `SIGNOFF PASS` and `signoff/giasr.toml` in `SIGNOFF OPEN`, with every failed item in `signoff/pending`. Where a row lists three figures they are for tt, ss and ff in that order (tt: 1.8 V, 27 C; ss: 1.7 V, 0 C, high resistance and capacitance; ff: 1.9 V, 70 C, low resistance and capacitance).
+
+"Extracted core" means that bgr_core in that bench is the netlist extracted from its layout with wiring capacitance (`parasitics = "c"`, 2512 fF of wiring), and every other block is its schematic; "schematic" means that the bench has no bgr_core. The sign-off's reports label every row of `signoff/giasr.toml` "on the schematic", a configuration of kind models; the netlists of those runs (`cells.spice` of the loop run, read for this table) hold the extracted core.
+
+### Locked limits
 
 | row | limit | figure | from | corners |
 |---|---|---|---|---|
-| vref_untrimmed | 1.158 V to 1.242 V, mean ±3 sigma | 1.166 V to 1.234 V (worst group, ff 0 C) | schematic, 30 samples | tt, ss, ff at 0, 27, 70 C |
-| average_current | at most 200 nA | 70.8 nA | schematic | tt |
-| hold_error | at most 2 mV | 0.343 mV | schematic | ff |
-| startup_time | at most 2 ms | 0.598, 0.878, 0.437 ms | schematic | tt, ss, ff |
-| phase_margin | at least 55 deg | 59.8, 62.7, 56.9 deg | schematic | tt, ss, ff |
-| line_shift | at most 5 mV | 0.30, 0.19, 0.73 mV | schematic | tt, ss, ff |
+| vref_untrimmed | 1.158 V to 1.242 V, mean ±3 sigma | 1.1788 V to 1.2082 V in the worst group (ff, 70 C); 1.1788 V to 1.2143 V over all 9 groups | extracted core, 30 samples | tt, ss, ff at 0, 27, 70 C |
+| average_current | at most 200 nA | 85.6 nA, refresh period 9.71 ms, 3 refreshes checked | extracted core | tt |
+| hold_error | at most 2 mV | 0.177 mV, refresh period 5.58 ms | extracted core | ff |
+| startup_time | at most 2 ms | 0.418, 0.656, 0.281 ms | extracted core | tt, ss, ff |
+| phase_margin | at least 55 deg | 65.3, 67.9, 62.1 deg | extracted core | tt, ss, ff |
+| line_shift | at most 5 mV | 0.074, 0.132, 1.140 mV | extracted core | tt, ss, ff |
 | model_agreement | at most 1 mV | pending, the model is not built | | |
-| tempco (stretch) | at most 40 ppm/C | 15.2 ppm/C | schematic | tt |
-| function_typical | 1.158 V to 1.242 V | 1.2010 V | schematic | tt |
-| function_corners | 1.158 V to 1.242 V | 1.2010, 1.2012, 1.1992 V | schematic | tt, ss, ff |
-| ptat_startup | at most 500 us | 246, 259, 238 us | schematic | tt, ss, ff |
-| core_wake | at most 25 us | 18.5, 21.7, 16.3 us | schematic | tt, ss, ff |
+| tempco (stretch) | at most 40 ppm/C | 33.7 ppm/C | extracted core | tt |
+| function_typical | 1.158 V to 1.242 V | 1.2011 V | extracted core | tt |
+| function_corners | 1.158 V to 1.242 V | 1.2010, 1.2016, 1.1956 V | extracted core | tt, ss, ff |
+| ptat_startup | at most 500 us | 308, 367, 234 us | schematic | tt, ss, ff |
+| core_wake | at most 25 us | 19.5, 21.5, 20.6 us (nominal circuit) | extracted core | tt, ss, ff |
 | logic_bench | 0 failures | pending, not built | | |
 | logic_reset | 0 unknown outputs | pending, not built | | |
 | flow_violations | 0 | pending, not built | | |
 | flow_setup_slack | at least 0 ns | pending, not built | | |
 | flow_hold_slack | at least 0 ns | pending, not built | | |
 
-The project's own rows from the design review:
+### The project's own rows
 
 | row | limit | figure | from | corners |
 |---|---|---|---|---|
-| amp_offset_sigma | at most 0.5 mV sigma | 0.475 mV over 30 samples | schematic | tt |
-| core_from_zero | 1.158 V to 1.242 V | 1.2008 V | schematic | tt |
-| core_late_bias | 1.158 V to 1.242 V | 1.2008 V | schematic | tt |
-| empty_hold_sample | within ±2 mV | -0.014 mV | schematic | tt |
-| wake_before_sample | at least 30 us | 39.5 us | schematic | ff |
+| supply_gate_threshold | 1.45 V to 1.7 V, mean ±3 sigma | 1.5837 V to 1.6195 V over 6 groups | schematic, 30 samples | tt, ss, ff at 0 and 70 C |
+| supply_gate_open | 1 | 1 in all 6 runs | schematic | tt, ss, ff at 0 and 70 C |
+| supply_gate_latched | 1 | 1 in all 6 runs | schematic | tt, ss, ff at 0 and 70 C |
+| amp_offset_sigma | at most 0.5 mV | 0.354 mV over 30 samples | extracted core | tt |
+| loop_mismatch | at least 55 deg in every sample | 57.9 deg worst (ff, 70 C, sample 2); 57.9 to 71.2 deg over 180 runs | extracted core, 30 samples | tt, ss, ff at 0 and 70 C |
+| core_awake_current | at most 4 uA | 3.67 uA | extracted core | tt |
+| core_from_zero | 1.158 V to 1.242 V | 1.2010, 1.2016, 1.1957 V | extracted core | tt, ss, ff |
+| core_late_bias | 1.158 V to 1.242 V | 1.2011, 1.2018, 1.1956 V | extracted core | tt, ss, ff |
+| empty_hold_sample | within ±2 mV | -0.068 mV worst (ff) | extracted core | tt, ss, ff |
+| empty_hold_mismatch | within ±2 mV | -0.075 mV worst (ff, sample 8) over 30 runs | extracted core, samples 1 to 10 | tt, ss, ff |
+| wake_before_sample | at least 30 us | 37.3 us | extracted core | ff |
+| clk_edge | at most 1.5 ns | 0.332, 0.402, 0.286 ns | schematic | tt, ss, ff |
+| osc_floor_ptat | at least 1 | 1.297, 1.297, 1.299 | schematic | tt, ss, ff |
+| awake_tick | at least 6 us | 9.24, 10.91, 7.45 us | schematic | tt, ss, ff |
 
-The figures of vref_untrimmed come from `signoff run signoff/giasr.toml` at commit 6d280f6, whose core_dc runs completed before the run was stopped; the core, the hold switch and the bias reference netlist identically at dd53807. Every other figure comes from `signoff sim signoff/giasr.toml BENCH --corner C` (with `--samples 30` for amp_offset) at commit dd53807, which runs the same decks, models and corners as `signoff run`. The three startup corners ran at once through identical copies of the configuration. Where a row lists three figures they are for tt, ss and ff in that order.
+### The drawn core
 
-At tt the core draws 5.4 uA while en is high and 0.04 nA while it is low, besides the 5.2 nA of ib_core (core_wake). The refresh period at tt is 9.45 ms and the run holds 3 refreshes (refresh_period). At ff and 70 C the leakage replica shortens the refresh period to 5.6 ms, and the hold error stays at 0.34 mV (hold).
+`layout/bgr_core.tcl` draws bgr_core in 554 um by 260 um (143,880 um2 in the sign-off's figure): the 1:8 pnp array as a 3 x 3 common centroid in a ring of 16 dummies with a substrate guard ring, both Rtop branches and Rptat interleaved in one resistor array with end dummies, the output divider in its own array, the input pair and mirror load as common-centroid rows with dummies, and the Miller capacitor as cap_mim_m3_1. In the same run DRC found no violation, LVS matched 435 devices and 7 ports, the extraction gave 2512 fF of wiring, and core_vbg, the extracted core alone on an ideal 26 nA sink, read 1.1968 V to 1.2014 V over tt, ss and ff.
+
+![bgr_core as drawn](doc/plots/bgr_core_layout.png)
+
+### Planted faults
+
+Both were caught in the same run. miller_cap_small (`tests/faults/miller_cap_small.patch`, the Miller capacitor drawn 2 um by 2 um in the schematic and the layout) drove phase_margin to -13.2 deg at ff. rptat_escape_layer (`tests/faults/rptat_escape_layer.patch`, the first Rptat unit's head left on metal2 under the Rtop strap, which shorts vb to a junction inside Rtop) failed LVS of the drawn core.
+
+### Outside CI
+
+`make crossings` at commit 5e03f95 (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V, except the awake current of the core, 4.40 uA and 4.05 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. `make dips` has not yet run to its end. Both stand in `signoff/pending`, with the spread of the wake time over mismatch samples.
 
 ## Running it
 
