@@ -13,6 +13,7 @@ from measure import MeasureError, column, crossings, read_table, refreshes, valu
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = {"tt": 1.8, "ss": 1.7, "ff": 1.9}
+LOGIC_FLOOR = 0.5
 JOBS = int(os.environ.get("DIPS_JOBS", "4"))
 RECOVERY_LIMIT = 2e-3
 BAND = 0.01
@@ -92,8 +93,14 @@ def checked_refreshes(table, supply):
     logic = {name: normalised(column(table, name), vdd, supply)
              for name in ("v(xdut.clk)", "v(xdut.en)", "v(xdut.trg)", "v(xdut.rst_n)")}
     logic["time"] = time
-    releases = crossings(time, logic["v(xdut.rst_n)"], supply / 2, True)
-    resets = crossings(time, logic["v(xdut.rst_n)"], supply / 2, False)
+    # Below half the supply the cells and por have no defined output, and the scaled rst_n can
+    # cross its threshold on the supply ramp (it did for 3.4 us at 0.42 V at tt), so edges of
+    # rst_n count only where the supply is at least LOGIC_FLOOR of its nominal value.
+    floor = LOGIC_FLOOR * supply
+    releases = [moment for moment in crossings(time, logic["v(xdut.rst_n)"], supply / 2, True)
+                if value_at(time, vdd, moment) >= floor]
+    resets = [moment for moment in crossings(time, logic["v(xdut.rst_n)"], supply / 2, False)
+              if value_at(time, vdd, moment) >= floor]
     if not releases:
         raise MeasureError("rst_n never releases")
     found = []

@@ -149,6 +149,27 @@ def test_reset_seen():
     assert figures["refreshes"] == 3
 
 
+def blip(table, start, stop):
+    """rst_n high, at the level of the supply, from start to stop."""
+    time, vdd, rst_n = table["time"], table["v(vdd)"], table["v(xdut.rst_n)"]
+    table["v(xdut.rst_n)"] = [rail if start <= moment < stop else value
+                              for moment, rail, value in zip(time, vdd, rst_n)]
+    return table
+
+
+def test_ramp_blip_ignored():
+    print("rst_n high for 3.4 us at about 0.42 V on the supply ramp, as at tt")
+    figures = dips.judge(blip(dip_table(), 23.5e-6, 26.9e-6), SUPPLY)
+    assert figures["met"] == 1
+    assert figures["refreshes"] == 2
+
+
+def test_blip_at_full_supply_fails():
+    print("the same rst_n pulse at full supply, with no clk edge in it")
+    with pytest.raises(MeasureError, match="clk has no edges"):
+        dips.judge(blip(dip_table(), 0.2e-3, 0.2034e-3), SUPPLY)
+
+
 def test_wrong_sequence_fails():
     print("a power-up trg of 9 ticks")
     table = dip_table()
