@@ -97,7 +97,7 @@ Both were caught in the same run. miller_cap_small (`tests/faults/miller_cap_sma
 
 ### Outside CI
 
-`make crossings` at commit 5e03f95 (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V, except the awake current of the core, 4.40 uA and 4.05 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. `make dips` has not yet run to its end. Both stand in `signoff/pending`, with the spread of the wake time over mismatch samples.
+`make crossings` at commit 5e03f95 (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V, except the awake current of the core, 4.40 uA and 4.05 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. `make dips` at commit 9c8bb66 (`doc/dips.rst`) met 12 of its 18 dips: every dip to 50 mV above the por trip and to 1.45 V across trg, where the supply gate keeps the hold switch open, and every dip at ss. It missed the dip to 0.5 V for 200 us at tt (VREF 15.7 mV low 2 ms after the supply returned, with no reset from por), and the dips to 0.9 V at tt and ff and to 0.5 V for 200 us at ff were failed by the measurement's sequence check, because the sequencer counted clk edges that relax_osc gave during the dip. These, the fast crossings' awake current and the spread of the wake time over mismatch samples stand in `signoff/pending`.
 
 ## Running it
 
@@ -111,7 +111,7 @@ The tools are the ones of this machine: ngspice, xschem, Yosys, Icarus Verilog, 
 | `make layout` | runs `layout/bgr_core.tcl` in Magic |
 | `make layout-plot` | draws `doc/plots/bgr_core_layout.png` from the built GDS with the klayout module of `$PYTHON_EXE` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, and the whole circuit at ff, 70 C and 1.7 V, written to `doc/crossings.rst` |
-| `make dips` | the whole circuit with supply dips at tt, ss and ff, to be written to `doc/dips.rst` (about 50 minutes of ngspice for each of its 18 dips) |
+| `make dips` | the whole circuit with supply dips at tt, ss and ff, written to `doc/dips.rst` (about 70 minutes on 8 cores) |
 
 `signoff run signoff/giasr.toml` runs every bench at its corners and judges it against the limits; `signoff run signoff/bgr_core.toml` checks the drawn core (DRC, LVS, extraction and its own row). `signoff sim signoff/giasr.toml BENCH --corner tt` runs one bench while you work. `.ci/run` does what CI does: it installs what the scripts import, checks the tools, builds everything from source, runs `make test` and signs off both configurations at once.
 
@@ -127,4 +127,4 @@ The tools are the ones of this machine: ngspice, xschem, Yosys, Icarus Verilog, 
 | `scripts/` | synthesis, gate netlist to SPICE, waveform measurements, the crossing and dip runs and the layout picture |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, the Icarus test of the sequencer and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the crossing runs, the layout picture and a short note on each design failure met (`doc/failures/`) |
+| `doc/` | the design review table, the crossing and dip runs, the layout picture and a short note on each design failure met (`doc/failures/`) |
