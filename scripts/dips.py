@@ -94,13 +94,13 @@ def checked_refreshes(table, supply):
              for name in ("v(xdut.clk)", "v(xdut.en)", "v(xdut.trg)", "v(xdut.rst_n)")}
     logic["time"] = time
     # Below half the supply the cells and por have no defined output, and the scaled rst_n can
-    # cross its threshold on the supply ramp (it did for 3.4 us at 0.42 V at tt), so edges of
-    # rst_n count only where the supply is at least LOGIC_FLOOR of its nominal value.
+    # rise over its threshold on the supply ramp (it did for 3.4 us at 0.42 V at tt), so a release
+    # counts only where the supply is at least LOGIC_FLOOR of its nominal value. Every fall counts,
+    # because a reset that falls low in a deep dip is still a reset.
     floor = LOGIC_FLOOR * supply
     releases = [moment for moment in crossings(time, logic["v(xdut.rst_n)"], supply / 2, True)
                 if value_at(time, vdd, moment) >= floor]
-    resets = [moment for moment in crossings(time, logic["v(xdut.rst_n)"], supply / 2, False)
-              if value_at(time, vdd, moment) >= floor]
+    resets = crossings(time, logic["v(xdut.rst_n)"], supply / 2, False)
     if not releases:
         raise MeasureError("rst_n never releases")
     found = []

@@ -49,13 +49,14 @@ def sequence(release, stop):
 
 
 def dip_table(dip_start=1.0e-3, dip_end=1.05e-3, low=0.9, vref_error=0.0, recover_at=None, reset=False,
-              stop=3.6e-3):
+              stop=3.6e-3, reset_after=5e-6):
     """A whole-circuit record with the power-up refresh before the dip and a VREF error from the dip on.
 
     VREF is 1.2 V, carries vref_error once the supply is low, and returns to 1.2 V at recover_at. With
-    reset, rst_n falls in the dip and releases 300 us after it, and a new power-up refresh follows."""
+    reset, rst_n falls reset_after into the dip and releases 300 us after it, and a new power-up
+    refresh follows."""
     releases = [0.3e-3] + ([dip_end + 300e-6] if reset else [])
-    resets = [dip_start + 5e-6] if reset else []
+    resets = [dip_start + reset_after] if reset else []
     edges, en, trg = [], [], []
     for number, release in enumerate(releases):
         until = resets[number] if number < len(resets) else stop
@@ -168,6 +169,13 @@ def test_blip_at_full_supply_fails():
     print("the same rst_n pulse at full supply, with no clk edge in it")
     with pytest.raises(MeasureError, match="clk has no edges"):
         dips.judge(blip(dip_table(), 0.2e-3, 0.2034e-3), SUPPLY)
+
+
+def test_reset_at_low_supply_seen():
+    print("a reset that falls at 0.63 V, on the way down to a dip at 0.5 V")
+    figures = dips.judge(dip_table(low=0.5, reset=True, reset_after=9e-6), SUPPLY)
+    assert figures["por_reset"] == 1
+    assert figures["refreshes"] == 3
 
 
 def test_wrong_sequence_fails():

@@ -97,7 +97,7 @@ Both were caught in the same run. miller_cap_small (`tests/faults/miller_cap_sma
 
 ### Outside CI
 
-`make crossings` at commit 5e03f95 (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V, except the awake current of the core, 4.40 uA and 4.05 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. `make dips` at commit 9c8bb66 (`doc/dips.rst`) met 12 of its 18 dips: every dip to 50 mV above the por trip and to 1.45 V across trg, where the supply gate keeps the hold switch open, and every dip at ss. It missed the dip to 0.5 V for 200 us at tt (VREF 15.7 mV low 2 ms after the supply returned, with no reset from por), and the dips to 0.9 V at tt and ff and to 0.5 V for 200 us at ff were failed by the measurement's sequence check, because the sequencer counted clk edges that relax_osc gave during the dip. These, the fast crossings' awake current and the spread of the wake time over mismatch samples stand in `signoff/pending`.
+`make crossings` at commit 5e03f95 (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V, except the awake current of the core, 4.40 uA and 4.05 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. `make dips` at commit 9c8bb66 (`doc/dips.rst`) judged 12 of its 18 dips met, and its records, judged again with the measurement of a later commit that counts a reset falling at any supply, give 16 met: every dip to 50 mV above the por trip and to 1.45 V across trg, where the supply gate keeps the hold switch open, every dip to 0.9 V, where por resets the sequencer, and every dip at ss. The dip to 0.5 V for 200 us misses at tt (VREF 15.7 mV low 2 ms after the supply returned) and at ff (en changed in the dip with no clk edge), and por gave no reset in either. These, the fast crossings' awake current and the spread of the wake time over mismatch samples stand in `signoff/pending`.
 
 ## Running it
 
