@@ -30,9 +30,13 @@ TRIP = [
 DELAY = [
     pfet('MPD', 'delay', 'ib_por', 'VDD', 'VDD', 1, 8, '1:1 copy of ib_por charges the delay capacitor'),
     nfet('MRD', 'delay', 'trip', 'VSS', 'VSS', 0.42, 1, 'empties the delay capacitor on every supply trip'),
-    mim('CD', 'delay', 'VSS', 20, 20, '20 x 20 um, about 0.8 pF, 0.3 ms at 1 nA to the comparator trip'),
+    pfet('MDS', 'trip', 'ib_por', 'delay', 'VDD', 1, 20,
+         'W/L 1/20, 0.4 nA at rest; when VDD falls under the delay node and ib_por collapses, it drives trip high'),
+    mim('CD', 'delay', 'VSS', 13, 13, '13 x 13 um, about 0.35 pF, 0.3 ms at 1 nA to the comparator threshold'),
     wire_load('CWD', 'delay', '2f'),
-    nfet('MNC', 'wait', 'delay', 'VSS', 'VSS', 1, 1, 'delay comparator input'),
+    nfet('MNC', 'wait', 'delay', 'tail', 'VSS', 1, 1, 'delay comparator input'),
+    nfet('MNS', 'tail', 'tail', 'VSS', 'VSS', 0.42, 1,
+         'diode under MNC, lifts the threshold to about 0.9 V, so the delay node sits high enough for MDS once done'),
     pfet('MPE', 'wait', 'ib_por', 'VDD', 'VDD', 1, 16, 'half copy by length, starved pull-up of the comparator'),
     mim('CE', 'wait', 'VDD', 5, 5, 'holds wait at VDD during the supply ramp before the bias is up'),
     nfet('MNF', 'wait', 'done', 'latch', 'VSS', 0.42, 1, 'feedback switch of the delay comparator'),
@@ -40,7 +44,7 @@ DELAY = [
          'W/L 0.42/16, feedback sink weaker than the pull-up, so no latch'),
     pfet('MPW', 'wait', 'ok', 'VDD', 'VDD', 0.42, 1, 'forces wait high while the supply is below the trip'),
     pfet('MDOP', 'done', 'wait', 'VDD', 'VDD', 0.42, 1, 'L=1 to limit crossing current'),
-    nfet('MDON', 'done', 'wait', 'VSS', 'VSS', 0.42, 1, 'L=1 to limit crossing current'),
+    nfet('MDON', 'done', 'wait', 'tail', 'VSS', 0.42, 1, 'source on tail, which is the low level of wait, so it shuts off'),
 ]
 
 OUTPUT = [
