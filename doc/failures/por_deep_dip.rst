@@ -16,7 +16,7 @@ ff         caught        caught         missed        caught         9.20
 Cause
 -----
 
-The waveforms of por's own nodes through the dip to 0.5 V for 200 us at tt show the following. At 0.5 V the PMOS copies of ib_por have 0.5 V of gate drive, well short of the 0.82 V that carries 1 nA, so MPU gives trip no current. The falling edge pushed trip to -0.15 V, and it was still at -0.085 V at the end of the dip, so ok and done stayed at the supply. MPD, whose gate fell with ib_por, conducted backwards and carried the delay node from 0.92 V down to 0.66 V, which is still above the 0.41 V threshold of the delay comparator. When the supply came back, the ib_por line was lifted with VDD through its gate capacitance and stayed about 0.5 V below it for the whole 10 us edge. trip rose only to 0.28 V in that time, and once VDD passed about 1.3 V, MND pulled it low again. The delay node still read as done, so rst_n never fell.
+The circuit of ``por_dip`` was run again with por's own nodes saved, on por at commit b9c4d56, through the dip to 0.5 V for 200 us at tt, ss and ff. The tt waveforms show the following. At 0.5 V the PMOS copies of ib_por have 0.5 V of gate drive, well short of the 0.82 V that carries 1 nA, so MPU gives trip no current. The falling edge pushed trip to -0.15 V, and it was still at -0.085 V at the end of the dip, so ok and done stayed at the supply. MPD, whose gate fell with ib_por, conducted backwards and carried the delay node from 0.92 V down to 0.66 V, which is still above the 0.41 V threshold of the delay comparator. When the supply came back, the ib_por line was lifted with VDD through its gate capacitance and stayed about 0.5 V below it for the whole 10 us edge. trip rose only to 0.28 V in that time, and once VDD passed about 1.3 V, MND pulled it low again. The delay node still read as done, so rst_n never fell.
 
 ptat_ref did not have to restart. Its n1 node held 0.33 V on CN1 through the dip, and the bias was back within 10 us of the return. MRD's gate being limited to the supply did not hold the reset off either. At ff the warmer leakage lifted trip enough to pull ok low about 90 us into the dip, and MRD emptied the delay node with a gate voltage of 0.49 V at most, which is why the 200 us dip was caught at ff. At ss the delay node had reached only 0.56 V when the dip started, so it did not move at all, and it read as done on the return.
 
