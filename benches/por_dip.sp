@@ -38,6 +38,7 @@ setplot const
 compose levels values 0.9 0.9 0.5 0.5
 compose lengths values 20 200 20 200
 let index = 0
+let caught = 0
 foreach name $names
   setplot const
   let level = levels[index]
@@ -68,8 +69,13 @@ foreach name $names
     echo {$name}_release_us = $&release_us
   end
   echo {$name}_reset = $&reset_seen
+  set seen = "$&reset_seen"
   setplot const
+  let caught = caught + $seen
   let index = index + 1
 end
+
+* count of the four dips that gave a reset
+echo "caught = $&caught"
 .endc
 .end

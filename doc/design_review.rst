@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - A supply dip to 0.9 V that por misses lets the hold switch conduct into the sleeping core, and the next refresh may be 10 ms away.
      - medium
      - por trips when VDD falls low, with hysteresis, and its reset forces the power-up refresh.
-     - ``make dips`` at tt, ss and ff, recorded in ``doc/dips.rst`` at commit 9c8bb66: 12 of 18 dips met, and 16 with the same records judged again by the measurement that counts a reset falling at any supply. The dip to 0.5 V for 200 us, which por misses at tt and ff, is pending. R3-9's supply gate rows for the sampling below the core's minimum supply.
+     - por_dip_reset (por and ptat_ref through dips to 0.9 V and 0.5 V for 20 us and 200 us at tt, ss and ff), done. ``make dips`` at commit 9c8bb66 (``doc/dips.rst``) ran before por caught the dips to 0.5 V and is pending a new run. R3-9's supply gate rows for the sampling below the core's minimum supply.
    * - R2-1
      - A divider that limits the power-up current to what the output stage can source needs at least 0.6 MOhm above vbg. The hold node then settles too slowly in a 6 us trg and the droop builds up from one refresh to the next.
      - medium

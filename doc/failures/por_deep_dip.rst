@@ -53,3 +53,5 @@ idle current (nA)          6.93            4.86            9.72
 At commit b9c4d56 the same benches gave trip_v of 1.319, 1.366 and 1.216 V, hysteresis of 184, 254 and 133 mV and release_us of 336, 560 and 223 us. MDS raises trip_v by about 16 mV, and por's sleep current by 0.37 nA at tt and 0.53 nA at ff.
 
 The whole circuit was then run through the case that had failed, the dip to 0.5 V for 200 us, in the way ``make dips`` runs it (``benches/dip.sp``, judged by ``scripts/dips.py``), at commit 030814a. At tt, with the dip at 690.2 us, rst_n fell at 0.91 V on the way down and was released 226 us after the supply returned. The power-up refresh followed, VREF was back within 1 % 0.30 ms after the return, and it was 0.07 mV low 2 ms after it, so the dip was met. At ff, with the dip at 566.3 us, rst_n fell at 0.61 V, before the supply reached 0.5 V, and the sequence check found no change of en outside a clk edge. VREF was back within 1 % after 0.16 ms and 0.03 mV high 2 ms after the return, so that dip was met as well. The other dips of ``make dips`` have not been run again with this por.
+
+The block testbench now prints the number of the four dips that gave a reset, and the row por_dip_reset of ``signoff/giasr.toml`` requires all four at every corner. On por as it stood at commit b9c4d56 that row read 2 at tt.
