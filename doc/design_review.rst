@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - A supply dip to 0.9 V that por misses lets the hold switch conduct into the sleeping core, and the next refresh may be 10 ms away.
      - medium
      - por trips when VDD falls low, with hysteresis, and its reset forces the power-up refresh.
-     - por_dip_reset (por and ptat_ref through dips to 0.9 V and 0.5 V for 20 us and 200 us at tt, ss and ff), done. ``make dips`` at commit 9c8bb66 (``doc/dips.rst``) ran before por caught the dips to 0.5 V and is pending a new run. R3-9's supply gate rows for the sampling below the core's minimum supply.
+     - por_dip_reset (por and ptat_ref through dips to 0.9 V and 0.5 V for 20 us and 200 us at tt, ss and ff), done. ``make dips`` at commit 68f456a (``doc/dips.rst``): all 18 dips met, and every dip to 0.9 V and 0.5 V gave a reset from por, done. R3-9's supply gate rows for the sampling below the core's minimum supply.
    * - R2-1
      - A divider that limits the power-up current to what the output stage can source needs at least 0.6 MOhm above vbg. The hold node then settles too slowly in a 6 us trg and the droop builds up from one refresh to the next.
      - medium
@@ -101,7 +101,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - Dips to 0.9 V and 0.5 V lie below every trip in question, so they cannot decide the trip. With the first-cut trip at 1.17 V, a dip to 1.3 V during trg samples a core without headroom, and the low VREF is held for 9.45 ms at tt.
      - high
      - Dips to 50 mV above the measured trip and to 1.45 V, timed to overlap trg. A supply gate between trg and the hold switch opens the switch while the supply is below VREF / 0.75 (about 1.6 V) during trg, and keeps it open until en falls, so a sample is never taken below the core's minimum supply (1.45 V in its worst mismatch sample).
-     - supply_gate_threshold (30 samples at tt, ss and ff, at 0 C and 70 C), supply_gate_open and supply_gate_latched, done. ``make dips`` at commit 9c8bb66: the dips to the trip plus 50 mV and to 1.45 V across trg met at tt, ss and ff, with VREF within 1.21 mV of its value before the dip.
+     - supply_gate_threshold (30 samples at tt, ss and ff, at 0 C and 70 C), supply_gate_open and supply_gate_latched, done. ``make dips`` at commit 68f456a: the dips to the trip plus 50 mV and to 1.45 V across trg met at tt, ss and ff, with VREF within 0.84 mV of its value before the dip 2 ms after the supply returned.
    * - R3-10
      - At reltol 1e-5 refresh_period needs about 20 minutes for 14 ms, the 270 core_dc runs are queued ahead of it, and the faults run after the rows, so CI reaches about 37 minutes.
      - medium

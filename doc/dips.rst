@@ -6,7 +6,7 @@ through a 100 us supply ramp and one dip with 10 us edges. Deep dips start 200 u
 refresh ends, in sleep. Shallow dips reach their low level as the first ordinary refresh raises trg.
 VREF must stay within 1 % of its value before the dip from 2 ms after the supply returns.
 
-The table was written by ``make dips`` (``scripts/dips.py``) at commit 9c8bb66.
+The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
 
 .. list-table::
    :header-rows: 1
@@ -21,44 +21,44 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 9c8bb66.
      - Error after 2 ms (mV)
      - Result
    * - tt
-     - 1.319
+     - 1.335
      - 0.900
      - 20
-     -
-     -
-     -
-     -
-     - run failed: dip at tt failed:
-   * - tt
-     - 1.319
-     - 0.900
-     - 200
-     -
-     -
-     -
-     -
-     - run failed: dip at tt failed:
-   * - tt
-     - 1.319
-     - 0.500
-     - 20
+     - yes
      - no
-     - no
-     - 0.710
-     - 5.28
+     - 0.371
+     - -0.05
      - met
    * - tt
-     - 1.319
+     - 1.335
+     - 0.900
+     - 200
+     - yes
+     - no
+     - 0.452
+     - -0.04
+     - met
+   * - tt
+     - 1.335
+     - 0.500
+     - 20
+     - yes
+     - no
+     - 0.293
+     - -0.07
+     - met
+   * - tt
+     - 1.335
      - 0.500
      - 200
+     - yes
      - no
-     - no
-     - 2.300
-     - -15.70
-     - missed
+     - 0.296
+     - -0.06
+     - met
    * - tt
-     - 1.319
-     - 1.369
+     - 1.335
+     - 1.385
      - 20
      - no
      - yes
@@ -66,7 +66,7 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 9c8bb66.
      - -0.20
      - met
    * - tt
-     - 1.319
+     - 1.335
      - 1.450
      - 20
      - no
@@ -75,7 +75,7 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 9c8bb66.
      - -0.20
      - met
    * - ss
-     - 1.366
+     - 1.381
      - 0.900
      - 20
      - yes
@@ -84,35 +84,35 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 9c8bb66.
      - 0.09
      - met
    * - ss
-     - 1.366
+     - 1.381
      - 0.900
      - 200
      - yes
      - no
-     - 0.843
+     - 0.832
      - -0.37
      - met
    * - ss
-     - 1.366
+     - 1.381
      - 0.500
      - 20
+     - yes
      - no
-     - no
-     - 0.996
-     - 3.17
+     - 0.650
+     - 0.09
      - met
    * - ss
-     - 1.366
+     - 1.381
      - 0.500
      - 200
+     - yes
      - no
-     - no
-     - 1.022
-     - 4.72
+     - 0.652
+     - 0.09
      - met
    * - ss
-     - 1.366
-     - 1.416
+     - 1.381
+     - 1.431
      - 20
      - no
      - yes
@@ -120,7 +120,7 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 9c8bb66.
      - -0.20
      - met
    * - ss
-     - 1.366
+     - 1.381
      - 1.450
      - 20
      - no
@@ -129,52 +129,52 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 9c8bb66.
      - -0.20
      - met
    * - ff
-     - 1.216
+     - 1.233
      - 0.900
      - 20
-     -
-     -
-     -
-     -
-     - run failed: dip at ff failed:
+     - yes
+     - no
+     - 0.221
+     - 0.03
+     - met
    * - ff
-     - 1.216
+     - 1.233
      - 0.900
      - 200
-     -
-     -
-     -
-     -
-     - run failed: dip at ff failed:
+     - yes
+     - no
+     - 0.228
+     - 0.03
+     - met
    * - ff
-     - 1.216
+     - 1.233
      - 0.500
      - 20
      - yes
      - no
-     - 0.051
-     - 0.10
+     - 0.146
+     - 0.03
      - met
    * - ff
-     - 1.216
+     - 1.233
      - 0.500
      - 200
-     -
-     -
-     -
-     -
-     - run failed: dip at ff failed:
+     - yes
+     - no
+     - 0.156
+     - 0.03
+     - met
    * - ff
-     - 1.216
-     - 1.266
+     - 1.233
+     - 1.283
      - 20
      - no
      - yes
      - 0.000
-     - -1.21
+     - -0.84
      - met
    * - ff
-     - 1.216
+     - 1.233
      - 1.450
      - 20
      - no

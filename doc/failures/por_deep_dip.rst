@@ -55,3 +55,5 @@ At commit b9c4d56 the same benches gave trip_v of 1.319, 1.366 and 1.216 V, hyst
 The whole circuit was then run through the case that had failed, the dip to 0.5 V for 200 us, in the way ``make dips`` runs it (``benches/dip.sp``, judged by ``scripts/dips.py``), at commit 030814a. At tt, with the dip at 690.2 us, rst_n fell at 0.91 V on the way down and was released 226 us after the supply returned. The power-up refresh followed, VREF was back within 1 % 0.30 ms after the return, and it was 0.07 mV low 2 ms after it, so the dip was met. At ff, with the dip at 566.3 us, rst_n fell at 0.61 V, before the supply reached 0.5 V, and the sequence check found no change of en outside a clk edge. VREF was back within 1 % after 0.16 ms and 0.03 mV high 2 ms after the return, so that dip was met as well. The other dips of ``make dips`` have not been run again with this por.
 
 The block testbench now prints the number of the four dips that gave a reset, and the row por_dip_reset of ``signoff/giasr.toml`` requires all four at every corner. On por as it stood at commit b9c4d56 that row read 2 at tt.
+
+``make dips`` at commit 68f456a ran every dip of ``doc/dips.rst`` with this por and met all 18. Each dip to 0.9 V and 0.5 V at tt, ss and ff gave a reset.

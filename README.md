@@ -30,7 +30,7 @@ A continuous bandgap would burn microamps through the whole of sleep. Giasr wake
 |---|---|---|
 | giasr_top | the whole IP, hand-written SPICE | VDD VSS VREF |
 | ptat_ref | weak-inversion beta multiplier with injection start-up, one mirror output for each consumer (ib_core 26 nA at tt) | VDD VSS ib_osc ib_fast ib_core ib_por |
-| por | power-on reset, delay from ib_por and a supply trip with hysteresis (1.2 V to 1.4 V, below the core's minimum supply; the supply gate covers the gap) | VDD VSS ib_por rst_n |
+| por | power-on reset, delay from ib_por and a supply trip with hysteresis (1.2 V to 1.4 V, below the core's minimum supply; the supply gate covers the gap), which also trips from its charged delay node when the supply collapses under its bias | VDD VSS ib_por rst_n |
 | leak_replica | off replica of the hold switch, scaled in width and mirrored into ileak | VDD VSS ileak |
 | relax_osc | current-starved relaxation oscillator with a Schmitt-trigger comparator and a regenerative last stage | VDD VSS ib_osc ib_fast ileak fast clk |
 | refresh_seq | refresh sequencer, SystemVerilog synthesised onto sky130_fd_sc_hd | VDD VSS clk rst_n en trg fast |
@@ -97,7 +97,7 @@ Both were caught in the same run. miller_cap_small (`tests/faults/miller_cap_sma
 
 ### Outside CI
 
-`make crossings` at commit 5e03f95 (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V, except the awake current of the core, 4.40 uA and 4.05 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. `make dips` at commit 9c8bb66 (`doc/dips.rst`) judged 12 of its 18 dips met, and its records, judged again with the measurement of a later commit that counts a reset falling at any supply, give 16 met: every dip to 50 mV above the por trip and to 1.45 V across trg, where the supply gate keeps the hold switch open, every dip to 0.9 V, where por resets the sequencer, and every dip at ss. The dip to 0.5 V for 200 us misses at tt (VREF 15.7 mV low 2 ms after the supply returned) and at ff (en changed in the dip with no clk edge), and por gave no reset in either. These, the fast crossings' awake current and the spread of the wake time over mismatch samples stand in `signoff/pending`.
+`make crossings` at commit 5e03f95 (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V, except the awake current of the core, 4.40 uA and 4.05 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. `make dips` at commit 68f456a (`doc/dips.rst`) met all 18 dips. Every dip to 0.9 V and 0.5 V, for 20 us and 200 us at tt, ss and ff, gave a reset from por and a new power-up refresh, and VREF was back within 1 % of its value before the dip at most 0.83 ms after the supply returned. The dips to 50 mV above the por trip and to 1.45 V across trg, where the supply gate keeps the hold switch open, left VREF within 0.84 mV. The fast crossings' awake current and the spread of the wake time over mismatch samples stand in `signoff/pending`.
 
 ## Running it
 
