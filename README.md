@@ -40,7 +40,7 @@ A continuous bandgap would burn microamps through the whole of sleep. Giasr wake
 
 ## Results
 
-Every figure below but that of por_dip_reset comes from one run: `.ci/run` on a clean clone of commit d0d7de1, with an empty HOME, which built everything from source, ran `make test`, and signed off both configurations in 1247 s. `signoff/bgr_core.toml` ended in `SIGNOFF PASS` and `signoff/giasr.toml` in `SIGNOFF OPEN`, with every failed item in `signoff/pending`. Where a row lists three figures they are for tt, ss and ff in that order (tt: 1.8 V, 27 C; ss: 1.7 V, 0 C, high resistance and capacitance; ff: 1.9 V, 70 C, low resistance and capacitance).
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 68f456a, with an empty HOME, which built everything from source, ran `make test`, and signed off both configurations in 2525 s, with other simulations sharing the machine's cores. `signoff/bgr_core.toml` ended in `SIGNOFF PASS` and `signoff/giasr.toml` in `SIGNOFF OPEN`, with every failed item in `signoff/pending`. Where a row lists three figures they are for tt, ss and ff in that order (tt: 1.8 V, 27 C; ss: 1.7 V, 0 C, high resistance and capacitance; ff: 1.9 V, 70 C, low resistance and capacitance).
 
 "Extracted core" means that bgr_core in that bench is the netlist extracted from its layout with wiring capacitance (`parasitics = "c"`, 2512 fF of wiring), and every other block is its schematic; "schematic" means that the bench has no bgr_core. The sign-off's reports label every row of `signoff/giasr.toml` "on the schematic", a configuration of kind models; the netlists of those runs (`cells.spice` of the loop run, read for this table) hold the extracted core.
 
@@ -49,9 +49,9 @@ Every figure below but that of por_dip_reset comes from one run: `.ci/run` on a 
 | row | limit | figure | from | corners |
 |---|---|---|---|---|
 | vref_untrimmed | 1.158 V to 1.242 V, mean ±3 sigma | 1.1788 V to 1.2082 V in the worst group (ff, 70 C); 1.1788 V to 1.2143 V over all 9 groups | extracted core, 30 samples | tt, ss, ff at 0, 27, 70 C |
-| average_current | at most 200 nA | 85.6 nA, refresh period 9.71 ms, 3 refreshes checked | extracted core | tt |
+| average_current | at most 200 nA | 86.0 nA, refresh period 9.71 ms, 3 refreshes checked | extracted core | tt |
 | hold_error | at most 2 mV | 0.177 mV, refresh period 5.58 ms | extracted core | ff |
-| startup_time | at most 2 ms | 0.418, 0.656, 0.281 ms | extracted core | tt, ss, ff |
+| startup_time | at most 2 ms | 0.437, 0.691, 0.310 ms | extracted core | tt, ss, ff |
 | phase_margin | at least 55 deg | 65.3, 67.9, 62.1 deg | extracted core | tt, ss, ff |
 | line_shift | at most 5 mV | 0.074, 0.132, 1.140 mV | extracted core | tt, ss, ff |
 | model_agreement | at most 1 mV | pending, the model is not built | | |
@@ -84,7 +84,7 @@ Every figure below but that of por_dip_reset comes from one run: `.ci/run` on a 
 | clk_edge | at most 1.5 ns | 0.332, 0.402, 0.286 ns | schematic | tt, ss, ff |
 | osc_floor_ptat | at least 1 | 1.297, 1.297, 1.299 | schematic | tt, ss, ff |
 | awake_tick | at least 6 us | 9.24, 10.91, 7.45 us | schematic | tt, ss, ff |
-| por_dip_reset | 4 dips reset | 4, 4, 4 (from `.ci/run` on a clean clone of commit 68f456a, where this row was first run) | schematic | tt, ss, ff |
+| por_dip_reset | 4 dips reset | 4, 4, 4 | schematic | tt, ss, ff |
 
 ### The drawn core
 
