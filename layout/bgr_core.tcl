@@ -575,14 +575,15 @@ proc rail_to_trunk {y net left} {
     trunk_reach $net $level
 }
 
-# Wire a placed device: supplies to the body rail, other nets to the channels
-proc mos_wire {name source drain gate below above} {
+# Wire a placed device: the row's supply to the body rail, other nets, the other
+# supply among them, to the channels
+proc mos_wire {name source drain gate below above supply} {
     global devices
     lassign $devices($name) x y
     set straps [mos_straps $name]
     foreach terminal {s d} net [list $source $drain] {
         lassign [dict get $straps $terminal] first last level
-        if {$net eq "VDD" || $net eq "VSS"} {
+        if {$net eq $supply} {
             to_rail $first $level $y
         } elseif {$net ne ""} {
             drop $first $level $below $net
@@ -618,7 +619,7 @@ proc amplifier_row {row x y entries below_nets above_nets supply} {
     set top [channel ${row}_gate [expr {$y + $tallest + 1.8}] 1 $above_nets]
     foreach entry $entries {
         lassign $entry name model w l nf source drain gate
-        mos_wire $name $source $drain $gate ${row}_sd ${row}_gate
+        mos_wire $name $source $drain $gate ${row}_sd ${row}_gate $supply
     }
     return [list $top $right]
 }
@@ -644,8 +645,10 @@ set row0 [list \
     [list MXOFF $nfet 0.42 1 1 VSS x enb] \
     [list MKICK $nfet 0.42 1 1 kick_s x kick] \
     [list MKG $nfet 0.42 1 1 VSS kick_s low] \
+    [list MDPL $nfet 0.42 1 1 d1_up VDD low] \
+    [list MDPK $nfet 0.42 1 1 d1 d1_up kick] \
     [list MKN $nfet 0.42 1 1 VSS kick sense] \
-    [list MLN $nfet 1 1 1 low_s low out] \
+    [list MLN $nfet 0.42 2 1 low_s low out] \
     [list MLEN $nfet 2 0.5 1 VSS low_s en] \
     [list MSN $nfet 2 2 1 VSS sense x] \
     [list MSR $nfet 2 2 1 VSS sense nbias] \
@@ -653,7 +656,7 @@ set row0 [list \
     [list MNB1 $nfet 2 2 7 VSS pbias nbias] \
     [list M5 $nfet 2 2 8 VSS out x] \
     [list MAB1 $nfet 2 2 1 VSS ab x]]
-set below0 {div_s enb x kick_s kick low low_s sense nbias pbias out ab}
+set below0 {div_s enb x kick_s VDD d1_up d1 kick low low_s sense nbias pbias out ab}
 set y [expr {2.0 + [channel_depth [llength $below0]]}]
 lassign [amplifier_row r0 $amp_x $y $row0 $below0 {en out enb kick low sense x nbias} VSS] top right
 
@@ -726,7 +729,7 @@ foreach row {r3 r4} names {{MPD1 M1A M2A M2B M1B MPD2} {MPD3 M2C M1C M1D M2D MPD
 
 # Bias mirrors, switches and the output stage
 set row5 [list \
-    [list MLP $pfet 0.42 6 1 VDD low out] \
+    [list MLP $pfet 0.42 1 1 VDD low out] \
     [list MKP $pfet 0.42 1 1 VDD kick sense] \
     [list MSOFF $pfet 0.42 1 1 VDD sense en] \
     [list MPOFF $pfet 0.42 1 1 VDD pbias en] \

@@ -178,6 +178,15 @@ SECOND_STAGE = units('n', 'M5', SINK_UNITS, 'out', 'x', 'VSS', 'VSS', OUTPUT_N,
 # gate low, because an injection into the first stage leaks through the input pair
 # when both inputs sit at 0 V. The kick is gated by out being low, so that a slew
 # after an overshoot, which also starves out of current, never fires it.
+# The out inverter trips between 0.66 V (ss) and 0.77 V (ff). With a trip near 0.6 V
+# a partial kick held out at the trip, where the pnps barely conduct and the loop has
+# almost no drive, for up to 9 us in some mismatch samples.
+# In sleep d1, the gate of the mirror load, leaks down to about 0.33 V, and at wake
+# M1 alone charged its gate area of about 2.7 pF back to 0.8 V in some 5 us, with
+# the mirror too weak to hold x down; out sagged after the kick and the wake took
+# 26 us in the slowest sample at ss. While the kick fires, a follower from VDD lifts
+# d1 to within a threshold of the kick's high level, and the diode-connected load
+# brings it back from above, where it is fast.
 START = units('p', 'MSC', OUTPUT_UNITS // 8, 'sense', 'pbias', 'VDD', 'VDD', OUTPUT_P, '1/8 copy of M6') + [
     nfet('MSN', 'sense', 'x', 'VSS', 'VSS', OUTPUT_N[0], OUTPUT_N[1], '1/%d copy of M5' % SINK_UNITS),
     nfet('MSR', 'sense', 'nbias', 'VSS', 'VSS', BIAS_N[0], BIAS_N[1], 'half of MNB0, trips below about 0.4 uA of out current'),
@@ -186,8 +195,10 @@ START = units('p', 'MSC', OUTPUT_UNITS // 8, 'sense', 'pbias', 'VDD', 'VDD', OUT
     nfet('MKN', 'kick', 'sense', 'VSS', 'VSS', 0.42, 1, 'inverter'),
     nfet('MKICK', 'x', 'kick', 'kick_s', 'VSS', 0.42, 1, 'overrides the 0.2 uA of M2, M6 then lifts out'),
     nfet('MKG', 'kick_s', 'low', 'VSS', 'VSS', 0.42, 1, 'series gate of the kick'),
-    pfet('MLP', 'low', 'out', 'VDD', 'VDD', 0.42, 6, 'out inverter, weak pull-up for a trip near 0.6 V'),
-    nfet('MLN', 'low', 'out', 'low_s', 'VSS', 1, 1, 'out inverter'),
+    nfet('MDPL', 'VDD', 'low', 'd1_up', 'VSS', 0.42, 1, 'gates the d1 lift with out low, as MKG does the kick'),
+    nfet('MDPK', 'd1_up', 'kick', 'd1', 'VSS', 0.42, 1, 'lifts d1 while the kick fires, to 0.88 V at ss on the schematic; otherwise off, its source junction the only load it adds to d1'),
+    pfet('MLP', 'low', 'out', 'VDD', 'VDD', 0.42, 1, 'out inverter, pull-up for a trip of 0.66 V to 0.77 V'),
+    nfet('MLN', 'low', 'out', 'low_s', 'VSS', 0.42, 2, 'out inverter, weak pull-down for the same trip'),
     nfet('MLEN', 'low_s', 'en', 'VSS', 'VSS', 2, 0.5, 'opens the out inverter in sleep, where out floats near 0.45 V'),
 ]
 

@@ -13,6 +13,8 @@ RESISTOR_LENGTH = 16
 GATE_DIODE_UNITS = 14
 GATE_DIODE_LENGTH = 16.5
 FLOOR_UNITS = 9
+MIRROR_WIDTH = 4
+MIRROR_LENGTH = 16
 
 PORTS = [
     ('iopin', 'VDD'), ('iopin', 'VSS'),
@@ -21,8 +23,9 @@ PORTS = [
 
 # name, drain, gate, source, body, W, L, reason
 CORE = [
-    pfet('MP2', 'n2', 'n2', 'VDD', 'VDD', 2, 8, 'long L for mirror accuracy at 5 nA'),
-    pfet('MP1', 'n1', 'n2', 'VDD', 'VDD', 2, 8, '1:1 with MP2'),
+    pfet('MP2', 'n2', 'n2', 'VDD', 'VDD', MIRROR_WIDTH, MIRROR_LENGTH,
+         'long L for mirror accuracy at 5 nA, 64 um2 against the spread of ib_core'),
+    pfet('MP1', 'n1', 'n2', 'VDD', 'VDD', MIRROR_WIDTH, MIRROR_LENGTH, '1:1 with MP2'),
     nfet('MN1', 'n1', 'n1', 'VSS', 'VSS', 2, 8, 'unit of every output ratio, weak inversion'),
     nfet('MN2', 'n2', 'n1', 's2', 'VSS', 8, 8, 'K = 4, about 46 mV across the resistor', fingers=4),
 ]
@@ -33,7 +36,7 @@ def gate_diode():
     reasons = ['%d units of W/L 0.42/%g in series, about twice the length of the resistor, '
                'which sets the current near 5 nA' % (GATE_DIODE_UNITS, GATE_DIODE_LENGTH)]
     reasons += ['as MD1'] * (GATE_DIODE_UNITS - 1)
-    units = [pfet('MP3', 'ng', 'n2', 'VDD', 'VDD', 2, 8, '1:1 with MP1, feeds the gate diode')]
+    units = [pfet('MP3', 'ng', 'n2', 'VDD', 'VDD', MIRROR_WIDTH, MIRROR_LENGTH, '1:1 with MP1, feeds the gate diode')]
     for index, reason in enumerate(reasons):
         units.append(nfet('MD%d' % (index + 1), nets[index], 'ng', nets[index + 1], 'VSS',
                           RESISTOR_WIDTH, GATE_DIODE_LENGTH, reason))

@@ -12,4 +12,4 @@ A scratch copy of the ss run that wrote the core's nodes showed the cause. When 
 
 The last is the fix. MCORE in ptat_ref has five fingers of MN1, bgr_core has 5 tail units and 1 auxiliary unit, and the supply gate's copy of the line is scaled down by five. The ib_core sink adds about 21 nA to the sleep current at tt. After the fix core_wake reads 19.5 us at tt, 21.5 us at ss and 20.6 us at ff on the extracted core, the loop keeps 65.3, 67.9 and 62.1 degrees, and ptat_startup reads 308, 367 and 234 us (``signoff sim`` at tt, ss and ff before the fix was committed, with the same sources as the commit that carries this note).
 
-Over 30 mismatch samples at ss the wake time still ranges from 16.7 to 34.9 us, and 9 samples are over 25 us; the slow samples draw the least ib_core (12.6 to 19 nA against 21.7 nA nominal). The core_wake row is judged on the nominal circuit, and the spread stands in the pending list as core_wake_mismatch.
+Over 30 mismatch samples at ss the wake time still ranges from 16.7 to 34.9 us, and 9 samples are over 25 us; the slow samples draw the least ib_core (12.6 to 19 nA against 21.7 nA nominal). The core_wake row is judged on the nominal circuit, and the spread stood in the pending list as core_wake_mismatch until the lift of d1 at wake mended it (failure note on the wake-time spread).
