@@ -13,10 +13,17 @@ PORTS = [
     ('opin', 'trg_held'),
 ]
 
-# Divider of VDD onto the comparator, 5 units over 15, so the gate opens below
-# VREF / 0.75, or 1.60 V for a held VREF of 1.2 V.
+# Divider of VDD onto the comparator, 5 units over 20, so the gate opens below
+# VREF / 0.8, 1.52 V to 1.56 V on the nominal circuit with the comparator's offset.
+# The gate compares with the node that the switch is charging, so during trg a
+# sample above about 0.8 times the supply reads as a low supply, latches the switch
+# open and is held. The power-up sample onto the empty hold node overshoots by up to
+# 80 mV at ff, 70 C and 1.7 V; with 5 units over 15 (VREF / 0.75) the whole circuit
+# held 1.277 V there. 5 over 20 keeps the 3-sigma threshold about 50 mV above 1.45 V,
+# the lowest supply at which the core holds its output in every mismatch sample, and
+# puts the level that a sample must reach to latch the gate at 1.7 V near 1.3 V.
 DIVIDER_TOP_UNITS = 5
-DIVIDER_BOTTOM_UNITS = 15
+DIVIDER_BOTTOM_UNITS = 20
 UNIT_WIDTH = 0.69
 UNIT_LENGTH = 600
 
