@@ -162,10 +162,12 @@ def simulate(config, bench, corner, out, parameters=()):
     return result.stdout
 
 
-def waveform(out, name):
-    found = sorted(Path(out).rglob(name))
+def waveform(out, name, run=None):
+    """The one file NAME under OUT, or under the run folder RUN where a row's at
+    values add runs of the same bench at other conditions."""
+    found = sorted(path for path in Path(out).rglob(name) if run is None or path.parent.name == run)
     if len(found) != 1:
-        raise MeasureError(f"{len(found)} files named {name} under {out}")
+        raise MeasureError(f"{len(found)} files named {name} under {out}" + (f" in runs named {run}" if run else ""))
     return found[0]
 
 
@@ -193,7 +195,8 @@ def locate(corner, folder):
     supply = SUPPLIES[corner]
     trip = figure(simulate("signoff/giasr.toml", "por_trip", corner, folder / "trip"), "trip_v")
     simulate("signoff/giasr.toml", "startup", corner, folder / "locate")
-    table = read_table(waveform(folder / "locate", "startup.txt"))
+    # function_fast_low_supply adds a startup run at 1.7 V and 70 C to the corner's own
+    table = read_table(waveform(folder / "locate", "startup.txt", corner))
     done = refreshes(column(table, "time"), column(table, "v(xdut.clk)"), column(table, "v(xdut.en)"),
                      column(table, "v(xdut.trg)"), supply)
     if len(done) < 2:

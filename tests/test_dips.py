@@ -235,3 +235,14 @@ def test_cases_follow_trip_and_refresh():
     assert [case[0] for case in listed[4:]] == [pytest.approx(1.37), 1.45]
     assert listed[4][2] == pytest.approx(1635.0)
     assert all(case[2] == pytest.approx(826.0) for case in listed[:4])
+
+
+def test_waveform_of_the_corners_own_run(tmp_path):
+    for run in ("tt", "tt_temp_70_vdd_1.7"):
+        (tmp_path / "spec" / "startup" / run).mkdir(parents=True)
+        (tmp_path / "spec" / "startup" / run / "startup.txt").write_text("time\n")
+    assert dips.waveform(tmp_path, "startup.txt", "tt").parent.name == "tt"
+    with pytest.raises(MeasureError):
+        dips.waveform(tmp_path, "startup.txt")
+    with pytest.raises(MeasureError):
+        dips.waveform(tmp_path, "startup.txt", "ss")
