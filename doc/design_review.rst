@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, and the extracted core added E1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, and the crossing runs added C1 and C2. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,15 +100,25 @@ The plan was read by reviewers who had no part in it, before any design work, an
    * - R3-9
      - Dips to 0.9 V and 0.5 V lie below every trip in question, so they cannot decide the trip. With the first-cut trip at 1.17 V, a dip to 1.3 V during trg samples a core without headroom, and the low VREF is held for 9.45 ms at tt.
      - high
-     - Dips to 50 mV above the measured trip and to 1.45 V, timed to overlap trg. A supply gate between trg and the hold switch opens the switch while the supply is below VREF / 0.75 (about 1.6 V) during trg, and keeps it open until en falls, so a sample is never taken below the core's minimum supply (1.45 V in its worst mismatch sample).
-     - supply_gate_threshold (30 samples at tt, ss and ff, at 0 C and 70 C), supply_gate_open and supply_gate_latched, done. ``make dips`` at commit 68f456a: the dips to the trip plus 50 mV and to 1.45 V across trg met at tt, ss and ff, with VREF within 0.84 mV of its value before the dip 2 ms after the supply returned.
+     - Dips to 50 mV above the measured trip and to 1.45 V, timed to overlap trg. A supply gate between trg and the hold switch opens the switch while the supply is below VREF / 0.8 (about 1.52 V to 1.56 V) during trg, and keeps it open until en falls, so a sample is never taken below the core's minimum supply (1.45 V in its worst mismatch sample). The first gate, at VREF / 0.75, read the power-up sample's overshoot at ff, 70 C and 1.7 V as a low supply and held 1.277 V (failure note on the gate that held a high sample).
+     - supply_gate_threshold (30 samples at tt, ss and ff, at 0 C and 70 C), supply_gate_open and supply_gate_latched, done. ``make dips`` at commit 68f456a: the dips to the trip plus 50 mV and to 1.45 V across trg met at tt, ss and ff, with VREF within 0.84 mV of its value before the dip 2 ms after the supply returned. Those dips came before the supply gate's divider of 5 units over 20; their rerun is pending (dips_rerun).
    * - R3-10
      - At reltol 1e-5 refresh_period needs about 20 minutes for 14 ms, the 270 core_dc runs are queued ahead of it, and the faults run after the rows, so CI reaches about 37 minutes.
      - medium
      - core_dc stays an operating point from a known state, whole-circuit runs end soon after their last event, and the faults aim at short benches.
-     - The wall time of ``.ci/run``, recorded at each landing.
+     - The wall time of ``.ci/run`` on a clean clone, recorded at each landing: 1247 s at d0d7de1, 1942 s at a481b61, 2525 s at 68f456a with other simulations sharing the cores, 1744 s in the landing check of 10cc8dc, then 1534 s, 1556 s and 1811 s on three commits that were lost with their machine before they landed, the first with the circuit of commit bd5a461 and the other two with the sources of commit f3e8d9b, these three with nothing else running and with the same figures. The specification's aim of 30 minutes (1800 s) held in four of these runs and was missed by 11 s in the last; refresh_period is the longest bench and ends last. A maximum step of 1 us in refresh_period, tried at tt, failed its sequence check (failure note on flip-flops upset by loose time-step control). The miss stands in the pending list as ci_wall_time.
    * - E1
      - On the extracted core, core_wake read 30.0 us at ss. The tail switch kicks the ib_core line by about 50 mV at each wake, and the 5 nA diode recharges 31 mirror units with a time constant near 5 us, so vbg overshoots and follows the line back.
      - high
      - ib_core five times larger with a fifth of the mirror units on the line, so the tail and load bias currents stay the same. About 21 nA more sleep current at tt.
-     - core_wake on the extracted core at tt, ss and ff in the sign-off run, done. The spread over mismatch samples at ss stands in the pending list as core_wake_mismatch.
+     - core_wake on the extracted core at tt, ss and ff in the sign-off run, done. The spread over mismatch samples, 9 of 30 samples over 25 us at ss at commit 5e03f95, is mended by the lift of d1 at wake (failure note on the wake-time spread) and judged by the project row core_wake_mismatch, every one of 30 samples at tt, ss and ff.
+   * - C1
+     - In ``make crossings`` on the circuit of commit c9a4eb9 the whole circuit at ff, 70 C and 1.7 V held 1.277 V after its first refreshes. The supply gate compares the supply with VREF, the node that the switch is charging, and at 1.7 V it read the power-up sample's overshoot onto the empty hold node (about 1.27 V) as a low supply, latched the switch open and kept the high sample.
+     - high
+     - The gate's divider at 5 units over 20 (VREF / 0.8), so a sample must pass about 1.3 V at 1.7 V to latch it, while the threshold stays about 50 mV above the core's 1.45 V minimum supply.
+     - function_fast_low_supply (the whole circuit at ff, 1.7 V and 70 C) and supply_gate_threshold, done. ``make crossings`` at commit f3e8d9b. The dips, which this gate also serves, are to be run again (dips_rerun, pending).
+   * - C2
+     - At the fast crossings the nominal core draws 4.37 uA (ff, 70 C, 1.7 V, low resistance) and 4.02 uA (ff, 1.9 V, 70 C, high resistance) while en is high, over the 4 uA that the current budget gives it at typical.
+     - low
+     - None kept. Three attempts on the output stage's bias reached the budget only with a held power-up sample or a wake time over 25 us (failure note on the awake current at the fast crossings).
+     - core_awake_current at tt, done (3.64 uA). The crossing stands in the pending list as crossing_core_awake_current with its best figure.

@@ -12,3 +12,5 @@ relax_osc now has about 50 fF of MIM capacitance on the node that sets its pulse
 An earlier form of the sequencer kept its count in set flip-flops (dfstp_1). At ff 70 C one of them changed state with its clock steady high in a run with a coarse step. The RTL now stores the count and the boot flag inverted where that avoids set flip-flops, so only fast keeps one.
 
 Longer whole-circuit runs at reltol = 1e-4 later showed count flip-flops changing state in the middle of a clk pulse again. The whole-circuit benches (startup, hold, refresh_period and dip) now run at reltol = 1e-5 with the same trtol and maximum step, which costs about 1.4 times the run time. To keep that affordable, startup, hold and refresh_period stop 20 us after en has fallen for the last refresh that their figures need.
+
+To bring CI within its 30 minutes, refresh_period was run again with a maximum step of 1 us at reltol = 1e-5 (``signoff sim signoff/giasr.toml refresh_period --corner tt`` on a scratch copy of the sources of commit f3e8d9b, with ``make dips`` sharing the cores). It took 18 minutes, and the sequence check failed, because en changed at 552.9 us with no clk edge in the 0.5 us before it. The step limit stays at 0.2 us.
