@@ -35,31 +35,31 @@ A continuous bandgap would burn microamps through the whole of sleep. Giasr wake
 | relax_osc | current-starved relaxation oscillator with a Schmitt-trigger comparator and a regenerative last stage | VDD VSS ib_osc ib_fast ileak fast clk |
 | refresh_seq | refresh sequencer, SystemVerilog synthesised onto sky130_fd_sc_hd | VDD VSS clk rst_n en trg fast |
 | bgr_core | op-amp-forced bandgap with a 1:8 pnp_05v5 array, res_high_po arrays and an en-switched output divider, drawn in Magic (`layout/bgr_core.tcl`) | VDD VSS en ib_core out fb vbg |
-| supply_gate | comparator of VDD against VREF / 0.75 that opens the hold switch during trg while the supply is below about 1.6 V, and keeps it open until en falls | VDD VSS ib_core en trg vref trg_held |
+| supply_gate | comparator of VDD against VREF / 0.8 that opens the hold switch during trg while the supply is below about 1.52 V to 1.56 V, and keeps it open until en falls | VDD VSS ib_core en trg vref trg_held |
 | hold_switch | transmission gate with half-size dummies and a cap_mim_m3_1 hold capacitor | VDD VSS trg vbg vref |
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 68f456a, with an empty HOME, which built everything from source, ran `make test`, and signed off both configurations in 2525 s, with other simulations sharing the machine's cores. `signoff/bgr_core.toml` ended in `SIGNOFF PASS` and `signoff/giasr.toml` in `SIGNOFF OPEN`, with every failed item in `signoff/pending`. Where a row lists three figures they are for tt, ss and ff in that order (tt: 1.8 V, 27 C; ss: 1.7 V, 0 C, high resistance and capacitance; ff: 1.9 V, 70 C, low resistance and capacitance).
+Every figure below comes from one run: `.ci/run` on a clean clone of commit e4c350f, with an empty HOME, which built everything from source, ran `make test`, and signed off both configurations in 1968 s, while `make dips` ran four simulations on the same machine. `signoff/bgr_core.toml` ended in `SIGNOFF PASS` and `signoff/giasr.toml` in `SIGNOFF OPEN`, with every failed item in `signoff/pending`. Where a row lists three figures they are for tt, ss and ff in that order (tt: 1.8 V, 27 C; ss: 1.7 V, 0 C, high resistance and capacitance; ff: 1.9 V, 70 C, low resistance and capacitance).
 
-"Extracted core" means that bgr_core in that bench is the netlist extracted from its layout with wiring capacitance (`parasitics = "c"`, 2512 fF of wiring), and every other block is its schematic; "schematic" means that the bench has no bgr_core. The sign-off's reports label every row of `signoff/giasr.toml` "on the schematic", a configuration of kind models; the netlists of those runs (`cells.spice` of the loop run, read for this table) hold the extracted core.
+"Extracted core" means that bgr_core in that bench is the netlist extracted from its layout with wiring capacitance (`parasitics = "c"`, 2535 fF of wiring), and every other block is its schematic; "schematic" means that the bench has no bgr_core. The sign-off's reports label every row of `signoff/giasr.toml` "on the schematic", a configuration of kind models; the netlists of those runs (`cells.spice` of the loop run, read for this table) hold the extracted core.
 
 ### Locked limits
 
 | row | limit | figure | from | corners |
 |---|---|---|---|---|
-| vref_untrimmed | 1.158 V to 1.242 V, mean ±3 sigma | 1.1788 V to 1.2082 V in the worst group (ff, 70 C); 1.1788 V to 1.2143 V over all 9 groups | extracted core, 30 samples | tt, ss, ff at 0, 27, 70 C |
-| average_current | at most 200 nA | 86.0 nA, refresh period 9.71 ms, 3 refreshes checked | extracted core | tt |
-| hold_error | at most 2 mV | 0.177 mV, refresh period 5.58 ms | extracted core | ff |
-| startup_time | at most 2 ms | 0.437, 0.691, 0.310 ms | extracted core | tt, ss, ff |
-| phase_margin | at least 55 deg | 65.3, 67.9, 62.1 deg | extracted core | tt, ss, ff |
-| line_shift | at most 5 mV | 0.074, 0.132, 1.140 mV | extracted core | tt, ss, ff |
+| vref_untrimmed | 1.158 V to 1.242 V, mean ±3 sigma | 1.1786 V to 1.2130 V in the worst group (ff, 70 C); 1.1786 V to 1.2173 V over all 9 groups | extracted core, 30 samples | tt, ss, ff at 0, 27, 70 C |
+| average_current | at most 200 nA | 85.0 nA, refresh period 9.83 ms, 3 refreshes checked | extracted core | tt |
+| hold_error | at most 2 mV | 0.177 mV, refresh period 5.64 ms | extracted core | ff |
+| startup_time | at most 2 ms | 0.480, 0.698, 0.390 ms | extracted core | tt, ss, ff |
+| phase_margin | at least 55 deg | 65.4, 68.0, 62.3 deg | extracted core | tt, ss, ff |
+| line_shift | at most 5 mV | 0.066, 0.126, 1.132 mV | extracted core | tt, ss, ff |
 | model_agreement | at most 1 mV | pending, the model is not built | | |
-| tempco (stretch) | at most 40 ppm/C | 33.7 ppm/C | extracted core | tt |
+| tempco (stretch) | at most 40 ppm/C | 32.8 ppm/C | extracted core | tt |
 | function_typical | 1.158 V to 1.242 V | 1.2011 V | extracted core | tt |
-| function_corners | 1.158 V to 1.242 V | 1.2010, 1.2016, 1.1956 V | extracted core | tt, ss, ff |
-| ptat_startup | at most 500 us | 308, 367, 234 us | schematic | tt, ss, ff |
-| core_wake | at most 25 us | 19.5, 21.5, 20.6 us (nominal circuit) | extracted core | tt, ss, ff |
+| function_corners | 1.158 V to 1.242 V | 1.2010, 1.2016, 1.1958 V | extracted core | tt, ss, ff |
+| ptat_startup | at most 500 us | 299, 415, 247 us | schematic | tt, ss, ff |
+| core_wake | at most 25 us | 13.4, 13.1, 15.5 us (nominal circuit) | extracted core | tt, ss, ff |
 | logic_bench | 0 failures | pending, not built | | |
 | logic_reset | 0 unknown outputs | pending, not built | | |
 | flow_violations | 0 | pending, not built | | |
@@ -70,35 +70,37 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit 68f4
 
 | row | limit | figure | from | corners |
 |---|---|---|---|---|
-| supply_gate_threshold | 1.45 V to 1.7 V, mean ±3 sigma | 1.5837 V to 1.6195 V over 6 groups | schematic, 30 samples | tt, ss, ff at 0 and 70 C |
+| supply_gate_threshold | 1.45 V to 1.7 V, mean ±3 sigma | 1.5009 V to 1.5812 V over 6 groups | schematic, 30 samples | tt, ss, ff at 0 and 70 C |
 | supply_gate_open | 1 | 1 in all 6 runs | schematic | tt, ss, ff at 0 and 70 C |
 | supply_gate_latched | 1 | 1 in all 6 runs | schematic | tt, ss, ff at 0 and 70 C |
-| amp_offset_sigma | at most 0.5 mV | 0.354 mV over 30 samples | extracted core | tt |
-| loop_mismatch | at least 55 deg in every sample | 57.9 deg worst (ff, 70 C, sample 2); 57.9 to 71.2 deg over 180 runs | extracted core, 30 samples | tt, ss, ff at 0 and 70 C |
-| core_awake_current | at most 4 uA | 3.67 uA | extracted core | tt |
-| core_from_zero | 1.158 V to 1.242 V | 1.2010, 1.2016, 1.1957 V | extracted core | tt, ss, ff |
-| core_late_bias | 1.158 V to 1.242 V | 1.2011, 1.2018, 1.1956 V | extracted core | tt, ss, ff |
-| empty_hold_sample | within ±2 mV | -0.068 mV worst (ff) | extracted core | tt, ss, ff |
-| empty_hold_mismatch | within ±2 mV | -0.075 mV worst (ff, sample 8) over 30 runs | extracted core, samples 1 to 10 | tt, ss, ff |
-| wake_before_sample | at least 30 us | 37.3 us | extracted core | ff |
-| clk_edge | at most 1.5 ns | 0.332, 0.402, 0.286 ns | schematic | tt, ss, ff |
-| osc_floor_ptat | at least 1 | 1.297, 1.297, 1.299 | schematic | tt, ss, ff |
-| awake_tick | at least 6 us | 9.24, 10.91, 7.45 us | schematic | tt, ss, ff |
+| function_fast_low_supply | 1.158 V to 1.242 V | 1.1946 V | extracted core | ff at 1.7 V and 70 C |
+| amp_offset_sigma | at most 0.5 mV | 0.374 mV over 30 samples | extracted core | tt |
+| loop_mismatch | at least 55 deg in every sample | 60.1 deg worst (ff, 70 C, sample 16); 60.1 to 71.0 deg over 180 runs | extracted core, 30 samples | tt, ss, ff at 0 and 70 C |
+| core_awake_current | at most 4 uA | 3.64 uA | extracted core | tt |
+| core_wake_mismatch | at most 25 us in every sample | 24.46 us worst (ss, sample 24); 10.85 to 24.46 us over 90 runs | extracted core, 30 samples | tt, ss, ff |
+| core_from_zero | 1.158 V to 1.242 V | 1.2010, 1.2016, 1.1958 V | extracted core | tt, ss, ff |
+| core_late_bias | 1.158 V to 1.242 V | 1.2012, 1.2018, 1.1957 V | extracted core | tt, ss, ff |
+| empty_hold_sample | within ±2 mV | -0.069 mV worst (ff) | extracted core | tt, ss, ff |
+| empty_hold_mismatch | within ±2 mV | -0.074 mV worst (ff, sample 2) over 30 runs | extracted core, samples 1 to 10 | tt, ss, ff |
+| wake_before_sample | at least 30 us | 38.0 us | extracted core | ff |
+| clk_edge | at most 1.5 ns | 0.332, 0.402, 0.287 ns | schematic | tt, ss, ff |
+| osc_floor_ptat | at least 1 | 1.295, 1.295, 1.300 | schematic | tt, ss, ff |
+| awake_tick | at least 6 us | 9.31, 10.70, 7.91 us | schematic | tt, ss, ff |
 | por_dip_reset | 4 dips reset | 4, 4, 4 | schematic | tt, ss, ff |
 
 ### The drawn core
 
-`layout/bgr_core.tcl` draws bgr_core in 554 um by 260 um (143,880 um2 in the sign-off's figure): the 1:8 pnp array as a 3 x 3 common centroid in a ring of 16 dummies with a substrate guard ring, both Rtop branches and Rptat interleaved in one resistor array with end dummies, the output divider in its own array, the input pair and mirror load as common-centroid rows with dummies, and the Miller capacitor as cap_mim_m3_1. In the same run DRC found no violation, LVS matched 435 devices and 7 ports, the extraction gave 2512 fF of wiring, and core_vbg, the extracted core alone on an ideal 26 nA sink, read 1.1968 V to 1.2014 V over tt, ss and ff.
+`layout/bgr_core.tcl` draws bgr_core in 554 um by 263 um (145,880 um2 in the sign-off's figure): the 1:8 pnp array as a 3 x 3 common centroid in a ring of 16 dummies with a substrate guard ring, both Rtop branches and Rptat interleaved in one resistor array with end dummies, the output divider in its own array, the input pair and mirror load as common-centroid rows with dummies, and the Miller capacitor as cap_mim_m3_1. In the same run DRC found no violation, LVS matched 437 devices and 7 ports, the extraction gave 2535 fF of wiring, and core_vbg, the extracted core alone on an ideal 26 nA sink, read 1.1968 V to 1.2014 V over tt, ss and ff.
 
 ![bgr_core as drawn](doc/plots/bgr_core_layout.png)
 
 ### Planted faults
 
-Both were caught in the same run. miller_cap_small (`tests/faults/miller_cap_small.patch`, the Miller capacitor drawn 2 um by 2 um in the schematic and the layout) drove phase_margin to -13.2 deg at ff. rptat_escape_layer (`tests/faults/rptat_escape_layer.patch`, the first Rptat unit's head left on metal2 under the Rtop strap, which shorts vb to a junction inside Rtop) failed LVS of the drawn core.
+Both were caught in the same run. miller_cap_small (`tests/faults/miller_cap_small.patch`, the Miller capacitor drawn 2 um by 2 um in the schematic and the layout) drove phase_margin to -12.6 deg at ff. rptat_escape_layer (`tests/faults/rptat_escape_layer.patch`, the first Rptat unit's head left on metal2 under the Rtop strap, which shorts vb to a junction inside Rtop) failed LVS of the drawn core.
 
 ### Outside CI
 
-`make crossings` at commit 5e03f95 (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V, except the awake current of the core, 4.40 uA and 4.05 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. `make dips` at commit 68f456a (`doc/dips.rst`) met all 18 dips. Every dip to 0.9 V and 0.5 V, for 20 us and 200 us at tt, ss and ff, gave a reset from por and a new power-up refresh, and VREF was back within 1 % of its value before the dip at most 0.83 ms after the supply returned. The dips to 50 mV above the por trip and to 1.45 V across trg, where the supply gate keeps the hold switch open, left VREF within 0.84 mV. The fast crossings' awake current and the spread of the wake time over mismatch samples stand in `signoff/pending`.
+`make crossings` at commit f3e8d9b (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V (VREF 1.1946 V), except the awake current of the core, 4.37 uA and 4.02 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. On the circuit of commit c9a4eb9 that whole-circuit run had held a high power-up sample, 1.277 V, through the supply gate; the gate's divider was changed for it, and the case is now the row function_fast_low_supply. `make dips` at commit 68f456a (`doc/dips.rst`) met all 18 dips. Every dip to 0.9 V and 0.5 V, for 20 us and 200 us at tt, ss and ff, gave a reset from por and a new power-up refresh, and VREF was back within 1 % of its value before the dip at most 0.83 ms after the supply returned. The dips to 50 mV above the por trip and to 1.45 V across trg, where the supply gate keeps the hold switch open, left VREF within 0.84 mV. Those dips came before the lift of d1 in the core and the supply gate's new divider; an earlier rerun stopped in its locating step, whose fault is mended in `scripts/dips.py`, and until the rerun is recorded it stands in `signoff/pending` as dips_rerun. The fast crossings' awake current stands in `signoff/pending` with three recorded attempts and its best figure.
 
 ## Running it
 
