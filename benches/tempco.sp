@@ -24,25 +24,36 @@ XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29
 
 .control
 save vref
-alterparam state_temp = 0
-reset
 
-* Sweep the die temperature
+* Collect the sweep in a plot of its own
+setplot new
+set sweep = $curplot
+let temp-sweep = vector(36) * 2
+let vref = vector(36)
+let index = 0
+
+* Solve each temperature by Newton from the powered-up state there, because a
+* continued .dc sweep drifted by up to 0.9 mV from that state and snapped back.
 * The reset restores the stepping counts, so optran must follow it.
-optran 1 0 0 0 0 0
-dc temp 0 70 2
-
-* Stop on a sweep that did not reach 70 C, because no fallback may fill it
-set sweep_done = 0
-if length(v(vref)) = 36
-  set sweep_done = 1
-end
-if $sweep_done = 0
-  echo "Error: the temperature sweep did not converge from the powered-up state at every point"
-  quit 1
+foreach temperature 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32 34 36 38 40 42 44 46 48 50 52 54 56 58 60 62 64 66 68 70
+  alterparam state_temp = $temperature
+  reset
+  option temp = $temperature
+  optran 1 0 0 0 0 0
+  op
+  if length(v(vref)) <> 1
+    echo "Error: no operating point from the powered-up state at $temperature C"
+    quit 1
+  end
+  set point_plot = $curplot
+  setplot $sweep
+  let vref[index] = {$point_plot}.v(vref)
+  let index = index + 1
+  destroy $point_plot
 end
 
 * Keep the sweep for the box method
+setplot $sweep
 set wr_singlescale
 set wr_vecnames
 wrdata tempco.txt v(vref)
