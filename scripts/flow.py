@@ -4,6 +4,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -16,14 +17,8 @@ DESIGN = "refresh_seq"
 PLATFORM = "sky130hd"
 CORES = "2"
 
-# Liberty of each corner, as in flow/config.mk
-CORNERS = {
-    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
-}
-
-# Violation counts of the routed design: (figure, metrics file, key)
-ROUTE_COUNTS = [
+# Violation counts of the routed design (figure, metrics file, key)
+VIOLATION_COUNTS = [
     ("route_drc", "5_2_route.json", "detailedroute__route__drc_errors"),
     ("antenna_nets", "5_2_route.json", "detailedroute__antenna__violating__nets"),
     ("antenna_pins", "5_2_route.json", "detailedroute__antenna__violating__pins"),
@@ -79,6 +74,24 @@ def count_drc_items(path):
     return len(items.findall("item"))
 
 
+def corner_libraries(liberty_dir):
+    text = (FLOW_DIR / "config.mk").read_text()
+    names = re.findall(r"^export CORNERS = (.+)$", text, re.MULTILINE)
+    if len(names) != 1:
+        raise FlowError("flow/config.mk sets CORNERS other than once")
+    if names[0].split() != ["slow", "fast"]:
+        raise FlowError(f"flow/config.mk sets CORNERS = {names[0]}, not slow fast")
+    libraries = {}
+    for corner in names[0].split():
+        found = re.findall(rf"^export {corner.upper()}_LIB_FILES = \$\(LIBERTY_DIR\)/(\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FlowError(f"flow/config.mk gives {corner} other than one Liberty file in LIBERTY_DIR")
+        libraries[corner] = liberty_dir / found[0]
+        if not libraries[corner].is_file():
+            raise FlowError(f"missing Liberty file {libraries[corner]}")
+    return libraries
+
+
 def corner_timing(corner, liberty, results, run_dir, env):
     report = run_dir / f"timing_{corner}.rpt"
     log = run_dir / f"timing_{corner}.log"
@@ -125,13 +138,13 @@ def main():
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name the stock flow")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    liberty_dir = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+    libraries = corner_libraries(Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib")
 
     # Work under the run folder, afresh
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
     work = run_dir / "orfs"
     if work.exists():
-        subprocess.run(["rm", "-rf", str(work)], check=True)
+        shutil.rmtree(work)
     work.mkdir(parents=True)
     env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm", PDK_ROOT=pdk_root)
 
@@ -141,18 +154,18 @@ def main():
     started = time.time()
     run(make + ["finish"], run_dir / "flow.log", env)
     run(make + ["drc"], run_dir / "drc.log", env)
-    print(f"flow: routed in {time.time() - started:.0f} s", flush=True)
+    print(f"flow: routed and checked in {time.time() - started:.0f} s", flush=True)
 
     # Count the violations
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     results = work / "results" / PLATFORM / DESIGN / "base"
-    counts = {name: read_metric(logs / file, key) for name, file, key in ROUTE_COUNTS}
+    counts = {name: read_metric(logs / file, key) for name, file, key in VIOLATION_COUNTS}
     counts["klayout_drc"] = count_drc_items(reports / "6_drc.lyrdb")
 
     # Time the routed design at each corner alone
-    slacks = {corner: corner_timing(corner, liberty_dir / liberty, results, run_dir, env)
-              for corner, liberty in CORNERS.items()}
+    slacks = {corner: corner_timing(corner, liberty, results, run_dir, env)
+              for corner, liberty in libraries.items()}
 
     # Print the figures
     for name, count in counts.items():
