@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, and the crossing runs added C1 and C2. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, and the datasheet's curves added D1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - A supply dip to 0.9 V that por misses lets the hold switch conduct into the sleeping core, and the next refresh may be 10 ms away.
      - medium
      - por trips when VDD falls low, with hysteresis, and its reset forces the power-up refresh.
-     - por_dip_reset (por and ptat_ref through dips to 0.9 V and 0.5 V for 20 us and 200 us at tt, ss and ff), done. ``make dips`` at commit 68f456a (``doc/dips.rst``): all 18 dips met, and every dip to 0.9 V and 0.5 V gave a reset from por, done. R3-9's supply gate rows for the sampling below the core's minimum supply.
+     - por_dip_reset (por and ptat_ref through dips to 0.9 V and 0.5 V for 20 us and 200 us at tt, ss and ff), done. ``make dips`` at commit f3e8d9b (``doc/dips.rst``): all 18 dips met, and every dip to 0.9 V and 0.5 V gave a reset from por, done. R3-9's supply gate rows for the sampling below the core's minimum supply.
    * - R2-1
      - A divider that limits the power-up current to what the output stage can source needs at least 0.6 MOhm above vbg. The hold node then settles too slowly in a 6 us trg and the droop builds up from one refresh to the next.
      - medium
@@ -101,7 +101,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - Dips to 0.9 V and 0.5 V lie below every trip in question, so they cannot decide the trip. With the first-cut trip at 1.17 V, a dip to 1.3 V during trg samples a core without headroom, and the low VREF is held for 9.45 ms at tt.
      - high
      - Dips to 50 mV above the measured trip and to 1.45 V, timed to overlap trg. A supply gate between trg and the hold switch opens the switch while the supply is below VREF / 0.8 (about 1.52 V to 1.56 V) during trg, and keeps it open until en falls, so a sample is never taken below the core's minimum supply (1.45 V in its worst mismatch sample). The first gate, at VREF / 0.75, read the power-up sample's overshoot at ff, 70 C and 1.7 V as a low supply and held 1.277 V (failure note on the gate that held a high sample).
-     - supply_gate_threshold (30 samples at tt, ss and ff, at 0 C and 70 C), supply_gate_open and supply_gate_latched, done. ``make dips`` at commit 68f456a: the dips to the trip plus 50 mV and to 1.45 V across trg met at tt, ss and ff, with VREF within 0.84 mV of its value before the dip 2 ms after the supply returned. Those dips came before the supply gate's divider of 5 units over 20; their rerun is pending (dips_rerun).
+     - supply_gate_threshold (30 samples at tt, ss and ff, at 0 C and 70 C), supply_gate_open and supply_gate_latched, done. ``make dips`` at commit f3e8d9b, with the divider of 5 units over 20: the dips to the trip plus 50 mV and to 1.45 V across trg met at tt, ss and ff. VREF was within 0.90 mV of its value before the dip 2 ms after the supply returned in five of the six, and 9.26 mV high after the dip to 1.45 V at ff (C3).
    * - R3-10
      - At reltol 1e-5 refresh_period needs about 20 minutes for 14 ms, the 270 core_dc runs are queued ahead of it, and the faults run after the rows, so CI reaches about 37 minutes.
      - medium
@@ -116,9 +116,19 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - In ``make crossings`` on the circuit of commit c9a4eb9 the whole circuit at ff, 70 C and 1.7 V held 1.277 V after its first refreshes. The supply gate compares the supply with VREF, the node that the switch is charging, and at 1.7 V it read the power-up sample's overshoot onto the empty hold node (about 1.27 V) as a low supply, latched the switch open and kept the high sample.
      - high
      - The gate's divider at 5 units over 20 (VREF / 0.8), so a sample must pass about 1.3 V at 1.7 V to latch it, while the threshold stays about 50 mV above the core's 1.45 V minimum supply.
-     - function_fast_low_supply (the whole circuit at ff, 1.7 V and 70 C) and supply_gate_threshold, done. ``make crossings`` at commit f3e8d9b. The dips, which this gate also serves, are to be run again (dips_rerun, pending).
+     - function_fast_low_supply (the whole circuit at ff, 1.7 V and 70 C) and supply_gate_threshold, done. ``make crossings`` at commit f3e8d9b. ``make dips`` at the same commit met all 18 dips with this gate (C3 for the one at ff to 1.45 V).
    * - C2
      - At the fast crossings the nominal core draws 4.37 uA (ff, 70 C, 1.7 V, low resistance) and 4.02 uA (ff, 1.9 V, 70 C, high resistance) while en is high, over the 4 uA that the current budget gives it at typical.
      - low
      - None kept. Three attempts on the output stage's bias reached the budget only with a held power-up sample or a wake time over 25 us (failure note on the awake current at the fast crossings).
      - core_awake_current at tt, done (3.64 uA). The crossing stands in the pending list as crossing_core_awake_current with its best figure.
+   * - C3
+     - In ``make dips`` at commit f3e8d9b the dip to 1.45 V across trg at ff (1.9 V, 70 C) left VREF 9.26 mV above its value before the dip 2 ms after the supply returned, until the next refresh. The switch stays closed until the supply falls below the gate's threshold (about 1.52 V), and the sample follows vbg, which rose to about 1.208 V while the supply fell. With the first divider (VREF / 0.75, about 1.6 V) the same dip left 0.84 mV.
+     - medium
+     - None in this release. The figure is within the 1 % that the dips are judged by, and the next refresh, about 5.5 ms later at ff, restores VREF. A gate that opens on the supply's slope as well as its level would close the gap.
+     - ``make dips`` at commit f3e8d9b (``doc/dips.rst``), met. Open as a finding.
+   * - D1
+     - The curve of VREF against temperature for the datasheet, from the ``.dc temp`` sweep of tempco, drifted by up to 0.9 mV between operating points from the powered-up state and snapped back at 18 C, 30 C, 44 C and 56 C.
+     - low
+     - tempco solves each temperature as its own operating point from the powered-up state there (failure note on the drift of the temperature sweep).
+     - tempco on the extracted core at tt, in the CI run that the README names, done.

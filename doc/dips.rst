@@ -6,7 +6,7 @@ through a 100 us supply ramp and one dip with 10 us edges. Deep dips start 200 u
 refresh ends, in sleep. Shallow dips reach their low level as the first ordinary refresh raises trg.
 VREF must stay within 1 % of its value before the dip from 2 ms after the supply returns.
 
-The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
+The table was written by ``make dips`` (``scripts/dips.py``) at commit f3e8d9b.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +26,8 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - 20
      - yes
      - no
-     - 0.371
-     - -0.05
+     - 0.390
+     - -0.04
      - met
    * - tt
      - 1.335
@@ -35,8 +35,8 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - 200
      - yes
      - no
-     - 0.452
-     - -0.04
+     - 0.530
+     - 0.03
      - met
    * - tt
      - 1.335
@@ -44,8 +44,8 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - 20
      - yes
      - no
-     - 0.293
-     - -0.07
+     - 0.297
+     - -0.06
      - met
    * - tt
      - 1.335
@@ -53,7 +53,7 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - 200
      - yes
      - no
-     - 0.296
+     - 0.292
      - -0.06
      - met
    * - tt
@@ -63,7 +63,7 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - no
      - yes
      - 0.000
-     - -0.20
+     - -0.23
      - met
    * - tt
      - 1.335
@@ -72,7 +72,7 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - no
      - yes
      - 0.000
-     - -0.20
+     - -0.23
      - met
    * - ss
      - 1.381
@@ -81,7 +81,7 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - yes
      - no
      - 0.000
-     - 0.09
+     - -0.37
      - met
    * - ss
      - 1.381
@@ -89,8 +89,8 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - 200
      - yes
      - no
-     - 0.832
-     - -0.37
+     - 0.999
+     - -0.41
      - met
    * - ss
      - 1.381
@@ -98,8 +98,8 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - 20
      - yes
      - no
-     - 0.650
-     - 0.09
+     - 0.791
+     - -0.37
      - met
    * - ss
      - 1.381
@@ -107,8 +107,8 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - 200
      - yes
      - no
-     - 0.652
-     - 0.09
+     - 0.756
+     - -0.36
      - met
    * - ss
      - 1.381
@@ -117,7 +117,7 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - no
      - yes
      - 0.000
-     - -0.20
+     - -0.21
      - met
    * - ss
      - 1.381
@@ -126,59 +126,59 @@ The table was written by ``make dips`` (``scripts/dips.py``) at commit 68f456a.
      - no
      - yes
      - 0.000
-     - -0.20
+     - -0.21
      - met
    * - ff
-     - 1.233
+     - 1.232
      - 0.900
      - 20
      - yes
      - no
-     - 0.221
-     - 0.03
+     - 0.222
+     - -0.16
      - met
    * - ff
-     - 1.233
+     - 1.232
      - 0.900
      - 200
      - yes
      - no
-     - 0.228
-     - 0.03
+     - 0.244
+     - -0.16
      - met
    * - ff
-     - 1.233
+     - 1.232
      - 0.500
      - 20
      - yes
      - no
-     - 0.146
-     - 0.03
+     - 0.136
+     - -0.16
      - met
    * - ff
-     - 1.233
+     - 1.232
      - 0.500
      - 200
      - yes
      - no
-     - 0.156
-     - 0.03
+     - 0.154
+     - -0.17
      - met
    * - ff
-     - 1.233
-     - 1.283
+     - 1.232
+     - 1.282
      - 20
      - no
      - yes
      - 0.000
-     - -0.84
+     - -0.90
      - met
    * - ff
-     - 1.233
+     - 1.232
      - 1.450
      - 20
      - no
      - yes
      - 0.000
-     - -0.14
+     - 9.26
      - met

@@ -100,7 +100,7 @@ Both were caught in the same run. miller_cap_small (`tests/faults/miller_cap_sma
 
 ### Outside CI
 
-`make crossings` at commit f3e8d9b (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V (VREF 1.1946 V), except the awake current of the core, 4.37 uA and 4.02 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. On the circuit of commit c9a4eb9 that whole-circuit run had held a high power-up sample, 1.277 V, through the supply gate; the gate's divider was changed for it, and the case is now the row function_fast_low_supply. `make dips` at commit 68f456a (`doc/dips.rst`) met all 18 dips. Every dip to 0.9 V and 0.5 V, for 20 us and 200 us at tt, ss and ff, gave a reset from por and a new power-up refresh, and VREF was back within 1 % of its value before the dip at most 0.83 ms after the supply returned. The dips to 50 mV above the por trip and to 1.45 V across trg, where the supply gate keeps the hold switch open, left VREF within 0.84 mV. Those dips came before the lift of d1 in the core and the supply gate's new divider; an earlier rerun stopped in its locating step, whose fault is mended in `scripts/dips.py`, and until the rerun is recorded it stands in `signoff/pending` as dips_rerun. The fast crossings' awake current stands in `signoff/pending` with three recorded attempts and its best figure.
+`make crossings` at commit f3e8d9b (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V (VREF 1.1946 V), except the awake current of the core, 4.37 uA and 4.02 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. On the circuit of commit c9a4eb9 that whole-circuit run had held a high power-up sample, 1.277 V, through the supply gate; the gate's divider was changed for it, and the case is now the row function_fast_low_supply. `make dips` at commit f3e8d9b (`doc/dips.rst`) met all 18 dips. Every dip to 0.9 V and 0.5 V, for 20 us and 200 us at tt, ss and ff, gave a reset from por and a new power-up refresh, and VREF was back within 1 % of its value before the dip at most 1.0 ms after the supply returned. The dips to 50 mV above the por trip and to 1.45 V across trg, where the supply gate keeps the hold switch open, left VREF within 0.90 mV, except the dip to 1.45 V at ff, which left it 9.26 mV high until the next refresh (design review C3). The fast crossings' awake current stands in `signoff/pending` with three recorded attempts and its best figure.
 
 ## Running it
 
