@@ -1,0 +1,260 @@
+// Giasr behavioural model
+
+`timescale 1ns / 1ps
+
+module giasr_model (
+    input  real  vdd,
+    input  real  temp,
+    output real  vref,
+    output real  idd,
+    output logic clk,
+    output logic rst_n,
+    output logic en,
+    output logic trg,
+    output logic fast
+);
+
+    // Reference point of the fitted polynomials
+    localparam real T0 = 27.0;
+    localparam real V0 = 1.8;
+
+    // Time resolution of the hold node, in seconds
+    localparam real STEP = 0.5e-6;
+
+    // Fitted values. Each is read at time 0 from a plusarg of its own name
+    // (+ch_f=1.2e-11) and has no default, because every figure of the model
+    // depends on them. A value that is missing stays NaN and is reported, so
+    // the outputs that use it read NaN too. A bench can also set one later by
+    // hierarchical assignment.
+
+    // core output, quadratic in temperature and linear in supply
+    real vbg_v0, vbg_v1, vbg_v2;
+    real vbg_s0, vbg_s1, vbg_s2;
+
+    // hold node
+    real ch_f;
+    real sample_tau_s;
+    real step_v0, step_v1, step_v2;
+    real hold_sign, hold_l0, hold_l1, hold_l2;
+
+    // refresh timer currents and tick charges
+    real osc_l0, osc_l1, osc_l2;
+    real fast_l0, fast_l1, fast_l2;
+    real leak_l0, leak_l1, leak_l2;
+    real qsleep_0, qsleep_1, qsleep_2;
+    real qawake_0, qawake_1, qawake_2;
+    real clk_pulse_s;
+
+    // power-on reset
+    real por_trip_v, por_release_v, por_delay_s;
+
+    // supply current
+    real isleep_0, isleep_1, isleep_2;
+    real iwake_0, iwake_1, iwake_2;
+    real icore_0, icore_1, icore_2;
+    real clk_charge_c;
+
+    // Tick lengths that a bench gives directly, in place of the fitted timer
+    real tick_sleep_fixed_s, tick_awake_fixed_s;
+
+    // Report missing values
+    int missing = 0;
+
+    function automatic real nan();
+        return $bitstoreal(64'h7ff8_0000_0000_0000);
+    endfunction
+
+    function automatic bit is_nan(input real value);
+        return value != value;
+    endfunction
+
+    task automatic load(input string name, output real value, input bit required = 1);
+        if (!$value$plusargs({name, "=%f"}, value)) begin
+            value = nan();
+            if (required) begin
+                $display("giasr_model: missing +%s", name);
+                missing++;
+            end
+        end
+    endtask
+
+    initial begin
+        load("vbg_v0", vbg_v0);  load("vbg_v1", vbg_v1);  load("vbg_v2", vbg_v2);
+        load("vbg_s0", vbg_s0);  load("vbg_s1", vbg_s1);  load("vbg_s2", vbg_s2);
+        load("ch_f", ch_f);
+        load("sample_tau_s", sample_tau_s);
+        load("step_v0", step_v0);  load("step_v1", step_v1);  load("step_v2", step_v2);
+        load("hold_sign", hold_sign);
+        load("hold_l0", hold_l0);  load("hold_l1", hold_l1);  load("hold_l2", hold_l2);
+        load("clk_pulse_s", clk_pulse_s);
+        load("por_trip_v", por_trip_v);  load("por_release_v", por_release_v);
+        load("por_delay_s", por_delay_s);
+        load("isleep_0", isleep_0);  load("isleep_1", isleep_1);  load("isleep_2", isleep_2);
+        load("iwake_0", iwake_0);  load("iwake_1", iwake_1);  load("iwake_2", iwake_2);
+        load("icore_0", icore_0);  load("icore_1", icore_1);  load("icore_2", icore_2);
+        load("clk_charge_c", clk_charge_c);
+
+        // the timer's own values are needed only where no tick is given
+        load("tick_sleep_s", tick_sleep_fixed_s, 0);
+        load("tick_awake_s", tick_awake_fixed_s, 0);
+        load("osc_l0", osc_l0, is_nan(tick_sleep_fixed_s));
+        load("osc_l1", osc_l1, is_nan(tick_sleep_fixed_s));
+        load("osc_l2", osc_l2, is_nan(tick_sleep_fixed_s));
+        load("leak_l0", leak_l0, is_nan(tick_sleep_fixed_s));
+        load("leak_l1", leak_l1, is_nan(tick_sleep_fixed_s));
+        load("leak_l2", leak_l2, is_nan(tick_sleep_fixed_s));
+        load("qsleep_0", qsleep_0, is_nan(tick_sleep_fixed_s));
+        load("qsleep_1", qsleep_1, is_nan(tick_sleep_fixed_s));
+        load("qsleep_2", qsleep_2, is_nan(tick_sleep_fixed_s));
+        load("fast_l0", fast_l0, is_nan(tick_awake_fixed_s));
+        load("fast_l1", fast_l1, is_nan(tick_awake_fixed_s));
+        load("fast_l2", fast_l2, is_nan(tick_awake_fixed_s));
+        load("qawake_0", qawake_0, is_nan(tick_awake_fixed_s));
+        load("qawake_1", qawake_1, is_nan(tick_awake_fixed_s));
+        load("qawake_2", qawake_2, is_nan(tick_awake_fixed_s));
+        if (missing > 0)
+            $display("giasr_model: %0d fitted values missing", missing);
+    end
+
+    // Equations of the blocks
+
+    function automatic real quadratic(input real c0, c1, c2, input real x);
+        return c0 + c1 * x + c2 * x * x;
+    endfunction
+
+    // core output at the supply and temperature
+    function automatic real vbg_at(input real t, input real v);
+        return quadratic(vbg_v0, vbg_v1, vbg_v2, t - T0)
+             + quadratic(vbg_s0, vbg_s1, vbg_s2, t - T0) * (v - V0);
+    endfunction
+
+    // charge injection and feedthrough when trg falls
+    function automatic real step_at(input real t);
+        return quadratic(step_v0, step_v1, step_v2, t - T0);
+    endfunction
+
+    // net leakage out of the hold node
+    function automatic real ihold_at(input real t);
+        return hold_sign * $exp(quadratic(hold_l0, hold_l1, hold_l2, t - T0));
+    endfunction
+
+    // ib_osc + ileak charges the timing capacitor in sleep, ib_fast when awake
+    function automatic real tick_sleep_at(input real t);
+        if (!is_nan(tick_sleep_fixed_s))
+            return tick_sleep_fixed_s;
+        return quadratic(qsleep_0, qsleep_1, qsleep_2, t - T0)
+             / ($exp(quadratic(osc_l0, osc_l1, osc_l2, t - T0))
+                + $exp(quadratic(leak_l0, leak_l1, leak_l2, t - T0)));
+    endfunction
+
+    function automatic real tick_awake_at(input real t);
+        if (!is_nan(tick_awake_fixed_s))
+            return tick_awake_fixed_s;
+        return quadratic(qawake_0, qawake_1, qawake_2, t - T0)
+             / $exp(quadratic(fast_l0, fast_l1, fast_l2, t - T0));
+    endfunction
+
+    // Power-on reset
+
+    real vdd_good_since_s;
+    logic vdd_up;
+
+    initial begin
+        vdd_up = 0;
+        rst_n = 0;
+    end
+
+    always @(vdd) begin
+        if (vdd < por_trip_v) begin
+            vdd_up = 0;
+            rst_n = 0;
+        end else if (!vdd_up && vdd >= por_release_v) begin
+            vdd_up = 1;
+        end
+    end
+
+    always @(posedge vdd_up) begin
+        #(por_delay_s * 1e9);
+        if (vdd_up) rst_n = 1;
+    end
+
+    // Relaxation oscillator. fast changes just after the clk edge, while the
+    // timing capacitor is being emptied, so each tick takes the charge current
+    // chosen after its own edge.
+
+    real tick_s;
+
+    initial clk = 0;
+
+    always begin
+        wait (vdd_up);
+        tick_s = fast ? tick_awake_at(temp) : tick_sleep_at(temp);
+        if (is_nan(tick_s) || tick_s <= clk_pulse_s) begin
+            $display("giasr_model: no tick length at %.1f C (%g s), the timer stops", temp, tick_s);
+            $fatal(1);
+        end
+        #((tick_s - clk_pulse_s) * 1e9);
+        if (vdd_up) begin
+            clk = 1;
+            #(clk_pulse_s * 1e9);
+            clk = 0;
+        end
+    end
+
+    // Refresh sequencer, the real RTL
+
+    refresh_seq sequencer (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .en   (en),
+        .trg  (trg),
+        .fast (fast)
+    );
+
+    // Hold node. While trg is high it settles toward the core's output through
+    // the switch, and when trg falls it takes the sample step. Otherwise it
+    // droops by the net leakage.
+
+    real target;
+
+    initial vref = 0.0;
+
+    always begin
+        #(STEP * 1e9);
+        target = vbg_at(temp, vdd);
+        if (trg && en)
+            vref = target + (vref - target) * $exp(-STEP / sample_tau_s);
+        else
+            vref = vref - ihold_at(temp) * STEP / ch_f;
+    end
+
+    logic sampling = 0;
+
+    always @(posedge trg)
+        sampling = 1;
+
+    always @(negedge trg)
+        if (sampling) begin
+            vref = vref + step_at(temp);
+            sampling = 0;
+        end
+
+    // Supply current. The clock's switching charge is drawn at each rise of
+    // clk, as a 1 ns pulse of current.
+
+    logic charging = 0;
+
+    always @(posedge clk) begin
+        charging = 1;
+        #1 charging = 0;
+    end
+
+    always @* begin
+        idd = quadratic(isleep_0, isleep_1, isleep_2, temp - T0);
+        if (fast) idd += quadratic(iwake_0, iwake_1, iwake_2, temp - T0);
+        if (en)   idd += quadratic(icore_0, icore_1, icore_2, temp - T0);
+        if (charging) idd += clk_charge_c / 1e-9;
+        if (!vdd_up) idd = 0.0;
+    end
+
+endmodule
