@@ -34,8 +34,8 @@ module giasr_model (
     // hold node
     real ch_f;
     real sample_tau_s;
-    real step_v0, step_v1, step_v2;
-    real hold_sign, hold_l0, hold_l1, hold_l2;
+    real step_0, step_1, step_2;
+    real hold_scale_a, hold_l0, hold_l1, hold_l2;
 
     // refresh timer currents and tick charges
     real osc_l0, osc_l1, osc_l2;
@@ -43,16 +43,16 @@ module giasr_model (
     real leak_l0, leak_l1, leak_l2;
     real qsleep_0, qsleep_1, qsleep_2;
     real qawake_0, qawake_1, qawake_2;
-    real clk_pulse_s;
+    real clk_high_sleep_s, clk_high_awake_s;
 
     // power-on reset
     real por_trip_v, por_release_v, por_delay_s;
 
     // supply current
     real isleep_0, isleep_1, isleep_2;
-    real iwake_0, iwake_1, iwake_2;
+    real ifast_0, ifast_1, ifast_2;
     real icore_0, icore_1, icore_2;
-    real clk_charge_c;
+    real clk_charge_0, clk_charge_1, clk_charge_2;
 
     // Tick lengths that a bench gives directly, in place of the fitted timer
     real tick_sleep_fixed_s, tick_awake_fixed_s;
@@ -83,16 +83,18 @@ module giasr_model (
         load("vbg_s0", vbg_s0);  load("vbg_s1", vbg_s1);  load("vbg_s2", vbg_s2);
         load("ch_f", ch_f);
         load("sample_tau_s", sample_tau_s);
-        load("step_v0", step_v0);  load("step_v1", step_v1);  load("step_v2", step_v2);
-        load("hold_sign", hold_sign);
+        load("step_0", step_0);  load("step_1", step_1);  load("step_2", step_2);
+        load("hold_scale_a", hold_scale_a);
         load("hold_l0", hold_l0);  load("hold_l1", hold_l1);  load("hold_l2", hold_l2);
-        load("clk_pulse_s", clk_pulse_s);
+        load("clk_high_sleep_s", clk_high_sleep_s);
+        load("clk_high_awake_s", clk_high_awake_s);
         load("por_trip_v", por_trip_v);  load("por_release_v", por_release_v);
         load("por_delay_s", por_delay_s);
         load("isleep_0", isleep_0);  load("isleep_1", isleep_1);  load("isleep_2", isleep_2);
-        load("iwake_0", iwake_0);  load("iwake_1", iwake_1);  load("iwake_2", iwake_2);
+        load("ifast_0", ifast_0);  load("ifast_1", ifast_1);  load("ifast_2", ifast_2);
         load("icore_0", icore_0);  load("icore_1", icore_1);  load("icore_2", icore_2);
-        load("clk_charge_c", clk_charge_c);
+        load("clk_charge_0", clk_charge_0);  load("clk_charge_1", clk_charge_1);
+        load("clk_charge_2", clk_charge_2);
 
         // the timer's own values are needed only where no tick is given
         load("tick_sleep_s", tick_sleep_fixed_s, 0);
@@ -128,14 +130,17 @@ module giasr_model (
              + quadratic(vbg_s0, vbg_s1, vbg_s2, t - T0) * (v - V0);
     endfunction
 
-    // charge injection and feedthrough when trg falls
+    // charge injection and feedthrough when trg falls, and en after it
     function automatic real step_at(input real t);
-        return quadratic(step_v0, step_v1, step_v2, t - T0);
+        return quadratic(step_0, step_1, step_2, t - T0);
     endfunction
 
-    // net leakage out of the hold node
+    // net leakage into the hold node, fitted through asinh because it can
+    // change sign with temperature
     function automatic real ihold_at(input real t);
-        return hold_sign * $exp(quadratic(hold_l0, hold_l1, hold_l2, t - T0));
+        real x;
+        x = quadratic(hold_l0, hold_l1, hold_l2, t - T0);
+        return hold_scale_a * ($exp(x) - $exp(-x)) / 2.0;
     endfunction
 
     // ib_osc + ileak charges the timing capacitor in sleep, ib_fast when awake
@@ -182,21 +187,23 @@ module giasr_model (
     // timing capacitor is being emptied, so each tick takes the charge current
     // chosen after its own edge.
 
-    real tick_s;
+    real tick_s, high_s;
 
     initial clk = 0;
 
     always begin
         wait (vdd_up);
         tick_s = fast ? tick_awake_at(temp) : tick_sleep_at(temp);
-        if (is_nan(tick_s) || tick_s <= clk_pulse_s) begin
-            $display("giasr_model: no tick length at %.1f C (%g s), the timer stops", temp, tick_s);
+        high_s = fast ? clk_high_awake_s : clk_high_sleep_s;
+        if (is_nan(tick_s) || is_nan(high_s) || tick_s <= high_s) begin
+            $display("giasr_model: no tick at %.1f C (tick %g s, clk high %g s), the timer stops",
+                     temp, tick_s, high_s);
             $fatal(1);
         end
-        #((tick_s - clk_pulse_s) * 1e9);
+        #((tick_s - high_s) * 1e9);
         if (vdd_up) begin
             clk = 1;
-            #(clk_pulse_s * 1e9);
+            #(high_s * 1e9);
             clk = 0;
         end
     end
@@ -215,17 +222,18 @@ module giasr_model (
     // the switch, and when trg falls it takes the sample step. Otherwise it
     // droops by the net leakage.
 
-    real target;
+    // core output while en is high
+    real vbg;
 
     initial vref = 0.0;
 
     always begin
         #(STEP * 1e9);
-        target = vbg_at(temp, vdd);
+        vbg = vbg_at(temp, vdd);
         if (trg && en)
-            vref = target + (vref - target) * $exp(-STEP / sample_tau_s);
+            vref = vbg + (vref - vbg) * $exp(-STEP / sample_tau_s);
         else
-            vref = vref - ihold_at(temp) * STEP / ch_f;
+            vref = vref + ihold_at(temp) * STEP / ch_f;
     end
 
     logic sampling = 0;
@@ -251,9 +259,9 @@ module giasr_model (
 
     always @* begin
         idd = quadratic(isleep_0, isleep_1, isleep_2, temp - T0);
-        if (fast) idd += quadratic(iwake_0, iwake_1, iwake_2, temp - T0);
+        if (fast) idd += quadratic(ifast_0, ifast_1, ifast_2, temp - T0);
         if (en)   idd += quadratic(icore_0, icore_1, icore_2, temp - T0);
-        if (charging) idd += clk_charge_c / 1e-9;
+        if (charging) idd += quadratic(clk_charge_0, clk_charge_1, clk_charge_2, temp - T0) / 1e-9;
         if (!vdd_up) idd = 0.0;
     end
 

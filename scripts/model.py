@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+"""Giasr behavioural model bench: block simulations, fit, Icarus run and comparison"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+import model_fit as fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "benches", "model")
+POR_DECK = os.path.join(ROOT, "benches", "por_trip.sp")
+SOURCES = [os.path.join(ROOT, "model", "giasr.sv"), os.path.join(ROOT, "rtl", "refresh_seq.sv"),
+           os.path.join(ROOT, "model", "giasr_records.sv")]
+
+TEMPERATURES = (0, 27, 70)
+SUPPLIES = (1.7, 1.9)
+
+# The timer deck holds fast low for about four sleep ticks, reckoned from the
+# bias currents with a charge above the 0.67 pC that a tick takes at tt.
+SLEEP_START = 500e-6
+CHARGE_GUESS = 0.8e-12
+SLEEP_TICKS_SCHEDULED = 3.6
+
+# The transistor run holds the sample this long after en falls
+HOLD_TIME = 1e-3
+
+# The long record of the average current spans this many refresh periods
+PERIODS = 100
+
+# Lines of an ngspice log that void a run
+FAILURES = re.compile(r"^(Error|.*Timestep too small|.*simulation\(s\) aborted|.*Transient op started)")
+
+# ngspice settings of the sign-off runs, which the kit's models need
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; the model bench runs under signoff")
+    return {
+        "folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"], "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+# ngspice runs
+
+def run_deck(setting, deck, name, fills=None):
+    """Run a deck in a folder of its own, with the corner's header and netlist, and return its log."""
+    folder = os.path.join(setting["folder"], name)
+    os.makedirs(folder, exist_ok=True)
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    text = "\n".join([lines[0], f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"'] + lines[1:])
+    text = text.replace(".include benches/", f".include {ROOT}/benches/")
+    for key, value in (fills or {}).items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"{name}: {', '.join(sorted(set(left)))} not filled in")
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(text + "\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICEINIT) + "\n")
+
+    started = time.time()
+    print(f"running {name}", flush=True)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+    failed = [line for line in log.splitlines() if FAILURES.match(line.strip())]
+    if run.returncode != 0 or failed:
+        detail = failed[0] if failed else f"exit code {run.returncode}"
+        raise BenchError(f"{name} failed: {detail} (log in {folder}/run.log)")
+    print(f"{name} took {time.time() - started:.0f} s", flush=True)
+    return log
+
+
+def table(setting, name, file):
+    return measure.read_table(os.path.join(setting["folder"], name, file))
+
+
+# block simulations
+
+def operating_points(setting):
+    supplies = sorted(set(SUPPLIES) | {setting["vdd"]})
+    awake_log = run_deck(setting, os.path.join(DECKS, "awake_op.sp"), "awake_op",
+                         {"SUPPLIES": " ".join(f"{supply:g}" for supply in supplies)})
+    sleep_log = run_deck(setting, os.path.join(DECKS, "sleep_op.sp"), "sleep_op")
+    currents = ["ib_fast", "ib_osc", "ileak", "bias", "core", "gate", "hold", "replica"]
+    awake = fit.read_points(awake_log, "awake", ["temp", "vdd", "vbg"] + currents)
+    sleep = fit.read_points(sleep_log, "sleep", ["temp", "ihold"] + currents)
+    return awake, sleep
+
+
+def sample_step(setting):
+    log = run_deck(setting, os.path.join(DECKS, "sample_step.sp"), "sample_step")
+    return fit.read_points(log, "step", ["temp", "vbg", "step_uv", "ch_pf", "tau_us"])
+
+
+def power_on_reset(setting):
+    log = run_deck(setting, POR_DECK, "por_trip")
+    values = {}
+    for key in ("trip_v", "return_v", "release_us"):
+        match = re.search(rf"^{key} = (\S+)$", log, re.MULTILINE)
+        if not match:
+            raise BenchError(f"por_trip printed no {key}")
+        values[key] = float(match.group(1))
+    # the supply ramps to the corner's vdd in 100 us
+    crossing = 100e-6 * values["return_v"] / setting["vdd"]
+    return {"por_trip_v": values["trip_v"], "por_release_v": values["return_v"],
+            "por_delay_s": values["release_us"] * 1e-6 - crossing}
+
+
+def timer(setting, temperature, sleep_current):
+    """Sleep and awake ticks, clk high times and the oscillator's and por's supply current in each."""
+    sleep_end = SLEEP_START + SLEEP_TICKS_SCHEDULED * CHARGE_GUESS / sleep_current
+    run_end = sleep_end + 80e-6
+    name = f"timer_{temperature}"
+    run_deck(setting, os.path.join(DECKS, "timer.sp"), name,
+             {"TEMPERATURE": str(temperature), "SLEEP_END": f"{sleep_end:.6e}", "RUN_END": f"{run_end:.6e}"})
+    data = table(setting, name, "timer.txt")
+    moments = measure.column(data, "time")
+    clk = measure.column(data, "v(clk)")
+    rises, falls = measure.logic_edges(moments, clk, setting["vdd"])
+
+    asleep = [rise for rise in rises if SLEEP_START + 1e-6 < rise < sleep_end]
+    awake = [rise for rise in rises if rise > sleep_end + 1e-6]
+    if len(asleep) < 3:
+        raise BenchError(f"{name}: {len(asleep)} clk rises while fast was low, three are needed")
+    if len(awake) < 6:
+        raise BenchError(f"{name}: {len(awake)} clk rises after fast rose, six are needed")
+
+    # the first rise of each phase ends a tick that began in the other phase
+    sleep_tick = (asleep[2] - asleep[0]) / 2
+    awake_tick = (awake[5] - awake[0]) / 5
+
+    def high_time(rise):
+        following = [fall for fall in falls if fall > rise]
+        if not following:
+            raise BenchError(f"{name}: clk never fell after {rise:g} s")
+        return following[0] - rise
+
+    def average(column, start, stop):
+        return measure.window_average(moments, measure.column(data, column), start, stop)
+
+    return {
+        "sleep_tick": sleep_tick, "awake_tick": awake_tick,
+        "high_sleep": high_time(asleep[1]), "high_awake": high_time(awake[1]),
+        "osc_sleep": average("i(vosc_supply)", asleep[0], asleep[2]),
+        "osc_awake": average("i(vosc_supply)", awake[0], awake[5]),
+        "por_sleep": average("i(vpor_supply)", asleep[0], asleep[2]),
+        "por_awake": average("i(vpor_supply)", awake[0], awake[5]),
+    }
+
+
+def sequencer(setting):
+    """Leakage of the sequencer's gates and the charge of one clock cycle, at each temperature."""
+    run_deck(setting, os.path.join(DECKS, "sequencer.sp"), "sequencer")
+    results = []
+    for temperature in TEMPERATURES:
+        data = table(setting, "sequencer", f"sequencer_{temperature}.txt")
+        moments = measure.column(data, "time")
+        current = [-value for value in measure.column(data, "i(vsupply)")]
+        rises, _ = measure.logic_edges(moments, measure.column(data, "v(clk)"), setting["vdd"])
+        if len(rises) < 4:
+            raise BenchError(f"sequencer at {temperature} C: {len(rises)} clk rises, four are needed")
+        # leakage in the quiet second half of each cycle, charge over whole cycles
+        leakage = [measure.window_average(moments, current, rise + 5e-6, rise + 9.9e-6) for rise in rises]
+        charges = []
+        for number, (start, stop) in enumerate(zip(rises, rises[1:])):
+            total = measure.window_average(moments, current, start - 0.1e-6, stop - 0.1e-6)
+            charges.append((total - leakage[number]) * (stop - start))
+        results.append({"leakage": sum(leakage) / len(leakage), "charge": sum(charges) / len(charges)})
+    return results
+
+
+# fit
+
+def fit_model(setting, awake, sleep, steps, por, timers, gates):
+    parameters = {}
+    supply = setting["vdd"]
+
+    # core output
+    parameters.update(fit.fit_core_output(awake, TEMPERATURES))
+
+    # hold node
+    corner_step = min(steps, key=lambda point: abs(point["temp"] - setting["temp"]))
+    parameters["ch_f"] = corner_step["ch_pf"] * 1e-12
+    parameters["sample_tau_s"] = corner_step["tau_us"] * 1e-6
+    parameters.update(fit.fit_quadratic("step", TEMPERATURES, fit.at_temperatures(steps, "step_uv", TEMPERATURES)))
+    for index in range(3):
+        parameters[f"step_{index}"] *= 1e-6
+    parameters.update(fit.fit_hold_leakage(TEMPERATURES, fit.at_temperatures(sleep, "ihold", TEMPERATURES)))
+
+    # refresh timer
+    ib_osc = fit.at_temperatures(sleep, "ib_osc", TEMPERATURES)
+    ileak = fit.at_temperatures(sleep, "ileak", TEMPERATURES)
+    ib_fast = fit.at_temperatures(awake, "ib_fast", TEMPERATURES, supply)
+    parameters.update(fit.fit_log_current("osc", TEMPERATURES, ib_osc))
+    parameters.update(fit.fit_log_current("leak", TEMPERATURES, ileak))
+    parameters.update(fit.fit_log_current("fast", TEMPERATURES, ib_fast))
+    parameters.update(fit.fit_tick_charge("qsleep", TEMPERATURES, [one["sleep_tick"] for one in timers],
+                                          [osc + leak for osc, leak in zip(ib_osc, ileak)]))
+    parameters.update(fit.fit_tick_charge("qawake", TEMPERATURES, [one["awake_tick"] for one in timers], ib_fast))
+    corner_timer = timers[TEMPERATURES.index(min(TEMPERATURES, key=lambda value: abs(value - setting["temp"])))]
+    parameters["clk_high_sleep_s"] = corner_timer["high_sleep"]
+    parameters["clk_high_awake_s"] = corner_timer["high_awake"]
+
+    # power-on reset
+    parameters.update(por)
+
+    # supply current: asleep, the oscillator's extra while fast is high, the extra while en is high
+    blocks = ["bias", "core", "gate", "hold", "replica"]
+    asleep_blocks = [sum(point[block] for block in blocks) for point in
+                     [next(point for point in sleep if point["temp"] == temperature) for temperature in TEMPERATURES]]
+    awake_blocks = [sum(point[block] for block in blocks) for point in
+                    [next(point for point in awake if point["temp"] == temperature and abs(point["vdd"] - supply) < 1e-9)
+                     for temperature in TEMPERATURES]]
+    isleep = [blocks_now + one["osc_sleep"] + one["por_sleep"] + gate["leakage"]
+              for blocks_now, one, gate in zip(asleep_blocks, timers, gates)]
+    ifast = [one["osc_awake"] + one["por_awake"] - one["osc_sleep"] - one["por_sleep"] for one in timers]
+    icore = [on - off for on, off in zip(awake_blocks, asleep_blocks)]
+    for name, values in (("isleep", isleep), ("ifast", ifast), ("icore", icore)):
+        if any(value <= 0 for value in values):
+            raise FitError(f"{name} is not positive at every temperature: {values}")
+        parameters.update(fit.fit_quadratic(name, TEMPERATURES, values))
+    parameters.update(fit.fit_quadratic("clk_charge", TEMPERATURES, [gate["charge"] for gate in gates]))
+    return parameters
+
+
+# transistor run of the held VREF
+
+def held_vref(setting, awake_tick):
+    run_end = 5e-6 + 7 * awake_tick + HOLD_TIME
+    temperature = f"{setting['temp']:g}"
+    run_deck(setting, os.path.join(DECKS, "held_vref.sp"), "held_vref",
+             {"TEMPERATURE": temperature, "AWAKE_TICK": f"{awake_tick:.6e}", "RUN_END": f"{run_end:.6e}"})
+    data = table(setting, "held_vref", "held_vref.txt")
+    moments = measure.column(data, "time")
+    trg_rises, trg_falls = measure.logic_edges(moments, measure.column(data, "v(trg)"), setting["vdd"])
+    en_rises, en_falls = measure.logic_edges(moments, measure.column(data, "v(en)"), setting["vdd"])
+    if len(trg_falls) != 1 or len(en_falls) != 1:
+        raise BenchError(f"held_vref: {len(trg_falls)} trg falls and {len(en_falls)} en falls, one of each expected")
+    instant = moments[-1] - 1e-6
+    vref = measure.value_at(moments, measure.column(data, "v(vref)"), instant)
+    return {"vref": vref, "delay": instant - trg_falls[0],
+            "sampled": measure.value_at(moments, measure.column(data, "v(vbg)"), en_falls[0] - 0.2e-6)}
+
+
+# Icarus run
+
+def icarus(setting, parameters, delay):
+    folder = os.path.join(setting["folder"], "icarus")
+    os.makedirs(folder, exist_ok=True)
+    arguments = os.path.join(folder, "model.args")
+    fit.write_plusargs(parameters, arguments)
+    program = os.path.join(folder, "records.vvp")
+    print("running the model in Icarus", flush=True)
+    started = time.time()
+    built = subprocess.run(["iverilog", "-g2012", "-o", program] + SOURCES, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"iverilog failed: {built.stderr.strip()}")
+    with open(arguments) as handle:
+        plusargs = handle.read().split()
+    plusargs += [f"+corner_vdd={setting['vdd']:g}", f"+corner_temp={setting['temp']:g}",
+                 f"+agree_delay_s={delay:.9e}", f"+periods={PERIODS}"]
+    run = subprocess.run(["vvp", "-n", program] + plusargs, cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0 or "missing" in run.stdout or "fatal" in run.stdout.lower():
+        raise BenchError(f"the model run failed: {(run.stdout + run.stderr).strip()[-400:]}")
+    print(f"the model run took {time.time() - started:.0f} s", flush=True)
+    figures = {}
+    for line in run.stdout.splitlines():
+        if line.startswith("hold error at"):
+            print(line)
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    for key in ("vref_held_v", "iavg_na", "period_ms", "hold_error_mv", "hold_error_temp_c"):
+        if key not in figures or not math.isfinite(figures[key]):
+            raise BenchError(f"the model printed no {key}")
+    return figures
+
+
+def main():
+    try:
+        setting = environment()
+        print(f"model bench at {setting['corner']}, {setting['vdd']:g} V, {setting['temp']:g} C")
+
+        # block simulations
+        awake, sleep = operating_points(setting)
+        steps = sample_step(setting)
+        por = power_on_reset(setting)
+        timers = []
+        for temperature in TEMPERATURES:
+            point = next(point for point in sleep if point["temp"] == temperature)
+            timers.append(timer(setting, temperature, point["ib_osc"] + point["ileak"]))
+        gates = sequencer(setting)
+
+        # fit
+        parameters = fit_model(setting, awake, sleep, steps, por, timers, gates)
+        print(f"fitted {len(parameters)} values")
+        for temperature in TEMPERATURES:
+            print(f"at {temperature} C: vbg {fit.core_output(parameters, temperature, setting['vdd']):.6f} V, "
+                  f"sleep tick {fit.sleep_tick(parameters, temperature) * 1e6:.1f} us, "
+                  f"awake tick {fit.awake_tick(parameters, temperature) * 1e6:.2f} us, "
+                  f"hold leakage {fit.hold_leakage(parameters, temperature) * 1e15:.3f} fA")
+
+        # transistors, then the model at the same instant
+        transistors = held_vref(setting, fit.awake_tick(parameters, setting["temp"]))
+        figures = icarus(setting, parameters, transistors["delay"])
+    except (BenchError, FitError, MeasureError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"held VREF {transistors['vref']:.7f} V on transistors, {figures['vref_held_v']:.7f} V in the model, "
+          f"{transistors['delay'] * 1e6:.1f} us after trg fell")
+    print(f"vref_error_mv = {abs(figures['vref_held_v'] - transistors['vref']) * 1e3:.5f}")
+    print(f"iavg_na = {figures['iavg_na']:.4f}")
+    print(f"period_ms = {figures['period_ms']:.4f}")
+    print(f"hold_error_mv = {figures['hold_error_mv']:.5f}")
+    print(f"hold_error_temp_c = {figures['hold_error_temp_c']:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
