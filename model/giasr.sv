@@ -184,15 +184,12 @@ module giasr_model (
     end
 
     // Relaxation oscillator. fast changes just after the clk edge, while the
-    // timing capacitor is being emptied, so each tick takes the charge current
-    // chosen after its own edge.
+    // timing capacitor is being emptied, so each tick, clk pulse included,
+    // takes the charge current chosen by its own edge.
 
     real tick_s, high_s;
 
-    initial clk = 0;
-
-    always begin
-        wait (vdd_up);
+    task automatic choose_tick();
         tick_s = fast ? tick_awake_at(temp) : tick_sleep_at(temp);
         high_s = fast ? clk_high_awake_s : clk_high_sleep_s;
         if (is_nan(tick_s) || is_nan(high_s) || tick_s <= high_s) begin
@@ -200,10 +197,19 @@ module giasr_model (
                      temp, tick_s, high_s);
             $fatal(1);
         end
+    endtask
+
+    initial clk = 0;
+
+    always begin
+        wait (vdd_up);
+        choose_tick();
         #((tick_s - high_s) * 1e9);
         if (vdd_up) begin
             clk = 1;
-            #(high_s * 1e9);
+            #0.001;
+            choose_tick();
+            #(high_s * 1e9 - 0.001);
             clk = 0;
         end
     end

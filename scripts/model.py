@@ -49,13 +49,15 @@ class BenchError(Exception):
 
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
+             "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; the model bench runs under signoff")
     return {
         "folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"], "corner": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ["SIGNOFF_PROCESS"],
         "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
     }
 
@@ -102,8 +104,10 @@ def table(setting, name, file):
 
 def operating_points(setting):
     supplies = sorted(set(SUPPLIES) | {setting["vdd"]})
+    process = setting["process"]
     awake_log = run_deck(setting, os.path.join(DECKS, "awake_op.sp"), "awake_op",
-                         {"SUPPLIES": " ".join(f"{supply:g}" for supply in supplies)})
+                         {"SUPPLIES": " ".join(f"{supply:g}" for supply in supplies),
+                          "STATE_SS": "1" if process == "ss" else "0", "STATE_FF": "1" if process == "ff" else "0"})
     sleep_log = run_deck(setting, os.path.join(DECKS, "sleep_op.sp"), "sleep_op")
     currents = ["ib_fast", "ib_osc", "ileak", "bias", "core", "gate", "hold", "replica"]
     awake = fit.read_points(awake_log, "awake", ["temp", "vdd", "vbg"] + currents)
@@ -130,40 +134,29 @@ def power_on_reset(setting):
             "por_delay_s": values["release_us"] * 1e-6 - crossing}
 
 
-def timer(setting, temperature, sleep_current):
+def timer_figures(data, supply, sleep_end):
     """Sleep and awake ticks, clk high times and the oscillator's and por's supply current in each."""
-    sleep_end = SLEEP_START + SLEEP_TICKS_SCHEDULED * CHARGE_GUESS / sleep_current
-    run_end = sleep_end + 80e-6
-    name = f"timer_{temperature}"
-    run_deck(setting, os.path.join(DECKS, "timer.sp"), name,
-             {"TEMPERATURE": str(temperature), "SLEEP_END": f"{sleep_end:.6e}", "RUN_END": f"{run_end:.6e}"})
-    data = table(setting, name, "timer.txt")
     moments = measure.column(data, "time")
-    clk = measure.column(data, "v(clk)")
-    rises, falls = measure.logic_edges(moments, clk, setting["vdd"])
-
+    rises, falls = measure.logic_edges(moments, measure.column(data, "v(clk)"), supply)
     asleep = [rise for rise in rises if SLEEP_START + 1e-6 < rise < sleep_end]
     awake = [rise for rise in rises if rise > sleep_end + 1e-6]
     if len(asleep) < 3:
-        raise BenchError(f"{name}: {len(asleep)} clk rises while fast was low, three are needed")
+        raise MeasureError(f"{len(asleep)} clk rises while fast was low, three are needed")
     if len(awake) < 6:
-        raise BenchError(f"{name}: {len(awake)} clk rises after fast rose, six are needed")
-
-    # the first rise of each phase ends a tick that began in the other phase
-    sleep_tick = (asleep[2] - asleep[0]) / 2
-    awake_tick = (awake[5] - awake[0]) / 5
+        raise MeasureError(f"{len(awake)} clk rises after fast rose, six are needed")
 
     def high_time(rise):
         following = [fall for fall in falls if fall > rise]
         if not following:
-            raise BenchError(f"{name}: clk never fell after {rise:g} s")
+            raise MeasureError(f"clk never fell after {rise:g} s")
         return following[0] - rise
 
     def average(column, start, stop):
         return measure.window_average(moments, measure.column(data, column), start, stop)
 
+    # the first rise of each phase ends a tick that began in the other phase
     return {
-        "sleep_tick": sleep_tick, "awake_tick": awake_tick,
+        "sleep_tick": (asleep[2] - asleep[0]) / 2, "awake_tick": (awake[5] - awake[0]) / 5,
         "high_sleep": high_time(asleep[1]), "high_awake": high_time(awake[1]),
         "osc_sleep": average("i(vosc_supply)", asleep[0], asleep[2]),
         "osc_awake": average("i(vosc_supply)", awake[0], awake[5]),
@@ -172,25 +165,39 @@ def timer(setting, temperature, sleep_current):
     }
 
 
+def timer(setting, temperature, sleep_current):
+    sleep_end = SLEEP_START + SLEEP_TICKS_SCHEDULED * CHARGE_GUESS / sleep_current
+    run_end = sleep_end + 80e-6
+    name = f"timer_{temperature}"
+    run_deck(setting, os.path.join(DECKS, "timer.sp"), name,
+             {"TEMPERATURE": str(temperature), "SLEEP_END": f"{sleep_end:.6e}", "RUN_END": f"{run_end:.6e}"})
+    return timer_figures(table(setting, name, "timer.txt"), setting["vdd"], sleep_end)
+
+
+def sequencer_figures(data, supply):
+    """Leakage of the sequencer's gates and the charge of one clock cycle."""
+    moments = measure.column(data, "time")
+    current = [-value for value in measure.column(data, "i(vsupply)")]
+    rises, _ = measure.logic_edges(moments, measure.column(data, "v(clk)"), supply)
+    if len(rises) < 4:
+        raise MeasureError(f"{len(rises)} clk rises, four are needed")
+
+    # leakage in the quiet second half of each cycle, charge over whole cycles
+    leakage = []
+    for start, stop in zip(rises, rises[1:]):
+        middle = (start + stop) / 2
+        leakage.append(measure.window_average(moments, current, middle, stop - 0.1e-6))
+    charges = []
+    for number, (start, stop) in enumerate(zip(rises, rises[1:])):
+        total = measure.window_average(moments, current, start - 0.1e-6, stop - 0.1e-6)
+        charges.append((total - leakage[number]) * (stop - start))
+    return {"leakage": sum(leakage) / len(leakage), "charge": sum(charges) / len(charges)}
+
+
 def sequencer(setting):
-    """Leakage of the sequencer's gates and the charge of one clock cycle, at each temperature."""
     run_deck(setting, os.path.join(DECKS, "sequencer.sp"), "sequencer")
-    results = []
-    for temperature in TEMPERATURES:
-        data = table(setting, "sequencer", f"sequencer_{temperature}.txt")
-        moments = measure.column(data, "time")
-        current = [-value for value in measure.column(data, "i(vsupply)")]
-        rises, _ = measure.logic_edges(moments, measure.column(data, "v(clk)"), setting["vdd"])
-        if len(rises) < 4:
-            raise BenchError(f"sequencer at {temperature} C: {len(rises)} clk rises, four are needed")
-        # leakage in the quiet second half of each cycle, charge over whole cycles
-        leakage = [measure.window_average(moments, current, rise + 5e-6, rise + 9.9e-6) for rise in rises]
-        charges = []
-        for number, (start, stop) in enumerate(zip(rises, rises[1:])):
-            total = measure.window_average(moments, current, start - 0.1e-6, stop - 0.1e-6)
-            charges.append((total - leakage[number]) * (stop - start))
-        results.append({"leakage": sum(leakage) / len(leakage), "charge": sum(charges) / len(charges)})
-    return results
+    return [sequencer_figures(table(setting, "sequencer", f"sequencer_{temperature}.txt"), setting["vdd"])
+            for temperature in TEMPERATURES]
 
 
 # fit
@@ -249,21 +256,26 @@ def fit_model(setting, awake, sleep, steps, por, timers, gates):
 
 # transistor run of the held VREF
 
+def held_figures(data, supply):
+    """VREF 1 us before the run ends, and the time from the fall of trg to then."""
+    moments = measure.column(data, "time")
+    _, trg_falls = measure.logic_edges(moments, measure.column(data, "v(trg)"), supply)
+    _, en_falls = measure.logic_edges(moments, measure.column(data, "v(en)"), supply)
+    if len(trg_falls) != 1 or len(en_falls) != 1:
+        raise MeasureError(f"{len(trg_falls)} trg falls and {len(en_falls)} en falls, one of each is expected")
+    if en_falls[0] < trg_falls[0]:
+        raise MeasureError("en fell before trg")
+    instant = moments[-1] - 1e-6
+    return {"vref": measure.value_at(moments, measure.column(data, "v(vref)"), instant),
+            "delay": instant - trg_falls[0]}
+
+
 def held_vref(setting, awake_tick):
     run_end = 5e-6 + 7 * awake_tick + HOLD_TIME
-    temperature = f"{setting['temp']:g}"
     run_deck(setting, os.path.join(DECKS, "held_vref.sp"), "held_vref",
-             {"TEMPERATURE": temperature, "AWAKE_TICK": f"{awake_tick:.6e}", "RUN_END": f"{run_end:.6e}"})
-    data = table(setting, "held_vref", "held_vref.txt")
-    moments = measure.column(data, "time")
-    trg_rises, trg_falls = measure.logic_edges(moments, measure.column(data, "v(trg)"), setting["vdd"])
-    en_rises, en_falls = measure.logic_edges(moments, measure.column(data, "v(en)"), setting["vdd"])
-    if len(trg_falls) != 1 or len(en_falls) != 1:
-        raise BenchError(f"held_vref: {len(trg_falls)} trg falls and {len(en_falls)} en falls, one of each expected")
-    instant = moments[-1] - 1e-6
-    vref = measure.value_at(moments, measure.column(data, "v(vref)"), instant)
-    return {"vref": vref, "delay": instant - trg_falls[0],
-            "sampled": measure.value_at(moments, measure.column(data, "v(vbg)"), en_falls[0] - 0.2e-6)}
+             {"TEMPERATURE": f"{setting['temp']:g}", "AWAKE_TICK": f"{awake_tick:.6e}",
+              "RUN_END": f"{run_end:.6e}"})
+    return held_figures(table(setting, "held_vref", "held_vref.txt"), setting["vdd"])
 
 
 # Icarus run

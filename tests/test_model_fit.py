@@ -1,30 +1,307 @@
-"""Behavioural model and its fit"""
+"""Behavioural model, its fit and its measurements"""
 
+import math
+import os
 import pathlib
 import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import model  # noqa: E402
+import model_fit as fit  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from model_fit import FitError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "giasr.sv"
 RTL = ROOT / "rtl" / "refresh_seq.sv"
+RECORDS = ROOT / "model" / "giasr_records.sv"
 BENCH = ROOT / "tests" / "giasr_model_tb.sv"
 HAND_PARAMETERS = ROOT / "tests" / "cases" / "model_hand.args"
 
+TEMPERATURES = (0, 27, 70)
+SUPPLY = 1.8
 
-def run_model(tmp_path, plusargs):
+
+# piecewise-linear waveforms
+
+def waveform(corners, moments):
+    """Values at moments of the straight lines through corners, a list of (time, value)."""
+    values = []
+    for moment in moments:
+        if moment <= corners[0][0]:
+            values.append(corners[0][1])
+            continue
+        if moment >= corners[-1][0]:
+            values.append(corners[-1][1])
+            continue
+        for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+            if t0 <= moment <= t1:
+                values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
+                break
+    return values
+
+
+def pulses(edges, edge=1e-9, high=SUPPLY):
+    """Corners of a logic signal that is high between each (rise, fall)."""
+    corners = [(0.0, 0.0)]
+    for rise, fall in edges:
+        corners += [(rise, 0.0), (rise + edge, high), (fall, high), (fall + edge, 0.0)]
+    return corners
+
+
+def moments_for(stop, step, corners_list):
+    moments = {index * step for index in range(int(round(stop / step)) + 1)}
+    for corners in corners_list:
+        for moment, _ in corners:
+            moments.update({moment, moment + 0.5e-9})
+    return sorted(moment for moment in moments if moment <= stop)
+
+
+# fits with known answers
+
+def test_quadratic_through_three_temperatures():
+    truth = (1.2, -2e-5, -3e-7)
+    values = [fit.quadratic(truth, temperature - fit.T0) for temperature in TEMPERATURES]
+    found = fit.fit_quadratic("step", TEMPERATURES, values)
+    for index in range(3):
+        assert found[f"step_{index}"] == pytest.approx(truth[index], rel=1e-9, abs=1e-15)
+
+
+def test_core_output_fit_recovers_level_and_supply_slope():
+    truth = {"vbg_v0": 1.201, "vbg_v1": -1.5e-5, "vbg_v2": -2e-6, "vbg_s0": 5e-4, "vbg_s1": 1e-6, "vbg_s2": 0.0}
+    points = [{"temp": temperature, "vdd": supply, "vbg": fit.core_output(truth, temperature, supply)}
+              for temperature in TEMPERATURES for supply in (1.7, 1.8, 1.9)]
+    found = fit.fit_core_output(points, TEMPERATURES)
+    for name, value in truth.items():
+        assert found[name] == pytest.approx(value, rel=1e-7, abs=1e-12), name
+    # a slope of the wrong size or sign would move the output at 1.9 V
+    assert fit.core_output(found, 27, 1.9) - fit.core_output(found, 27, 1.8) == pytest.approx(5e-5, rel=1e-6)
+
+
+def test_core_output_needs_two_supplies():
+    points = [{"temp": temperature, "vdd": 1.8, "vbg": 1.2} for temperature in TEMPERATURES]
+    with pytest.raises(FitError, match="two supplies"):
+        fit.fit_core_output(points, TEMPERATURES)
+
+
+def test_log_current_fit_of_a_rising_bias():
+    currents = [0.6e-9 * math.exp(0.004 * (temperature - 27)) for temperature in TEMPERATURES]
+    found = fit.fit_log_current("osc", TEMPERATURES, currents)
+    assert found["osc_l0"] == pytest.approx(math.log(0.6e-9), rel=1e-9)
+    assert found["osc_l1"] == pytest.approx(0.004, rel=1e-6)
+    assert abs(found["osc_l2"]) < 1e-12
+    assert fit.log_current(found, "osc", 50) == pytest.approx(0.6e-9 * math.exp(0.092), rel=1e-9)
+
+
+def test_log_current_must_be_positive():
+    with pytest.raises(FitError, match="must be positive"):
+        fit.fit_log_current("leak", TEMPERATURES, [1e-12, -1e-13, 3e-10])
+
+
+def test_hold_leakage_keeps_its_sign():
+    # into the node when cold, out of it when hot, as a leaky switch would make it
+    currents = [2e-16, 3e-17, -5e-13]
+    found = fit.fit_hold_leakage(TEMPERATURES, currents)
+    for temperature, current in zip(TEMPERATURES, currents):
+        assert fit.hold_leakage(found, temperature) == pytest.approx(current, rel=1e-9)
+    assert fit.hold_leakage(found, 80) < -5e-13
+
+
+def test_tick_charge_reproduces_the_simulated_ticks():
+    ticks = [1.07e-3, 1.0e-3, 0.68e-3]
+    osc = [0.59e-9, 0.66e-9, 0.76e-9]
+    leak = [4e-12, 3e-11, 3e-10]
+    parameters = {}
+    parameters.update(fit.fit_log_current("osc", TEMPERATURES, osc))
+    parameters.update(fit.fit_log_current("leak", TEMPERATURES, leak))
+    parameters.update(fit.fit_tick_charge("qsleep", TEMPERATURES, ticks, [a + b for a, b in zip(osc, leak)]))
+    for temperature, tick in zip(TEMPERATURES, ticks):
+        assert fit.sleep_tick(parameters, temperature) == pytest.approx(tick, rel=1e-9)
+    # the charge of a tick at 27 C is the tick times its current
+    assert parameters["qsleep_0"] == pytest.approx(1.0e-3 * 0.69e-9, rel=1e-9)
+
+
+def test_tick_must_be_positive():
+    with pytest.raises(FitError, match="must be positive"):
+        fit.fit_tick_charge("qawake", TEMPERATURES, [9e-6, 0.0, 8e-6], [5e-8, 5.5e-8, 7e-8])
+
+
+def test_fit_needs_three_temperatures():
+    with pytest.raises(FitError, match="3 distinct points"):
+        fit.fit_quadratic("isleep", (0, 27, 27), [1e-8, 2e-8, 3e-8])
+
+
+# reading the block simulations
+
+LOG = """Note: Simulation executed from .control section
+sleep temp=0 vbg=0.3 ihold=2.8e-17 ib_osc=5.9e-10
+sleep temp=27 vbg=0.22 ihold=1.2e-15 ib_osc=6.6e-10
+sleep temp=70 vbg=0.03 ihold=3.5e-14 ib_osc=7.6e-10
+"""
+
+
+def test_points_are_read_from_the_log():
+    points = fit.read_points(LOG, "sleep", ["temp", "ihold", "ib_osc"])
+    assert fit.at_temperatures(points, "ib_osc", TEMPERATURES) == [5.9e-10, 6.6e-10, 7.6e-10]
+
+
+def test_garbled_number_fails():
+    with pytest.raises(FitError, match="ihold=1.2e-1S"):
+        fit.read_points(LOG.replace("ihold=1.2e-15", "ihold=1.2e-1S"), "sleep", ["temp", "ihold"])
+
+
+def test_missing_value_fails():
+    with pytest.raises(FitError, match="no ib_osc"):
+        fit.read_points(LOG.replace(" ib_osc=6.6e-10", ""), "sleep", ["temp", "ib_osc"])
+
+
+def test_missing_lines_fail():
+    with pytest.raises(FitError, match="no 'awake' lines"):
+        fit.read_points(LOG, "awake", ["temp"])
+
+
+def test_missing_temperature_fails():
+    points = fit.read_points(LOG.replace("sleep temp=70", "sleep temp=60"), "sleep", ["temp", "ib_osc"])
+    with pytest.raises(FitError, match="0 values of ib_osc at 70 C"):
+        fit.at_temperatures(points, "ib_osc", TEMPERATURES)
+
+
+def test_plusargs_refuse_a_value_that_is_not_finite(tmp_path):
+    with pytest.raises(FitError, match="ch_f"):
+        fit.write_plusargs({"vbg_v0": 1.2, "ch_f": math.nan}, tmp_path / "model.args")
+
+
+# measurements of the block simulations
+
+def timer_table(sleep_tick=1e-3, awake_tick=9e-6, sleep_rises=4):
+    sleep_end = model.SLEEP_START + 0.2e-3 + sleep_rises * sleep_tick
+    rises = [model.SLEEP_START + 0.2e-3 + number * sleep_tick for number in range(sleep_rises)]
+    edges = [(rise, rise + 7e-6) for rise in rises]
+    edges += [(sleep_end + 3e-6 + number * awake_tick, sleep_end + 3.25e-6 + number * awake_tick)
+              for number in range(8)]
+    clk = pulses(edges)
+    fast = [(0.0, SUPPLY), (model.SLEEP_START, SUPPLY), (model.SLEEP_START + 1e-9, 0.0),
+            (sleep_end, 0.0), (sleep_end + 1e-9, SUPPLY)]
+    stop = sleep_end + 80e-6
+    moments = moments_for(stop, 2e-6, [clk, fast])
+    fast_level = waveform(fast, moments)
+    # the supply sources read the current flowing into the blocks as positive
+    return {
+        "time": moments,
+        "v(clk)": waveform(clk, moments),
+        "i(vosc_supply)": [300e-9 if level > 0.9 else 6e-9 for level in fast_level],
+        "i(vpor_supply)": [7e-9 for _ in moments],
+    }, sleep_end
+
+
+def test_timer_ticks_and_currents():
+    data, sleep_end = timer_table()
+    found = model.timer_figures(data, SUPPLY, sleep_end)
+    assert found["sleep_tick"] == pytest.approx(1e-3, rel=1e-6)
+    assert found["awake_tick"] == pytest.approx(9e-6, rel=1e-6)
+    assert found["high_sleep"] == pytest.approx(7e-6, rel=1e-3)
+    assert found["high_awake"] == pytest.approx(0.25e-6, rel=1e-3)
+    assert found["osc_sleep"] == pytest.approx(6e-9, rel=1e-6)
+    assert found["osc_awake"] == pytest.approx(300e-9, rel=1e-6)
+    assert found["por_sleep"] == pytest.approx(7e-9, rel=1e-6)
+
+
+def test_timer_needs_three_sleep_ticks():
+    data, sleep_end = timer_table(sleep_rises=2)
+    with pytest.raises(MeasureError, match="2 clk rises while fast was low"):
+        model.timer_figures(data, SUPPLY, sleep_end)
+
+
+def test_timer_without_a_supply_column_fails():
+    data, sleep_end = timer_table()
+    del data["i(vpor_supply)"]
+    with pytest.raises(MeasureError, match="no column i\\(vpor_supply\\)"):
+        model.timer_figures(data, SUPPLY, sleep_end)
+
+
+def sequencer_table(leakage=0.5e-9, charge=180e-15):
+    rises = [10e-6 * number for number in range(1, 9)]
+    clk = pulses([(rise, rise + 0.25e-6) for rise in rises])
+    # each clock cycle draws its charge as a 1 us pulse after the rise
+    draw = [(0.0, leakage)]
+    for rise in rises:
+        draw += [(rise, leakage), (rise + 1e-9, leakage + charge / 1e-6),
+                 (rise + 1e-6, leakage + charge / 1e-6), (rise + 1e-6 + 1e-9, leakage)]
+    moments = moments_for(90e-6, 0.5e-6, [clk, draw])
+    # the supply source reads the current it delivers as negative
+    return {"time": moments, "v(clk)": waveform(clk, moments),
+            "i(vsupply)": [-value for value in waveform(draw, moments)]}
+
+
+def test_sequencer_leakage_and_clock_charge():
+    found = model.sequencer_figures(sequencer_table(), SUPPLY)
+    assert found["leakage"] == pytest.approx(0.5e-9, rel=1e-6)
+    assert found["charge"] == pytest.approx(180e-15, rel=1e-3)
+
+
+def test_sequencer_needs_clock_edges():
+    data = sequencer_table()
+    data["v(clk)"] = [0.0 for _ in data["time"]]
+    with pytest.raises(MeasureError, match="clk rises"):
+        model.sequencer_figures(data, SUPPLY)
+
+
+def held_table(droop_per_second=-0.5):
+    en = pulses([(5e-6, 68e-6)])
+    trg = pulses([(50e-6, 59e-6)])
+    vref = [(0.0, 1.2), (59e-6, 1.201), (1.068e-3, 1.201 + droop_per_second * (1.068e-3 - 59e-6))]
+    moments = moments_for(1.068e-3, 1e-6, [en, trg, vref])
+    return {"time": moments, "v(en)": waveform(en, moments), "v(trg)": waveform(trg, moments),
+            "v(vref)": waveform(vref, moments), "v(vbg)": [1.201 for _ in moments]}
+
+
+def test_held_vref_at_the_end_of_the_run():
+    found = model.held_figures(held_table(), SUPPLY)
+    assert found["delay"] == pytest.approx(1.068e-3 - 1e-6 - 59e-6, rel=1e-6)
+    assert found["vref"] == pytest.approx(1.201 - 0.5 * found["delay"], abs=1e-9)
+
+
+def test_held_vref_needs_one_sample():
+    data = held_table()
+    data["v(trg)"] = [0.0 for _ in data["time"]]
+    with pytest.raises(MeasureError, match="0 trg falls"):
+        model.held_figures(data, SUPPLY)
+
+
+# the model in Icarus
+
+def build(tmp_path, sources):
     program = tmp_path / "model.vvp"
-    command = ["iverilog", "-g2012", "-o", str(program), str(MODEL), str(RTL), str(BENCH)]
+    command = ["iverilog", "-g2012", "-o", str(program)] + [str(source) for source in sources]
     print(" ".join(command))
     built = subprocess.run(command, capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
+    return program
+
+
+def run_model(tmp_path, sources, plusargs):
+    program = build(tmp_path, sources)
     run = subprocess.run(["vvp", "-n", str(program), *plusargs], capture_output=True, text=True)
     print(run.stdout)
-    assert run.returncode == 0, run.stderr
-    return run.stdout.splitlines()
+    return run
+
+
+def hand_values(**changes):
+    values = {}
+    for word in HAND_PARAMETERS.read_text().split():
+        name, value = word[1:].split("=", 1)
+        values[name] = value
+    values.update({name: str(value) for name, value in changes.items()})
+    return [f"+{name}={value}" for name, value in values.items()]
 
 
 def test_model_holds_vref_with_hand_values(tmp_path):
-    plusargs = HAND_PARAMETERS.read_text().split()
-    lines = run_model(tmp_path, plusargs)
+    run = run_model(tmp_path, [MODEL, RTL, BENCH], hand_values())
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
     assert not any("missing" in line for line in lines)
     falls = [line for line in lines if line.startswith("trg fall")]
     assert len(falls) == 4
@@ -33,8 +310,44 @@ def test_model_holds_vref_with_hand_values(tmp_path):
 
 
 def test_model_reports_a_missing_value(tmp_path):
-    plusargs = [word for word in HAND_PARAMETERS.read_text().split() if not word.startswith("+ch_f=")]
-    lines = run_model(tmp_path, plusargs)
+    plusargs = [word for word in hand_values() if not word.startswith("+ch_f=")]
+    run = run_model(tmp_path, [MODEL, RTL, BENCH], plusargs)
+    lines = run.stdout.splitlines()
     assert "giasr_model: missing +ch_f" in lines
     vref = next(line for line in lines if line.startswith("vref =")).split("=")[1]
     assert vref.strip().lower() in ("nan", "-nan")
+
+
+def records(tmp_path, **changes):
+    plusargs = hand_values(**changes) + ["+corner_vdd=1.8", "+corner_temp=27", "+agree_delay_s=1e-3", "+periods=2"]
+    run = run_model(tmp_path, [MODEL, RTL, RECORDS], plusargs)
+    assert run.returncode == 0, run.stderr
+    figures = {}
+    for line in run.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+def test_records_pick_the_worst_hold_error_when_cold(tmp_path):
+    # leakage out of the node, largest at 0 C
+    figures = records(tmp_path, step_0=0, hold_l0=-4.6, hold_l1=0.069)
+    assert figures["hold_error_temp_c"] == 0
+    droop = 1e-15 * math.sinh(4.6 + 0.069 * 27) / 12e-12 * figures["period_ms"] * 1e-3 * 1e3
+    assert figures["hold_error_mv"] > 0.5 * droop
+
+
+def test_records_pick_the_worst_hold_error_when_hot(tmp_path):
+    figures = records(tmp_path, step_0=0, hold_l0=-4.6, hold_l1=-0.069)
+    assert figures["hold_error_temp_c"] == 70
+
+
+def test_records_average_current_of_a_known_duty(tmp_path):
+    # with no clock charge and no extra while fast is high, the average is the
+    # sleep current plus the core current for the share of time that en is high
+    figures = records(tmp_path, ifast_0=0, clk_charge_0=0)
+    period = figures["period_ms"] * 1e-3
+    awake_tick = 5.04e-13 / math.exp(-16.7)
+    expected = 50e-9 + 3.6e-6 * 7 * awake_tick / period
+    assert figures["iavg_na"] == pytest.approx(expected * 1e9, rel=0.01)

@@ -12,11 +12,13 @@ Renable en_source en 1k
 Vtrigger trg_source 0 {vdd}
 Rtrigger trg_source trg 1k
 
-* Bias, core, supply gate, hold switch, replica and load as in giasr_top
+* Bias, core, supply gate, hold switch, replica and load as in giasr_top, with
+* the switch driven by trg so that the nodesets of the hold node apply
 Xbias bias_vdd 0 ib_osc ib_fast ib_core ib_por ptat_ref
 Xdut core_vdd 0 en ib_core out out vbg bgr_core
 Xgate gate_vdd 0 ib_core en trg vref trg_held supply_gate
-Xhold hold_vdd 0 trg_held vbg vref hold_switch
+Xhold hold_vdd 0 trg vbg vref hold_switch
+Cw_held trg_held 0 20f
 Xreplica replica_vdd 0 ileak leak_replica
 XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
 
@@ -30,7 +32,8 @@ XMpor ib_por ib_por por_top por_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29
 Vleak_sense VDD leak_top 0
 XMleak ileak ileak leak_top leak_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* Start from the powered-up state
+* Start from the powered-up state of the corner's process, which the state
+* file would otherwise choose by the supply
 .include benches/core_state.inc
 
 .control
@@ -38,6 +41,8 @@ foreach temperature 0 27 70
   foreach supply @SUPPLIES@
     alterparam vdd = $supply
     alterparam state_temp = $temperature
+    alterparam state_ss = @STATE_SS@
+    alterparam state_ff = @STATE_FF@
     reset
     option temp = $temperature
 

@@ -12,11 +12,13 @@ Renable en_source en 1k
 Vtrigger trg_source 0 0
 Rtrigger trg_source trg 1k
 
-* Bias, sleeping core, supply gate, open hold switch, replica and load as in giasr_top
+* Bias, sleeping core, supply gate, open hold switch, replica and load as in
+* giasr_top, with the switch driven by trg
 Xbias bias_vdd 0 ib_osc ib_fast ib_core ib_por ptat_ref
 Xdut core_vdd 0 en ib_core out out vbg bgr_core
 Xgate gate_vdd 0 ib_core en trg vref trg_held supply_gate
-Xhold hold_vdd 0 trg_held vbg vref hold_switch
+Xhold hold_vdd 0 trg vbg vref hold_switch
+Cw_held trg_held 0 20f
 Xreplica replica_vdd 0 ileak leak_replica
 XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
 
