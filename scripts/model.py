@@ -103,21 +103,26 @@ def table(setting, name, file):
 # block simulations
 
 def operating_points(setting):
+    """Core output and bias currents with en high, at each temperature and supply."""
     supplies = sorted(set(SUPPLIES) | {setting["vdd"]})
     process = setting["process"]
-    awake_log = run_deck(setting, os.path.join(DECKS, "awake_op.sp"), "awake_op",
-                         {"SUPPLIES": " ".join(f"{supply:g}" for supply in supplies),
-                          "STATE_SS": "1" if process == "ss" else "0", "STATE_FF": "1" if process == "ff" else "0"})
-    sleep_log = run_deck(setting, os.path.join(DECKS, "sleep_op.sp"), "sleep_op")
-    currents = ["ib_fast", "ib_osc", "ileak", "bias", "core", "gate", "hold", "replica"]
-    awake = fit.read_points(awake_log, "awake", ["temp", "vdd", "vbg"] + currents)
-    sleep = fit.read_points(sleep_log, "sleep", ["temp", "ihold"] + currents)
-    return awake, sleep
+    log = run_deck(setting, os.path.join(DECKS, "awake_op.sp"), "awake_op",
+                   {"SUPPLIES": " ".join(f"{supply:g}" for supply in supplies),
+                    "STATE_SS": "1" if process == "ss" else "0", "STATE_FF": "1" if process == "ff" else "0"})
+    return fit.read_points(log, "awake", ["temp", "vdd", "vbg", "ib_fast", "ib_osc", "ileak"])
+
+
+def hold_leakage(setting):
+    log = run_deck(setting, os.path.join(DECKS, "hold_leak.sp"), "hold_leak")
+    return fit.read_points(log, "leak", ["temp", "ihold"])
 
 
 def sample_step(setting):
+    """Sample step, hold capacitance, settling, and the blocks' supply current awake and asleep."""
     log = run_deck(setting, os.path.join(DECKS, "sample_step.sp"), "sample_step")
-    return fit.read_points(log, "step", ["temp", "vbg", "step_uv", "ch_pf", "tau_us"])
+    steps = fit.read_points(log, "step", ["temp", "vbg", "step_uv", "ch_pf", "tau_us"])
+    supply = fit.read_points(log, "supply", ["temp", "awake", "asleep"])
+    return steps, supply
 
 
 def power_on_reset(setting):
@@ -202,7 +207,7 @@ def sequencer(setting):
 
 # fit
 
-def fit_model(setting, awake, sleep, steps, por, timers, gates):
+def fit_model(setting, awake, leaks, steps, supplies, por, timers, gates):
     parameters = {}
     supply = setting["vdd"]
 
@@ -213,14 +218,13 @@ def fit_model(setting, awake, sleep, steps, por, timers, gates):
     corner_step = min(steps, key=lambda point: abs(point["temp"] - setting["temp"]))
     parameters["ch_f"] = corner_step["ch_pf"] * 1e-12
     parameters["sample_tau_s"] = corner_step["tau_us"] * 1e-6
-    parameters.update(fit.fit_quadratic("step", TEMPERATURES, fit.at_temperatures(steps, "step_uv", TEMPERATURES)))
-    for index in range(3):
-        parameters[f"step_{index}"] *= 1e-6
-    parameters.update(fit.fit_hold_leakage(TEMPERATURES, fit.at_temperatures(sleep, "ihold", TEMPERATURES)))
+    step = fit.at_temperatures(steps, "step_uv", TEMPERATURES)
+    parameters.update(fit.fit_quadratic("step", TEMPERATURES, [value * 1e-6 for value in step]))
+    parameters.update(fit.fit_hold_leakage(TEMPERATURES, fit.at_temperatures(leaks, "ihold", TEMPERATURES)))
 
     # refresh timer
-    ib_osc = fit.at_temperatures(sleep, "ib_osc", TEMPERATURES)
-    ileak = fit.at_temperatures(sleep, "ileak", TEMPERATURES)
+    ib_osc = fit.at_temperatures(awake, "ib_osc", TEMPERATURES, supply)
+    ileak = fit.at_temperatures(awake, "ileak", TEMPERATURES, supply)
     ib_fast = fit.at_temperatures(awake, "ib_fast", TEMPERATURES, supply)
     parameters.update(fit.fit_log_current("osc", TEMPERATURES, ib_osc))
     parameters.update(fit.fit_log_current("leak", TEMPERATURES, ileak))
@@ -235,17 +239,13 @@ def fit_model(setting, awake, sleep, steps, por, timers, gates):
     # power-on reset
     parameters.update(por)
 
-    # supply current: asleep, the oscillator's extra while fast is high, the extra while en is high
-    blocks = ["bias", "core", "gate", "hold", "replica"]
-    asleep_blocks = [sum(point[block] for block in blocks) for point in
-                     [next(point for point in sleep if point["temp"] == temperature) for temperature in TEMPERATURES]]
-    awake_blocks = [sum(point[block] for block in blocks) for point in
-                    [next(point for point in awake if point["temp"] == temperature and abs(point["vdd"] - supply) < 1e-9)
-                     for temperature in TEMPERATURES]]
-    isleep = [blocks_now + one["osc_sleep"] + one["por_sleep"] + gate["leakage"]
-              for blocks_now, one, gate in zip(asleep_blocks, timers, gates)]
+    # supply current: asleep, the extra while fast is high, the extra while en is high
+    asleep = fit.at_temperatures(supplies, "asleep", TEMPERATURES)
+    woken = fit.at_temperatures(supplies, "awake", TEMPERATURES)
+    isleep = [blocks + one["osc_sleep"] + one["por_sleep"] + gate["leakage"]
+              for blocks, one, gate in zip(asleep, timers, gates)]
     ifast = [one["osc_awake"] + one["por_awake"] - one["osc_sleep"] - one["por_sleep"] for one in timers]
-    icore = [on - off for on, off in zip(awake_blocks, asleep_blocks)]
+    icore = [on - off for on, off in zip(woken, asleep)]
     for name, values in (("isleep", isleep), ("ifast", ifast), ("icore", icore)):
         if any(value <= 0 for value in values):
             raise FitError(f"{name} is not positive at every temperature: {values}")
@@ -257,21 +257,27 @@ def fit_model(setting, awake, sleep, steps, por, timers, gates):
 # transistor run of the held VREF
 
 def held_figures(data, supply):
-    """VREF 1 us before the run ends, and the time from the fall of trg to then."""
+    """VREF 1 us before the run ends, and the time from the fall of trg to then.
+
+    The run may start with trg and en high, for an earlier sample, so the sample is
+    the only rise of trg and the fall after it."""
     moments = measure.column(data, "time")
-    _, trg_falls = measure.logic_edges(moments, measure.column(data, "v(trg)"), supply)
+    trg_rises, trg_falls = measure.logic_edges(moments, measure.column(data, "v(trg)"), supply)
     _, en_falls = measure.logic_edges(moments, measure.column(data, "v(en)"), supply)
-    if len(trg_falls) != 1 or len(en_falls) != 1:
-        raise MeasureError(f"{len(trg_falls)} trg falls and {len(en_falls)} en falls, one of each is expected")
-    if en_falls[0] < trg_falls[0]:
-        raise MeasureError("en fell before trg")
+    if len(trg_rises) != 1:
+        raise MeasureError(f"{len(trg_rises)} rises of trg, one is expected")
+    after = [fall for fall in trg_falls if fall > trg_rises[0]]
+    if not after:
+        raise MeasureError("trg did not fall after the sample")
+    if not en_falls or en_falls[-1] < after[0]:
+        raise MeasureError("en did not fall after trg")
     instant = moments[-1] - 1e-6
     return {"vref": measure.value_at(moments, measure.column(data, "v(vref)"), instant),
-            "delay": instant - trg_falls[0]}
+            "delay": instant - after[0]}
 
 
 def held_vref(setting, awake_tick):
-    run_end = 5e-6 + 7 * awake_tick + HOLD_TIME
+    run_end = 100e-6 + 7 * awake_tick + HOLD_TIME
     run_deck(setting, os.path.join(DECKS, "held_vref.sp"), "held_vref",
              {"TEMPERATURE": f"{setting['temp']:g}", "AWAKE_TICK": f"{awake_tick:.6e}",
               "RUN_END": f"{run_end:.6e}"})
@@ -320,17 +326,19 @@ def main():
         print(f"model bench at {setting['corner']}, {setting['vdd']:g} V, {setting['temp']:g} C")
 
         # block simulations
-        awake, sleep = operating_points(setting)
-        steps = sample_step(setting)
+        awake = operating_points(setting)
+        leaks = hold_leakage(setting)
+        steps, supplies = sample_step(setting)
         por = power_on_reset(setting)
         timers = []
         for temperature in TEMPERATURES:
-            point = next(point for point in sleep if point["temp"] == temperature)
+            point = next(point for point in awake
+                         if point["temp"] == temperature and abs(point["vdd"] - setting["vdd"]) < 1e-9)
             timers.append(timer(setting, temperature, point["ib_osc"] + point["ileak"]))
         gates = sequencer(setting)
 
         # fit
-        parameters = fit_model(setting, awake, sleep, steps, por, timers, gates)
+        parameters = fit_model(setting, awake, leaks, steps, supplies, por, timers, gates)
         print(f"fitted {len(parameters)} values")
         for temperature in TEMPERATURES:
             print(f"at {temperature} C: vbg {fit.core_output(parameters, temperature, setting['vdd']):.6f} V, "

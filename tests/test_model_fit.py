@@ -45,10 +45,15 @@ def waveform(corners, moments):
 
 
 def pulses(edges, edge=1e-9, high=SUPPLY):
-    """Corners of a logic signal that is high between each (rise, fall)."""
+    """Corners of a logic signal that is high between each (rise, fall), and high from
+    the start where the first rise is None."""
     corners = [(0.0, 0.0)]
     for rise, fall in edges:
-        corners += [(rise, 0.0), (rise + edge, high), (fall, high), (fall + edge, 0.0)]
+        if rise is None:
+            corners = [(0.0, high)]
+        else:
+            corners += [(rise, 0.0), (rise + edge, high)]
+        corners += [(fall, high), (fall + edge, 0.0)]
     return corners
 
 
@@ -250,24 +255,37 @@ def test_sequencer_needs_clock_edges():
 
 
 def held_table(droop_per_second=-0.5):
-    en = pulses([(5e-6, 68e-6)])
-    trg = pulses([(50e-6, 59e-6)])
-    vref = [(0.0, 1.2), (59e-6, 1.201), (1.068e-3, 1.201 + droop_per_second * (1.068e-3 - 59e-6))]
-    moments = moments_for(1.068e-3, 1e-6, [en, trg, vref])
+    # awake and sampling from the start, asleep from 2 us, then one refresh with a 9 us tick
+    en = pulses([(None, 2e-6), (100e-6, 163e-6)])
+    trg = pulses([(None, 1e-6), (145e-6, 154e-6)])
+    vref = [(0.0, 1.2), (154e-6, 1.201), (1.163e-3, 1.201 + droop_per_second * (1.163e-3 - 154e-6))]
+    moments = moments_for(1.163e-3, 1e-6, [en, trg, vref])
     return {"time": moments, "v(en)": waveform(en, moments), "v(trg)": waveform(trg, moments),
             "v(vref)": waveform(vref, moments), "v(vbg)": [1.201 for _ in moments]}
 
 
 def test_held_vref_at_the_end_of_the_run():
     found = model.held_figures(held_table(), SUPPLY)
-    assert found["delay"] == pytest.approx(1.068e-3 - 1e-6 - 59e-6, rel=1e-6)
+    assert found["delay"] == pytest.approx(1.163e-3 - 1e-6 - 154e-6, rel=1e-6)
     assert found["vref"] == pytest.approx(1.201 - 0.5 * found["delay"], abs=1e-9)
+
+
+def test_held_vref_of_a_rising_hold_node():
+    found = model.held_figures(held_table(droop_per_second=0.5), SUPPLY)
+    assert found["vref"] == pytest.approx(1.201 + 0.5 * found["delay"], abs=1e-9)
 
 
 def test_held_vref_needs_one_sample():
     data = held_table()
-    data["v(trg)"] = [0.0 for _ in data["time"]]
-    with pytest.raises(MeasureError, match="0 trg falls"):
+    data["v(trg)"] = waveform(pulses([(None, 1e-6)]), data["time"])
+    with pytest.raises(MeasureError, match="0 rises of trg"):
+        model.held_figures(data, SUPPLY)
+
+
+def test_held_vref_needs_en_to_fall_after_the_sample():
+    data = held_table()
+    data["v(en)"] = waveform(pulses([(None, 2e-6), (100e-6, 2e-3)]), data["time"])
+    with pytest.raises(MeasureError, match="en did not fall after trg"):
         model.held_figures(data, SUPPLY)
 
 

@@ -32,6 +32,9 @@ XMpor ib_por ib_por por_top por_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29
 Vleak_sense VDD leak_top 0
 XMleak ileak ileak leak_top leak_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
+* Keep gmin below the replica's picoamperes when cold
+.option gmin=1e-15
+
 * Start from the powered-up state of the corner's process, which the state
 * file would otherwise choose by the supply
 .include benches/core_state.inc

@@ -1,77 +1,0 @@
-Giasr model: hold node leakage and sleep currents with en low
-
-* Supply, each block's share read by a 0 V source
-Vsupply VDD 0 {vdd}
-Vbias_supply VDD bias_vdd 0
-Vcore_supply VDD core_vdd 0
-Vgate_supply VDD gate_vdd 0
-Vhold_supply VDD hold_vdd 0
-Vreplica_supply VDD replica_vdd 0
-Venable en_source 0 0
-Renable en_source en 1k
-Vtrigger trg_source 0 0
-Rtrigger trg_source trg 1k
-
-* Bias, sleeping core, supply gate, open hold switch, replica and load as in
-* giasr_top, with the switch driven by trg
-Xbias bias_vdd 0 ib_osc ib_fast ib_core ib_por ptat_ref
-Xdut core_vdd 0 en ib_core out out vbg bgr_core
-Xgate gate_vdd 0 ib_core en trg vref trg_held supply_gate
-Xhold hold_vdd 0 trg vbg vref hold_switch
-Cw_held trg_held 0 20f
-Xreplica replica_vdd 0 ileak leak_replica
-XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
-
-* Hold the hold node at its held value, the source's current is its net leakage
-Vheld vref 0 {held}
-.param held=1.2
-
-* Input diodes of relax_osc and por, each current read by a 0 V source
-Vosc_sense VDD osc_top 0
-XMosc ib_osc ib_osc osc_top osc_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-Vfast_sense VDD fast_top 0
-XMfast ib_fast ib_fast fast_top fast_top sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-Vpor_sense VDD por_top 0
-XMpor ib_por ib_por por_top por_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-Vleak_sense VDD leak_top 0
-XMleak ileak ileak leak_top leak_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-
-* Keep gmin and abstol far below the hold node's leakage, which is about
-* 0.03 pA at tt and 27 C, because the defaults add about 2 pA of their own.
-.option gmin=1e-18 abstol=1e-17 reltol=1e-5
-
-* Start from the powered-up state
-.include benches/core_state.inc
-
-.control
-foreach temperature 0 27 70
-  alterparam state_temp = $temperature
-  reset
-  option temp = $temperature
-  optran 1 1 1 0 0 0
-  op
-  set op_done = 0
-  if length(v(vbg)) > 0
-    set op_done = 1
-  end
-  if $op_done = 0
-    echo "Error: no operating point at $temperature C"
-    quit 1
-  end
-
-  * Print the point
-  let vbg_v = v(vbg)
-  let ihold_a = i(vheld)
-  let ib_fast_a = i(vfast_sense)
-  let ib_osc_a = i(vosc_sense)
-  let ileak_a = i(vleak_sense)
-  let bias_a = i(vbias_supply)
-  let core_a = i(vcore_supply)
-  let gate_a = i(vgate_supply)
-  let hold_a = i(vhold_supply)
-  let replica_a = i(vreplica_supply)
-  echo "sleep temp=$temperature vbg=$&vbg_v ihold=$&ihold_a ib_fast=$&ib_fast_a ib_osc=$&ib_osc_a ileak=$&ileak_a bias=$&bias_a core=$&core_a gate=$&gate_a hold=$&hold_a replica=$&replica_a"
-  destroy all
-end
-.endc
-.end
