@@ -53,6 +53,7 @@ module giasr_model (
     real ifast_0, ifast_1, ifast_2;
     real icore_0, icore_1, icore_2;
     real clk_charge_0, clk_charge_1, clk_charge_2;
+    real sleep_tail_0, sleep_tail_1, sleep_tail_2;
 
     // Tick lengths that a bench gives directly, in place of the fitted timer
     real tick_sleep_fixed_s, tick_awake_fixed_s;
@@ -95,6 +96,8 @@ module giasr_model (
         load("icore_0", icore_0);  load("icore_1", icore_1);  load("icore_2", icore_2);
         load("clk_charge_0", clk_charge_0);  load("clk_charge_1", clk_charge_1);
         load("clk_charge_2", clk_charge_2);
+        load("sleep_tail_0", sleep_tail_0);  load("sleep_tail_1", sleep_tail_1);
+        load("sleep_tail_2", sleep_tail_2);
 
         // the timer's own values are needed only where no tick is given
         load("tick_sleep_s", tick_sleep_fixed_s, 0);
@@ -254,20 +257,29 @@ module giasr_model (
         end
 
     // Supply current. The clock's switching charge is drawn at each rise of
-    // clk, as a 1 ns pulse of current.
+    // clk, and the charge of the blocks' decay into sleep at each fall of en,
+    // each as a 1 ns pulse of current.
 
-    logic charging = 0;
+    logic clock_pulse = 0;
+    logic sleep_pulse = 0;
 
     always @(posedge clk) begin
-        charging = 1;
-        #1 charging = 0;
+        clock_pulse = 1;
+        #1 clock_pulse = 0;
     end
+
+    always @(negedge en)
+        if ($time > 0) begin
+            sleep_pulse = 1;
+            #1 sleep_pulse = 0;
+        end
 
     always @* begin
         idd = quadratic(isleep_0, isleep_1, isleep_2, temp - T0);
         if (fast) idd += quadratic(ifast_0, ifast_1, ifast_2, temp - T0);
         if (en)   idd += quadratic(icore_0, icore_1, icore_2, temp - T0);
-        if (charging) idd += quadratic(clk_charge_0, clk_charge_1, clk_charge_2, temp - T0) / 1e-9;
+        if (clock_pulse) idd += quadratic(clk_charge_0, clk_charge_1, clk_charge_2, temp - T0) / 1e-9;
+        if (sleep_pulse) idd += quadratic(sleep_tail_0, sleep_tail_1, sleep_tail_2, temp - T0) / 1e-9;
         if (!vdd_up) idd = 0.0;
     end
 

@@ -118,11 +118,15 @@ def hold_leakage(setting):
 
 
 def sample_step(setting):
-    """Sample step, hold capacitance, settling, and the blocks' supply current awake and asleep."""
+    """Sample step, hold capacitance and settling."""
     log = run_deck(setting, os.path.join(DECKS, "sample_step.sp"), "sample_step")
-    steps = fit.read_points(log, "step", ["temp", "vbg", "step_uv", "ch_pf", "tau_us"])
-    supply = fit.read_points(log, "supply", ["temp", "awake", "asleep"])
-    return steps, supply
+    return fit.read_points(log, "step", ["temp", "vbg", "step_uv", "ch_pf", "tau_us"])
+
+
+def sleep_current(setting):
+    """Supply current of the sample path's blocks awake and settled asleep, and the charge of the decay between."""
+    log = run_deck(setting, os.path.join(DECKS, "sleep_current.sp"), "sleep_current")
+    return fit.read_points(log, "sleep", ["temp", "awake", "asleep", "tail"])
 
 
 def power_on_reset(setting):
@@ -251,6 +255,7 @@ def fit_model(setting, awake, leaks, steps, supplies, por, timers, gates):
             raise FitError(f"{name} is not positive at every temperature: {values}")
         parameters.update(fit.fit_quadratic(name, TEMPERATURES, values))
     parameters.update(fit.fit_quadratic("clk_charge", TEMPERATURES, [gate["charge"] for gate in gates]))
+    parameters.update(fit.fit_quadratic("sleep_tail", TEMPERATURES, fit.at_temperatures(supplies, "tail", TEMPERATURES)))
     return parameters
 
 
@@ -328,7 +333,8 @@ def main():
         # block simulations
         awake = operating_points(setting)
         leaks = hold_leakage(setting)
-        steps, supplies = sample_step(setting)
+        steps = sample_step(setting)
+        supplies = sleep_current(setting)
         por = power_on_reset(setting)
         timers = []
         for temperature in TEMPERATURES:

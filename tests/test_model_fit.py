@@ -362,10 +362,18 @@ def test_records_pick_the_worst_hold_error_when_hot(tmp_path):
 
 
 def test_records_average_current_of_a_known_duty(tmp_path):
-    # with no clock charge and no extra while fast is high, the average is the
-    # sleep current plus the core current for the share of time that en is high
-    figures = records(tmp_path, ifast_0=0, clk_charge_0=0)
+    # with no clock or tail charge and no extra while fast is high, the average is
+    # the sleep current plus the core current for the share of time that en is high
+    figures = records(tmp_path, ifast_0=0, clk_charge_0=0, sleep_tail_0=0)
     period = figures["period_ms"] * 1e-3
     awake_tick = 5.04e-13 / math.exp(-16.7)
     expected = 50e-9 + 3.6e-6 * 7 * awake_tick / period
     assert figures["iavg_na"] == pytest.approx(expected * 1e9, rel=0.01)
+
+
+def test_records_average_current_counts_the_tail_charge(tmp_path):
+    # 10 pC at each fall of en adds 10 pC a period
+    without = records(tmp_path, sleep_tail_0=0)
+    tail = records(tmp_path, sleep_tail_0=10e-12)
+    assert tail["iavg_na"] - without["iavg_na"] == pytest.approx(10e-12 / (without["period_ms"] * 1e-3) * 1e9,
+                                                                 rel=0.01)

@@ -1,27 +1,20 @@
 Giasr model: sample step, hold capacitance and sample settling
 
-* Supply, each block's share read by a 0 V source, and the sequencer's en and trg
+* Supply and the sequencer's en and trg
 Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source VDD 10
-Vbias_supply VDD bias_vdd 0
-Vcore_supply VDD core_vdd 0
-Vgate_supply VDD gate_vdd 0
-Vhold_supply VDD hold_vdd 0
-Vreplica_supply VDD replica_vdd 0
 Venable en_source 0 pwl(0 {vdd} 8u {vdd} 8.002u 0 24u 0 24.002u {vdd})
 Renable en_source en 1k
 Vtrigger trg_source 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 45u 0 45.002u {vdd})
 Rtrigger trg_source trg 1k
 
-* Bias, core, supply gate, hold switch, replica and load as in giasr_top, with
-* the switch driven by trg so that the nodesets of the hold node apply
-Xbias bias_vdd 0 ib_osc ib_fast ib_core ib_por ptat_ref
-Xdut core_vdd 0 en ib_core out out vbg bgr_core
-Xgate gate_vdd 0 ib_core en trg vref trg_held supply_gate
+* Bias, core, supply gate, hold switch and load as in giasr_top, with the
+* switch driven by trg so that the nodesets of the hold node apply
+Xbias VDD 0 ib_osc ib_fast ib_core ib_por ptat_ref
+Xdut VDD 0 en ib_core out out vbg bgr_core
+Xgate VDD 0 ib_core en trg vref trg_held supply_gate
 Cw_held trg_held 0 20f
-Xhold hold_vdd 0 trg vbg vref hold_switch
-Xreplica replica_vdd 0 ileak leak_replica
-XMleak ileak ileak VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+Xhold VDD 0 trg vbg vref hold_switch
 XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
 Cw_trg trg 0 20f
 Cw_vbg vbg 0 15f
@@ -35,7 +28,7 @@ XMfast ib_fast ib_fast VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0
 XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 .option method=gear reltol=1e-5 trtol=1
-.save v(vref) v(vbg) i(vbias_supply) i(vcore_supply) i(vgate_supply) i(vhold_supply) i(vreplica_supply)
+.save v(vref) v(vbg)
 
 * Start from the powered-up state
 .include benches/core_state.inc
@@ -74,12 +67,6 @@ foreach temperature 0 27 70
   meas tran woken_v find v(vbg) at=44.9u
   let tau_us = 1 / ln((early_v - woken_v) / (late_v - woken_v))
   echo "step temp=$temperature vbg=$&core_v trg_step_uv=$&trg_step_uv step_uv=$&step_uv ch_pf=$&ch_pf tau_us=$&tau_us"
-
-  * Supply current of each block awake, and asleep once en has fallen
-  let blocks = i(vbias_supply) + i(vcore_supply) + i(vgate_supply) + i(vhold_supply) + i(vreplica_supply)
-  meas tran awake_a avg blocks from=0.5u to=1.9u
-  meas tran asleep_a avg blocks from=20u to=23.9u
-  echo "supply temp=$temperature awake=$&awake_a asleep=$&asleep_a"
   destroy all
 end
 .endc

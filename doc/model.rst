@@ -1,0 +1,103 @@
+Behavioural model
+=================
+
+The behavioural model of Giasr, ``model/giasr.sv``, is a real-number SystemVerilog module that runs in Icarus Verilog. It holds the equations of the analog blocks and instantiates the real sequencer, ``rtl/refresh_seq.sv``, clocked by its own model of the oscillator, so the refresh sequence is that of the RTL. It carries the records that are too long for a transistor run: the average supply current over 100 refresh periods and the hold error over the whole temperature range.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - vdd
+     - input real
+     - supply in volts
+   * - temp
+     - input real
+     - die temperature in degrees Celsius
+   * - vref
+     - output real
+     - the hold node in volts
+   * - idd
+     - output real
+     - supply current in amperes
+   * - clk, rst_n, en, trg, fast
+     - output logic
+     - the nets of the sequencer
+
+Equations
+---------
+
+Every polynomial is taken about 27 C and 1.8 V, with dT the temperature less 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+     - Fitted from
+   * - core output
+     - vbg = (v0 + v1 dT + v2 dT²) + (s0 + s1 dT + s2 dT²)(vdd − 1.8)
+     - operating points with en high at 0, 27 and 70 C and at 1.7 V, 1.9 V and the corner's supply (``awake_op.sp``)
+   * - sample
+     - while trg is high, vref settles toward vbg with the time constant sample_tau_s
+     - the re-sample of a hold node pushed 41 mV high (``sample_step.sp``)
+   * - sample step
+     - when trg falls, vref moves by step(T), which includes the fall of en one tick later
+     - the step from the powered-up state (``sample_step.sp``)
+   * - droop
+     - dvref/dt = Ihold(T) / CH, with Ihold(T) = 1 fA · sinh(h0 + h1 dT + h2 dT²) the net current into the hold node
+     - operating points of hold_switch and its load with the switch open and vbg at 0 V (``hold_leak.sp``), and CH from a 0.5 pC test charge (``sample_step.sp``)
+   * - sleep tick
+     - Qsleep(T) / (ib_osc(T) + ileak(T))
+     - transients of relax_osc with ptat_ref, leak_replica and por (``timer.sp``), and the currents of ``awake_op.sp``
+   * - awake tick
+     - Qawake(T) / ib_fast(T)
+     - the same runs
+   * - bias currents
+     - ib_osc, ib_fast and ileak are each exp(l0 + l1 dT + l2 dT²)
+     - ``awake_op.sp`` at the corner's supply
+   * - supply current
+     - idd = isleep(T) + ifast(T) while fast is high + icore(T) while en is high, plus the sequencer's charge at each rise of clk and the charge of the blocks' decay into sleep at each fall of en
+     - the supply currents of bias, core, supply gate, hold switch and replica awake and 0.5 ms to 1 ms after en falls (``sleep_current.sp``), of relax_osc and por over whole ticks (``timer.sp``), and of the sequencer's gates (``sequencer.sp``)
+   * - power-on reset
+     - rst_n is low while vdd is below por_trip_v and until por_delay_s after vdd passes por_release_v
+     - ``benches/por_trip.sp``
+
+The hold leakage is fitted through asinh because it changes sign where the switch's channel leakage and the junction leakage of the hold node balance. Its operating points put vbg at 0 V, the state that the leakage replica copies. In a real hold vbg decays from 1.2 V over milliseconds, so the model's droop is an upper bound.
+
+The bias currents and the tick charges are taken at the corner's supply, so the timer and the supply current do not follow vdd.
+
+Parameters
+----------
+
+The model has no default for any fitted value. Each is read at time 0 from a plusarg of its own name, such as ``+ch_f=1.22e-11``, and a value that is missing is reported and stays NaN, so that the outputs that use it read NaN. A bench that is not a fit can give the ticks directly with ``+tick_sleep_s`` and ``+tick_awake_s``, in which case the timer's own values are not needed, or set any value later by hierarchical assignment. ``tests/cases/model_hand.args`` holds a hand-made set for the tests.
+
+The model bench
+---------------
+
+The bench ``model`` in ``signoff/giasr.toml`` runs ``scripts/model.py`` once for each corner. The script runs the decks in ``benches/model/`` with the corner's header and netlist, fits the values with ``scripts/model_fit.py``, writes them to ``icarus/model.args`` in the run folder, and runs ``model/giasr_records.sv`` in Icarus. It then runs its own transistor run of the held VREF (``held_vref.sp``): bgr_core, hold_switch, the supply gate and the 2 pF load, through a real sample sequence timed by the corner's awake tick and 1 ms of hold, with the step control of the whole-circuit benches. It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - vref_error_mv
+     - the model's held VREF against the transistor run, at the same time after the fall of trg
+     - model_agreement
+   * - iavg_na
+     - average supply current over 100 refresh periods at the corner's supply and temperature
+     - model_average_current
+   * - hold_error_mv
+     - worst hold error over 0 C to 70 C in 10 C steps, the largest deviation of vref from the sampled vbg from each fall of trg to the next rise, over two hold intervals at each temperature
+     - model_hold_error
+   * - period_ms, hold_error_temp_c
+     - the refresh period of the average, and the temperature of the worst hold error
+     - none
+
+You can run it at one corner with ``signoff sim signoff/giasr.toml model --corner tt -j 1 --out build/model_tt``. It takes about four minutes on one core, most of it in the three timer runs and the sequencer run.
