@@ -26,10 +26,15 @@ TEMPERATURES = (0, 27, 70)
 SUPPLIES = (1.7, 1.9)
 
 # The timer deck holds fast low for about four sleep ticks, reckoned from the
-# bias currents with a charge above the 0.67 pC that a tick takes at tt.
-SLEEP_START = 500e-6
+# bias currents with a charge above the 0.62 pC that a tick takes at tt.
+SLEEP_START = 0.0
 CHARGE_GUESS = 0.8e-12
 SLEEP_TICKS_SCHEDULED = 3.6
+
+# Nodesets of the powered-up state, of which the timer deck takes the bias
+# reference's alone
+STATE = os.path.join(ROOT, "benches", "core_state.inc")
+NOT_IN_TIMER = re.compile(r"v\((xdut\.|xhold\.|out\)|vbg\)|vref\))")
 
 # The transistor run holds the sample this long after en falls
 HOLD_TIME = 1e-3
@@ -174,12 +179,24 @@ def timer_figures(data, supply, sleep_end):
     }
 
 
+def bias_state(setting):
+    """The powered-up state without the nodes of the core and the hold switch."""
+    path = os.path.join(setting["folder"], "bias_state.inc")
+    with open(STATE) as source, open(path, "w") as target:
+        kept = [line for line in source if not NOT_IN_TIMER.search(line)]
+        if not any(line.startswith(".nodeset v(xbias.") for line in kept):
+            raise BenchError(f"{STATE} holds no state of the bias reference")
+        target.writelines(kept)
+    return path
+
+
 def timer(setting, temperature, sleep_current):
     sleep_end = SLEEP_START + SLEEP_TICKS_SCHEDULED * CHARGE_GUESS / sleep_current
     run_end = sleep_end + 80e-6
     name = f"timer_{temperature}"
     run_deck(setting, os.path.join(DECKS, "timer.sp"), name,
-             {"TEMPERATURE": str(temperature), "SLEEP_END": f"{sleep_end:.6e}", "RUN_END": f"{run_end:.6e}"})
+             {"TEMPERATURE": str(temperature), "SLEEP_END": f"{sleep_end:.6e}", "RUN_END": f"{run_end:.6e}",
+              "BIAS_STATE": bias_state(setting)})
     return timer_figures(table(setting, name, "timer.txt"), setting["vdd"], sleep_end)
 
 

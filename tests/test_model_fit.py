@@ -377,3 +377,16 @@ def test_records_average_current_counts_the_tail_charge(tmp_path):
     tail = records(tmp_path, sleep_tail_0=10e-12)
     assert tail["iavg_na"] - without["iavg_na"] == pytest.approx(10e-12 / (without["period_ms"] * 1e-3) * 1e9,
                                                                  rel=0.01)
+
+
+def test_model_takes_ticks_from_a_bench(tmp_path):
+    timer = ("osc_", "leak_", "fast_", "qsleep_", "qawake_")
+    plusargs = [word for word in hand_values() if not word[1:].startswith(timer)]
+    plusargs += ["+tick_sleep_s=2e-4", "+tick_awake_s=5e-6"]
+    run = run_model(tmp_path, [MODEL, RTL, BENCH], plusargs)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert not any("missing" in line for line in lines)
+    rises = [float(line.split()[3]) for line in lines if line.startswith("en rise")]
+    # 10 sleep ticks and 7 awake ticks from one en rise to the next
+    assert rises[-1] - rises[-2] == pytest.approx((10 * 2e-4 + 7 * 5e-6) * 1e6, rel=1e-6)

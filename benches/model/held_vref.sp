@@ -37,8 +37,9 @@ XMfast ib_fast ib_fast VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0
 XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * Step control of the whole-circuit benches, with gmin as in the hold bench,
-* because the default of 1e-12 S drains the hold node by about 2 pA
-.option method=gear reltol=1e-5 trtol=1 gmin=1e-15 klu
+* because the default of 1e-12 S drains the hold node by about 2 pA. KLU is
+* left out, because with it Newton's method failed at ff and 70 C.
+.option method=gear reltol=1e-5 trtol=1 gmin=1e-15
 
 * Start from the powered-up state
 .include benches/core_state.inc
