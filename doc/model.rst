@@ -100,4 +100,48 @@ The bench ``model`` in ``signoff/giasr.toml`` runs ``scripts/model.py`` once for
      - the refresh period of the average, and the temperature of the worst hold error
      - none
 
-You can run it at one corner with ``signoff sim signoff/giasr.toml model --corner tt -j 1 --out build/model_tt``. It takes about four minutes on one core, most of it in the three timer runs and the sequencer run.
+You can run it at one corner with ``signoff sim signoff/giasr.toml model --corner tt -j 1 --out build/model_tt``. It takes a little over two minutes on one core, most of it in the sequencer run and the sample step runs.
+
+The timer runs start from the operating point of the settled bias and replica, so the model's ticks are those of a circuit that has slept for a long time. The whole-circuit bench refresh_period reads the first ordinary period after power-up, while the bias and the replica are still settling, and its period at tt is about 5 % longer.
+
+Results
+-------
+
+These figures come from ``signoff sim signoff/giasr.toml model --corner C -j 1`` at each corner, on the circuit of this branch with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref_error_mv
+     - iavg_na
+     - period_ms
+     - hold_error_mv, at
+     - run time
+   * - tt, 1.8 V, 27 C
+     - 0.020
+     - 86.5
+     - 9.38
+     - 0.065, 70 C
+     - 2 min 16 s
+   * - ss, 1.7 V, 0 C
+     - 0.014
+     - 70.9
+     - 11.35
+     - 0.101, 70 C
+     - 2 min 13 s
+   * - ff, 1.9 V, 70 C
+     - 0.078
+     - 128.6
+     - 5.46
+     - 0.250, 70 C
+     - 2 min 10 s
+
+At tt the whole-circuit bench refresh_period gave 85.0 nA over a period of 9.83 ms, in the run that the README names.
+
+Planted fault
+-------------
+
+The fault replica_mirror_wide (``tests/faults/replica_mirror_wide.patch``) draws the output device of the replica's mirror 200 um wide where 20 um is meant, so ileak is ten times too large. At ff the sleep tick at 70 C falls from 541 us to 125 us, the refresh period from 5.46 ms to 1.30 ms, and the model's average current rises to 339 nA, which fails model_average_current. No transistor row sees it, because average_current runs at tt alone.
+
+A hold switch NMOS at the minimum length of 0.15 um, with the replica left at 4 um, was tried first and is not a planted fault. On a patched copy at ff, its net hold leakage at 70 C rose from 0.49 pA to 2.86 pA, and the model's worst hold error from 0.250 mV to 1.255 mV, which is still within the 2 mV of model_hold_error. Its operating point puts vbg at 0 V, so a real hold leaks less.
