@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Giasr behavioural model bench: block simulations, fit, Icarus run and comparison"""
+"""Giasr behavioural model bench"""
 
 import math
 import os
