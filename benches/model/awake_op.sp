@@ -1,12 +1,7 @@
 Giasr model: core output and bias currents with en high
 
-* Supply, each block's share read by a 0 V source
+* Supply, en and trg
 Vsupply VDD 0 {vdd}
-Vbias_supply VDD bias_vdd 0
-Vcore_supply VDD core_vdd 0
-Vgate_supply VDD gate_vdd 0
-Vhold_supply VDD hold_vdd 0
-Vreplica_supply VDD replica_vdd 0
 Venable en_source 0 {vdd}
 Renable en_source en 1k
 Vtrigger trg_source 0 {vdd}
@@ -14,21 +9,20 @@ Rtrigger trg_source trg 1k
 
 * Bias, core, supply gate, hold switch, replica and load as in giasr_top, with
 * the switch driven by trg so that the nodesets of the hold node apply
-Xbias bias_vdd 0 ib_osc ib_fast ib_core ib_por ptat_ref
-Xdut core_vdd 0 en ib_core out out vbg bgr_core
-Xgate gate_vdd 0 ib_core en trg vref trg_held supply_gate
-Xhold hold_vdd 0 trg vbg vref hold_switch
+Xbias VDD 0 ib_osc ib_fast ib_core ib_por ptat_ref
+Xdut VDD 0 en ib_core out out vbg bgr_core
+Xgate VDD 0 ib_core en trg vref trg_held supply_gate
+Xhold VDD 0 trg vbg vref hold_switch
 Cw_held trg_held 0 20f
-Xreplica replica_vdd 0 ileak leak_replica
+Xreplica VDD 0 ileak leak_replica
 XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
 
-* Input diodes of relax_osc and por, each current read by a 0 V source
+* Input diodes of relax_osc and por, the oscillator's currents read by 0 V sources
 Vosc_sense VDD osc_top 0
 XMosc ib_osc ib_osc osc_top osc_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 Vfast_sense VDD fast_top 0
 XMfast ib_fast ib_fast fast_top fast_top sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-Vpor_sense VDD por_top 0
-XMpor ib_por ib_por por_top por_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 Vleak_sense VDD leak_top 0
 XMleak ileak ileak leak_top leak_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -67,12 +61,7 @@ foreach temperature 0 27 70
     let ib_fast_a = i(vfast_sense)
     let ib_osc_a = i(vosc_sense)
     let ileak_a = i(vleak_sense)
-    let bias_a = i(vbias_supply)
-    let core_a = i(vcore_supply)
-    let gate_a = i(vgate_supply)
-    let hold_a = i(vhold_supply)
-    let replica_a = i(vreplica_supply)
-    echo "awake temp=$temperature vdd=$supply vbg=$&vbg_v ib_fast=$&ib_fast_a ib_osc=$&ib_osc_a ileak=$&ileak_a bias=$&bias_a core=$&core_a gate=$&gate_a hold=$&hold_a replica=$&replica_a"
+    echo "awake temp=$temperature vdd=$supply vbg=$&vbg_v ib_fast=$&ib_fast_a ib_osc=$&ib_osc_a ileak=$&ileak_a"
     destroy all
   end
 end
