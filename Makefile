@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout layout-plot test typical clean dips crossings
+.PHONY: all netlists rtl layout layout-plot test typical clean dips crossings logic
 
 all: netlists rtl layout
 
@@ -66,3 +66,7 @@ dips: all
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# sequencer checks around the behavioural model and the reset test, in Icarus
+logic: rtl
+	$(PYTHON) scripts/logic.py
