@@ -66,18 +66,28 @@ def logic_bench(work):
     """Sequence checks around the behavioural model, returns the number missed"""
     for path in (MODEL, RTL, BENCHES / "sequence.args"):
         require(path)
+
+    # Run the model with the bench's own ticks and por
     sources = [BENCHES / "refresh_check.sv", BENCHES / "logic_tb.sv", MODEL, RTL]
     lines = simulate("logic_tb", work, sources, read_plusargs(BENCHES / "sequence.args"))
 
-    # Report the model's values that the bench leaves out, which only feed vref and idd
+    # Count the model's values that the bench leaves out. They feed only vref and idd,
+    # which the bench does not read.
     left_out = [match.group(1) for match in map(MODEL_MISSING.match, lines) if match]
     if left_out:
         print(f"model values left out, read by vref and idd only: {len(left_out)}")
 
+    # Echo the run, indented so that no line reads as a figure
     for line in lines:
-        if not MODEL_MISSING.match(line) and not line.startswith("giasr_model: ") and "$finish" not in line:
+        left_out_line = line.startswith("giasr_model: ") and "missing" in line
+        if not left_out_line and "$finish" not in line:
             print("  " + line)
 
+    return count_misses(lines)
+
+
+def count_misses(lines):
+    """Checks missed in a run that reached its end and listed every miss"""
     checks = int(match_one(CHECKS, lines, "logic_tb check count").group(1))
     missed = int(match_one(MISSED, lines, "logic_tb miss count").group(1))
     listed = sum(1 for line in lines if MISS.match(line))
@@ -88,11 +98,12 @@ def logic_bench(work):
     return missed
 
 
-def reset_test(work, view):
+def reset_test(work, view, rtl=RTL):
     """Unknown outputs after reset, on the RTL or the gate netlist"""
+    # Build on the RTL, or on a gate netlist no older than its sources
     bench = BENCHES / "reset_tb.sv"
     if view == "rtl":
-        lines = simulate("reset_rtl", work, [RTL, bench])
+        lines = simulate("reset_rtl", work, [rtl, bench])
     else:
         require(GATES)
         for source in GATE_SOURCES:
@@ -103,11 +114,17 @@ def reset_test(work, view):
             require(path)
         lines = simulate("reset_gates", work, cells + [GATES, bench], defines=("FUNCTIONAL", "UNIT_DELAY=#1"))
 
+    # Echo the run
     for line in lines:
         if "$finish" not in line:
             print("  " + line)
 
-    # A run that stops at its time limit has not covered its resets
+    return count_unknowns(lines, view)
+
+
+def count_unknowns(lines, view):
+    """Unknown outputs of a reset test, which must have run to its end"""
+    # Reject a run that stops at its time limit, which has not covered its resets
     match_one(FINISHED, lines, f"reset test on the {view}")
     unknowns = int(match_one(UNKNOWNS, lines, f"reset test on the {view}").group(1))
     print(f"reset test on the {view}: {unknowns} unknown outputs")
@@ -115,11 +132,13 @@ def reset_test(work, view):
 
 
 def main():
+    # Check the tools
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             print(f"missing tool: {tool}")
             return 1
 
+    # Work in the run folder of signoff, or in build/ when run by hand
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     os.chdir(ROOT)
