@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout layout-plot test typical clean dips crossings flow
+.PHONY: all netlists rtl layout layout-plot test typical clean dips crossings flow logic
 
 all: netlists rtl layout
 
@@ -70,3 +70,7 @@ crossings: all
 # sequencer through the stock OpenROAD flow at the slow and fast corners, in build/flow
 flow:
 	$(PYTHON) scripts/flow.py
+
+# sequencer checks around the behavioural model and the reset test, in Icarus
+logic: rtl
+	$(PYTHON) scripts/logic.py
