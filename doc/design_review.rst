@@ -36,7 +36,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - A 3 ms startup run ended before the first ordinary refresh, so a poor first sample read as settled.
      - high
      - One sleep tick after the power-up refresh. The startup bench runs 4 ms and judges VREF after the first ordinary refresh.
-     - startup bench at every corner, done. The planted logic fault, which the logic bench is to catch, pending.
+     - startup bench at every corner, done. The planted logic fault en_falls_with_trg, caught by the logic bench (logic_bench), done.
    * - DR6
      - The amplifier output and the top of both branches were one net, so no probe could break the loop of the extracted core.
      - high
