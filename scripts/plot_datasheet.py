@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# Datasheet curves from a sign-off run
+#
+# Reads the waveforms that `signoff run signoff/giasr.toml` leaves under
+# build/signoff/giasr/spec: tempco/tt/tempco.txt, refresh_period/tt/refresh_period.txt
+# and startup/{tt,ss,ff}/startup.txt. Pass that folder, and the run's name for the
+# captions.
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use('Agg')
+import matplotlib.pyplot as plot
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, column, read_table  # noqa: E402
+
+SIZE = (6.0, 3.4)
+DPI = 100
+
+
+def waveform(folder, bench, corner, file):
+    path = os.path.join(folder, bench, corner, file)
+    print(f'reading {path}')
+    return read_table(path)
+
+
+def finish(figure, axes, caption, path):
+    axes.grid(True, color='#dddddd')
+    figure.text(0.01, 0.01, caption, fontsize=7, color='#555555')
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, dpi=DPI)
+    plot.close(figure)
+    print(f'wrote {path}')
+
+
+def vref_temperature(folder, caption, path):
+    table = waveform(folder, 'tempco', 'tt', 'tempco.txt')
+    figure, axes = plot.subplots(figsize=SIZE)
+    axes.plot(column(table, 'temp-sweep'), [value * 1e3 for value in column(table, 'v(vref)')], color='#204080')
+    axes.set_xlabel('temperature (C)')
+    axes.set_ylabel('VREF (mV)')
+    axes.set_title('VREF against temperature, tt, 1.8 V, extracted core')
+    finish(figure, axes, caption, path)
+
+
+def held_vref(folder, caption, path):
+    table = waveform(folder, 'refresh_period', 'tt', 'refresh_period.txt')
+    time = column(table, 'time')
+    vref = column(table, 'v(vref)')
+    en = column(table, 'v(xdut.en)')
+
+    # show the last whole period, from the second en rise to the end of the run
+    rises = [index for index in range(1, len(en)) if en[index - 1] < 0.9 <= en[index]]
+    if len(rises) < 3:
+        raise MeasureError(f'{len(rises)} en rises in the run; a whole period needs three')
+    start = rises[1]
+    figure, axes = plot.subplots(figsize=SIZE)
+    axes.plot([(moment - time[start]) * 1e3 for moment in time[start:]],
+              [value * 1e3 for value in vref[start:]], color='#204080', label='VREF')
+    axes.set_xlabel('time from en rise (ms)')
+    axes.set_ylabel('VREF (mV)')
+    axes.set_title('Held VREF through a refresh period, tt, 1.8 V, 27 C')
+    finish(figure, axes, caption, path)
+
+
+def startup(folder, caption, path):
+    figure, axes = plot.subplots(figsize=SIZE)
+    for corner, colour in (('tt', '#204080'), ('ss', '#c04020'), ('ff', '#208040')):
+        table = waveform(folder, 'startup', corner, 'startup.txt')
+        axes.plot([moment * 1e3 for moment in column(table, 'time')], column(table, 'v(vref)'),
+                  color=colour, label=corner)
+    axes.set_xlabel('time from the start of the supply ramp (ms)')
+    axes.set_ylabel('VREF (V)')
+    axes.set_title('Start-up after a 100 us supply ramp')
+    axes.legend(loc='lower right')
+    finish(figure, axes, caption, path)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument('spec', help='build/signoff/giasr/spec of a sign-off run')
+    parser.add_argument('run', help='name of that run, printed under each plot')
+    parser.add_argument('--out', default='doc/plots')
+    arguments = parser.parse_args()
+
+    caption = f'Source: {arguments.run}'
+    try:
+        vref_temperature(arguments.spec, caption, os.path.join(arguments.out, 'vref_temperature.png'))
+        held_vref(arguments.spec, caption, os.path.join(arguments.out, 'held_vref_period.png'))
+        startup(arguments.spec, caption, os.path.join(arguments.out, 'startup.png'))
+    except (MeasureError, KeyError) as error:
+        print(f'plot failed: {error}', file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
