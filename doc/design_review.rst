@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, and the datasheet's curves added D1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, and the datasheet's curves added D1 and M1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - At reltol 1e-5 refresh_period needs about 20 minutes for 14 ms, the 270 core_dc runs are queued ahead of it, and the faults run after the rows, so CI reaches about 37 minutes.
      - medium
      - core_dc stays an operating point from a known state, whole-circuit runs end soon after their last event, and the faults aim at short benches.
-     - The wall time of ``.ci/run`` on a clean clone, recorded at each landing: 1247 s at d0d7de1, 1942 s at a481b61, 2525 s at 68f456a with other simulations sharing the cores, 1744 s in the landing check of 10cc8dc, then 1534 s, 1556 s and 1811 s on three commits that were lost with their machine before they landed, the first with the circuit of commit bd5a461 and the other two with the sources of commit f3e8d9b, these three with nothing else running and with the same figures. At commit e4c350f it took 1968 s with ``make dips`` sharing the machine. The specification's aim of 30 minutes (1800 s) held in four of these runs and was missed in the last two; refresh_period is the longest bench and ends last. A maximum step of 1 us in refresh_period, tried at tt, failed its sequence check (failure note on flip-flops upset by loose time-step control). The miss stands in the pending list as ci_wall_time.
+     - The wall time of ``.ci/run`` on a clean clone, recorded at each landing: 1247 s at d0d7de1, 1942 s at a481b61, 2525 s at 68f456a with other simulations sharing the cores, 1744 s in the landing check of 10cc8dc, then 1534 s, 1556 s and 1811 s on three commits that were lost with their machine before they landed, the first with the circuit of commit bd5a461 and the other two with the sources of commit f3e8d9b, these three with nothing else running and with the same figures. At commit e4c350f it took 1968 s with ``make dips`` sharing the machine, and at commit 27d109c, with the model, logic and flow benches and four planted faults, 1841 s alone. The specification's aim of 30 minutes (1800 s) held in four of these runs and was missed in the last two; refresh_period is the longest bench and ends last. A maximum step of 1 us in refresh_period, tried at tt, failed its sequence check (failure note on flip-flops upset by loose time-step control). The miss stands in the pending list as ci_wall_time.
    * - E1
      - On the extracted core, core_wake read 30.0 us at ss. The tail switch kicks the ib_core line by about 50 mV at each wake, and the 5 nA diode recharges 31 mirror units with a time constant near 5 us, so vbg overshoots and follows the line back.
      - high
@@ -132,3 +132,8 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - low
      - tempco solves each temperature as its own operating point from the powered-up state there (failure note on the drift of the temperature sweep).
      - tempco on the extracted core at tt, in the CI run that the README names, done.
+   * - M1
+     - The whole circuit at tt loses 1.41 mV over one refresh period (``refresh_period`` waveform in the clean-clone CI run at commit 27d109c: 1201.08 mV 0.2 ms after en fell, 1199.67 mV just before the next en rise, linear at 0.147 mV/ms), about 1.7 pA out of the hold node. The model's hold leakage at 27 C is 31 fA and its hold error at tt 0.065 mV. At ff and 70 C the whole circuit's hold node gains 0.015 mV/ms instead. model_agreement, taken 1 ms after the sample in a run of bgr_core, hold_switch and supply_gate with the switch driven by trg directly, does not show the loss.
+     - medium
+     - None yet. The cause has not been found; the switch's drive through the supply gate in sleep and the sleeping core's vbg differ between the two runs.
+     - hold_error (ff, 70 C, 0.177 mV) and average_current, met. Open in the pending list as model_droop_tt.

@@ -4,6 +4,8 @@ Giasr is a sampled bandgap voltage reference for the always-on sleep domain of a
 
 A continuous bandgap would burn microamps through the whole of sleep. Giasr wakes its core for about 60 us in each refresh period, samples the core's output onto a hold capacitor through a transmission gate, and sleeps again. The hold node leaks fastest when the die is hot, so the refresh timer runs on a PTAT floor current plus a scaled copy of the off-current of a replica hold switch. Refresh speeds up as the leakage rises and stays slow when the die is cold.
 
+The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gives its characteristics over the corners.
+
 ## Block diagram
 
 ```
@@ -40,7 +42,7 @@ A continuous bandgap would burn microamps through the whole of sleep. Giasr wake
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit e4c350f, with an empty HOME, which built everything from source, ran `make test`, and signed off both configurations in 1968 s, while `make dips` ran four simulations on the same machine. `signoff/bgr_core.toml` ended in `SIGNOFF PASS` and `signoff/giasr.toml` in `SIGNOFF OPEN`, with every failed item in `signoff/pending`. Where a row lists three figures they are for tt, ss and ff in that order (tt: 1.8 V, 27 C; ss: 1.7 V, 0 C, high resistance and capacitance; ff: 1.9 V, 70 C, low resistance and capacitance).
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 27d109c, with an empty HOME, which built everything from source, ran `make test`, and signed off both configurations in 1841 s, with nothing else running on the machine. Both `signoff/bgr_core.toml` and `signoff/giasr.toml` ended in `SIGNOFF PASS`. The items that stay open are the project's own, in `signoff/pending`. Where a row lists three figures they are for tt, ss and ff in that order (tt: 1.8 V, 27 C; ss: 1.7 V, 0 C, high resistance and capacitance; ff: 1.9 V, 70 C, low resistance and capacitance).
 
 "Extracted core" means that bgr_core in that bench is the netlist extracted from its layout with wiring capacitance (`parasitics = "c"`, 2535 fF of wiring), and every other block is its schematic; "schematic" means that the bench has no bgr_core. The sign-off's reports label every row of `signoff/giasr.toml` "on the schematic", a configuration of kind models; the netlists of those runs (`cells.spice` of the loop run, read for this table) hold the extracted core.
 
@@ -54,17 +56,17 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit e4c3
 | startup_time | at most 2 ms | 0.480, 0.698, 0.390 ms | extracted core | tt, ss, ff |
 | phase_margin | at least 55 deg | 65.4, 68.0, 62.3 deg | extracted core | tt, ss, ff |
 | line_shift | at most 5 mV | 0.066, 0.126, 1.132 mV | extracted core | tt, ss, ff |
-| model_agreement | at most 1 mV | pending, the model is not built | | |
-| tempco (stretch) | at most 40 ppm/C | 32.8 ppm/C | extracted core | tt |
+| model_agreement | at most 1 mV | 0.020, 0.014, 0.078 mV (held VREF 1 ms after the sample, model against its own transistor run) | model and extracted core | tt, ss, ff |
+| tempco (stretch) | at most 40 ppm/C | 32.5 ppm/C | extracted core | tt |
 | function_typical | 1.158 V to 1.242 V | 1.2011 V | extracted core | tt |
 | function_corners | 1.158 V to 1.242 V | 1.2010, 1.2016, 1.1958 V | extracted core | tt, ss, ff |
 | ptat_startup | at most 500 us | 299, 415, 247 us | schematic | tt, ss, ff |
 | core_wake | at most 25 us | 13.4, 13.1, 15.5 us (nominal circuit) | extracted core | tt, ss, ff |
-| logic_bench | 0 failures | pending, not built | | |
-| logic_reset | 0 unknown outputs | pending, not built | | |
-| flow_violations | 0 | pending, not built | | |
-| flow_setup_slack | at least 0 ns | pending, not built | | |
-| flow_hold_slack | at least 0 ns | pending, not built | | |
+| logic_bench | 0 failures | 0 failures (Icarus bench around the model, with a forced skipped count and three supply dips) | RTL and model | no corner |
+| logic_reset | 0 unknown outputs | 0 on the RTL and on the gate netlist | RTL and gates | no corner |
+| flow_violations | 0 | 0 (routing DRC, antenna, slew, cap, fanout, KLayout DRC) | stock OpenROAD flow, sky130hd | slow and fast |
+| flow_setup_slack | at least 0 ns | 1.802 ns (slow), 1.907 ns (fast), clk at 5 us, 5 % derate | stock OpenROAD flow | slow and fast |
+| flow_hold_slack | at least 0 ns | 0.364 ns (slow), 0.114 ns (fast), 5 % derate | stock OpenROAD flow | slow and fast |
 
 ### The project's own rows
 
@@ -87,6 +89,8 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit e4c3
 | osc_floor_ptat | at least 1 | 1.295, 1.295, 1.300 | schematic | tt, ss, ff |
 | awake_tick | at least 6 us | 9.31, 10.70, 7.91 us | schematic | tt, ss, ff |
 | por_dip_reset | 4 dips reset | 4, 4, 4 | schematic | tt, ss, ff |
+| model_average_current | at most 200 nA | 86.5, 70.9, 128.6 nA over 100 refresh periods (period 9.38, 11.35, 5.46 ms) | model | tt, ss, ff |
+| model_hold_error | at most 2 mV | 0.065, 0.101, 0.250 mV, worst over 0 C to 70 C, each at 70 C | model | tt, ss, ff |
 
 ### The drawn core
 
@@ -96,7 +100,9 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit e4c3
 
 ### Planted faults
 
-Both were caught in the same run. miller_cap_small (`tests/faults/miller_cap_small.patch`, the Miller capacitor drawn 2 um by 2 um in the schematic and the layout) drove phase_margin to -12.6 deg at ff. rptat_escape_layer (`tests/faults/rptat_escape_layer.patch`, the first Rptat unit's head left on metal2 under the Rtop strap, which shorts vb to a junction inside Rtop) failed LVS of the drawn core.
+All four were caught in the same run. miller_cap_small (`tests/faults/miller_cap_small.patch`, the Miller capacitor drawn 2 um by 2 um in the schematic and the layout) drove phase_margin to -12.6 deg at ff. rptat_escape_layer (`tests/faults/rptat_escape_layer.patch`, the first Rptat unit's head left on metal2 under the Rtop strap, which shorts vb to a junction inside Rtop) failed LVS of the drawn core. replica_mirror_wide (`tests/faults/replica_mirror_wide.patch`, the leakage replica's output mirror drawn W=200 where 20 is meant, so ileak is ten times too large) drove model_average_current to 339 nA at ff. en_falls_with_trg (`tests/faults/en_falls_with_trg.patch`, the sequencer dropping en on the edge that ends trg) gave 8 failures in logic_bench. The hold switch's NMOS at minimum length was tried first as the model's fault and is not caught: the model's hold error at ff grew from 0.250 mV to 1.255 mV, still under 2 mV.
+
+The whole circuit at tt loses 1.41 mV over a refresh period in the refresh_period run, about 1.7 pA out of the hold node, which the model's leakage (31 fA at 27 C) does not show. The cause is open (design review M1, `signoff/pending` model_droop_tt).
 
 ### Outside CI
 
@@ -104,7 +110,7 @@ Both were caught in the same run. miller_cap_small (`tests/faults/miller_cap_sma
 
 ## Running it
 
-The tools are the ones of this machine: ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit in `$PDK_ROOT`, and the project's sign-off command `signoff`, which Giasr needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The tools are the ones of this machine: ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its stock flow scripts in `$FLOW_HOME`, and the SKY130 kit in `$PDK_ROOT`, and the project's sign-off command `signoff`, which Giasr needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -114,6 +120,9 @@ The tools are the ones of this machine: ngspice, xschem, Yosys, Icarus Verilog, 
 | `make layout` | runs `layout/bgr_core.tcl` in Magic |
 | `make layout-plot` | draws `doc/plots/bgr_core_layout.png` from the built GDS with the klayout module of `$PYTHON_EXE` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, and the whole circuit at ff, 70 C and 1.7 V, written to `doc/crossings.rst` |
+| `make logic` | the sequencer's self-checking bench around the behavioural model and the reset test, in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd at the slow and fast corners, in `build/flow` (about 1.5 minutes) |
+| `python3 scripts/plot_datasheet.py SPEC RUN` and `python3 scripts/plot_model.py SPEC RUN` | the datasheet's curves in `doc/plots/` from the folder `build/signoff/giasr/spec` of a sign-off run (they import matplotlib, which CI does not install) |
 | `make dips` | the whole circuit with supply dips at tt, ss and ff, written to `doc/dips.rst` (about 70 minutes on 8 cores) |
 
 `signoff run signoff/giasr.toml` runs every bench at its corners and judges it against the limits; `signoff run signoff/bgr_core.toml` checks the drawn core (DRC, LVS, extraction and its own row). `signoff sim signoff/giasr.toml BENCH --corner tt` runs one bench while you work. `.ci/run` does what CI does: it installs what the scripts import, checks the tools, builds everything from source, runs `make test` and signs off both configurations at once.
@@ -129,5 +138,7 @@ The tools are the ones of this machine: ngspice, xschem, Yosys, Icarus Verilog, 
 | `benches/` | ngspice decks, one for each row or design-review run, and `core_state.py`, which writes the powered-up state that the operating-point decks start from |
 | `scripts/` | synthesis, gate netlist to SPICE, waveform measurements, the crossing and dip runs and the layout picture |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `model/` | the behavioural model (`giasr.sv`) and its long records, described in `doc/model.rst` |
+| `flow/` | the design config, constraints and timing script of the sequencer's OpenROAD flow |
 | `tests/` | pytest cases, the Icarus test of the sequencer and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the crossing and dip runs, the layout picture and a short note on each design failure met (`doc/failures/`) |
+| `doc/` | the datasheet and its plots, the model's description, the design review table, the crossing and dip runs, the layout picture and a short note on each design failure met (`doc/failures/`) |
