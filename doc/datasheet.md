@@ -2,7 +2,7 @@
 
 Giasr is a sampled bandgap voltage reference for the always-on sleep domain of a SKY130 processor. It gives you VREF at 1.2 V for a gate load of about 2 pF, such as a retention regulator's error amplifier and a brown-out comparator, and draws well under 200 nA on average from a 1.7 V to 1.9 V supply between 0 C and 70 C.
 
-A bandgap core that ran all the time would draw microamps through the whole of sleep. Giasr wakes its core for about 60 us in each refresh period, samples the core's output onto a hold capacitor, and sleeps again. Between refreshes VREF is the voltage on that capacitor. The capacitor's leakage rises steeply when the die is hot, so the refresh timer runs on a PTAT floor current plus a copy of the off-current of a replica of the hold switch. The refresh period is about 10 ms at room temperature and shortens only when the die is hot.
+A bandgap core that ran all the time would draw microamps through the whole of sleep. Giasr wakes its core for about 60 us in each refresh period, samples the core's output onto a hold capacitor, and sleeps again. Between refreshes VREF is the voltage on that capacitor. The hold node's leakage rises steeply when the die is hot, so the refresh timer runs on a PTAT floor current plus a copy of the off-current of a replica of the hold switch. The refresh period is about 10 ms at room temperature and shortens only when the die is hot.
 
 ## Where it sits
 
@@ -33,7 +33,7 @@ Giasr is one hard macro on the always-on supply. It needs no clock, bias, enable
 
 Feed VDD from the always-on supply with no switch in series. The benches feed it through 10 ohm with a 100 us ramp, and start-up is specified for that ramp.
 
-Connect VREF only to MOS gates. Giasr is specified with 2 pF of nfet gate on VREF, and its hold capacitance of 12.2 pF includes that load. A larger gate load lowers the sample step and the droop slightly. A resistive load, or a load with DC leakage, discharges the hold node between refreshes: a leakage of 1 pA moves VREF by about 0.8 mV in a 10 ms period, so keep the total leakage on VREF well under the hold node's own.
+Connect VREF only to MOS gates. Giasr is specified with 2 pF of nfet gate on VREF, and its hold capacitance of 12.2 pF at tt includes that load. A larger gate load lowers the sample step and the droop slightly. A resistive load, or a load with DC leakage, discharges the hold node between refreshes: a leakage of 1 pA moves VREF by about 0.8 mV in a 10 ms period, so keep the total leakage on VREF well under the hold node's own.
 
 VREF is a held capacitor between refreshes, not a driven output. Every charge that a client takes from it moves VREF by 1/CH, about 82 uV per femtocoulomb. A comparator that kicks back 1 fC at each decision and decides 10 times in a refresh period moves VREF by about 0.8 mV before the next refresh restores it, so keep the charge that your clients take in one period under about 12 fC for an error under 1 mV. Put the client's kickback and any switched load into your error budget, or buffer VREF.
 
