@@ -144,4 +144,4 @@ Planted fault
 
 The fault replica_mirror_wide (``tests/faults/replica_mirror_wide.patch``) draws the output device of the replica's mirror 200 um wide where 20 um is meant, so ileak is ten times too large. At ff the sleep tick at 70 C falls from 541 us to 125 us, the refresh period from 5.46 ms to 1.30 ms, and the model's average current rises to 339 nA, which fails model_average_current. The transistor row average_current runs at tt alone, where ileak is far smaller, and was not run on the fault.
 
-A hold switch NMOS at the minimum length of 0.15 um, with the replica left at 4 um, was tried first and is not a planted fault. On a patched copy at ff, its net hold leakage at 70 C rose from 0.49 pA to 2.86 pA, and the model's worst hold error from 0.250 mV to 1.255 mV, which is still within the 2 mV of model_hold_error. Its operating point puts vbg at 0 V, so a real hold leaks less.
+A hold switch NMOS at the minimum length of 0.15 um, with the replica left at 4 um, was tried first and is not a planted fault. In a run of the model bench at ff on a patched scratch copy of the model's sources, made before commit 9952345, its net hold leakage at 70 C rose from 0.49 pA to 2.86 pA, and the model's worst hold error from 0.250 mV to 1.255 mV, which is still within the 2 mV of model_hold_error. Its operating point puts vbg at 0 V, so a real hold leaks less.

@@ -100,9 +100,9 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit 27d1
 
 ### Planted faults
 
-All four were caught in the same run. miller_cap_small (`tests/faults/miller_cap_small.patch`, the Miller capacitor drawn 2 um by 2 um in the schematic and the layout) drove phase_margin to -12.6 deg at ff. rptat_escape_layer (`tests/faults/rptat_escape_layer.patch`, the first Rptat unit's head left on metal2 under the Rtop strap, which shorts vb to a junction inside Rtop) failed LVS of the drawn core. replica_mirror_wide (`tests/faults/replica_mirror_wide.patch`, the leakage replica's output mirror drawn W=200 where 20 is meant, so ileak is ten times too large) drove model_average_current to 339 nA at ff. en_falls_with_trg (`tests/faults/en_falls_with_trg.patch`, the sequencer dropping en on the edge that ends trg) gave 8 failures in logic_bench. The hold switch's NMOS at minimum length was tried first as the model's fault and is not caught: the model's hold error at ff grew from 0.250 mV to 1.255 mV, still under 2 mV.
+All four were caught in the same run. miller_cap_small (`tests/faults/miller_cap_small.patch`, the Miller capacitor drawn 2 um by 2 um in the schematic and the layout) drove phase_margin to -12.6 deg at ff. rptat_escape_layer (`tests/faults/rptat_escape_layer.patch`, the first Rptat unit's head left on metal2 under the Rtop strap, which shorts vb to a junction inside Rtop) failed LVS of the drawn core. replica_mirror_wide (`tests/faults/replica_mirror_wide.patch`, the leakage replica's output mirror drawn W=200 where 20 is meant, so ileak is ten times too large) drove model_average_current to 339 nA at ff. en_falls_with_trg (`tests/faults/en_falls_with_trg.patch`, the sequencer dropping en on the edge that ends trg) gave 8 failures in logic_bench. The hold switch's NMOS at minimum length was tried first as the model's fault and is not caught: in a run of the model bench at ff on a patched scratch copy of the model's sources, made before commit 9952345, the model's hold error grew from 0.250 mV to 1.255 mV, still under 2 mV.
 
-The whole circuit at tt loses 1.41 mV over a refresh period in the refresh_period run, about 1.7 pA out of the hold node, which the model's leakage (31 fA at 27 C) does not show. The cause is open (design review M1, `signoff/pending` model_droop_tt).
+The whole circuit at tt loses 1.41 mV over a refresh period in the refresh_period run of the CI run above, about 1.7 pA out of the hold node, which the model's leakage (31 fA at 27 C) does not show. The cause is open (design review M1, `signoff/pending` model_droop_tt).
 
 ### Outside CI
 
