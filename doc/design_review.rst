@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, and the datasheet's curves added D1 and M1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, the datasheet's curves added D1 and M1, and the model and its logic bench added L1 and S1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,13 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - medium
      - None yet. The cause has not been found; the switch's drive through the supply gate in sleep and the sleeping core's vbg differ between the two runs.
      - hold_error (ff, 70 C, 0.177 mV) and average_current, met. Open in the pending list as model_droop_tt.
+   * - L1
+     - In the behavioural model a reset that comes in mid-sleep lets the sleep tick already running finish on the sleep current, while in the circuit fast rises with the reset and ib_fast ends that tick within an awake tick. The logic bench therefore skips the length check of a tick that spans a reset.
+     - low
+     - None yet. The oscillator of the model chooses its charge current only at each clk edge.
+     - logic_bench (0 failures, with the ticks across a reset left out of the length check). Open in the pending list as model_reset_tick.
+   * - S1
+     - ``benches/core_state.inc`` chooses the powered-up state of the ss, tt or ff corner by the supply (below 1.75 V ss, above 1.85 V ff), so a deck that runs one process at another corner's supply starts Newton's method from the other corner's state.
+     - low
+     - The nodesets only start Newton's method, and every sign-off corner runs at its own supply. The model's operating points at 1.7 V and 1.9 V at every process choose the state of their own process in ``benches/model/awake_op.sp``.
+     - core_dc, loop, amp_offset and tempco at their corners, done. The model bench, done.
