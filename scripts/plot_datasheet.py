@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 # Datasheet curves from a sign-off run
 #
-# Reads the waveforms that `signoff run signoff/giasr.toml` leaves under
-# build/signoff/giasr/spec: tempco/tt/tempco.txt, refresh_period/tt/refresh_period.txt
-# and startup/{tt,ss,ff}/startup.txt. Pass that folder, and the run's name for the
-# captions.
+# Reads what `signoff run signoff/giasr.toml` leaves under build/signoff/giasr/spec:
+# the waveforms tempco/tt/tempco.txt, refresh_period/tt/refresh_period.txt and
+# startup/{tt,ss,ff}/startup.txt, and the model bench's Icarus folders
+# model/{tt,ss,ff}/icarus (model.args, the corner's fitted values, and records.vvp),
+# whose long record it runs again at each temperature from 0 C to 70 C at the
+# corner's supply. Pass that folder, and the run's name for the captions.
 
 import argparse
 import os
+import re
+import subprocess
 import sys
 
 import matplotlib
@@ -20,6 +24,10 @@ from measure import MeasureError, column, read_table  # noqa: E402
 
 SIZE = (6.0, 3.4)
 DPI = 100
+
+CORNERS = (('tt', 1.8, '#204080'), ('ss', 1.7, '#c04020'), ('ff', 1.9, '#208040'))
+TEMPERATURES = range(0, 71, 10)
+PERIODS = 20
 
 
 def waveform(folder, bench, corner, file):
@@ -69,7 +77,7 @@ def held_vref(folder, caption, path):
 
 def startup(folder, caption, path):
     figure, axes = plot.subplots(figsize=SIZE)
-    for corner, colour in (('tt', '#204080'), ('ss', '#c04020'), ('ff', '#208040')):
+    for corner, _, colour in CORNERS:
         table = waveform(folder, 'startup', corner, 'startup.txt')
         axes.plot([moment * 1e3 for moment in column(table, 'time')], column(table, 'v(vref)'),
                   color=colour, label=corner)
@@ -78,6 +86,55 @@ def startup(folder, caption, path):
     axes.set_title('Start-up after a 100 us supply ramp')
     axes.legend(loc='lower right')
     finish(figure, axes, caption, path)
+
+
+def record(folder, supply, temperature):
+    arguments_file = os.path.join(folder, 'model.args')
+    program = os.path.join(folder, 'records.vvp')
+    for path in (arguments_file, program):
+        if not os.path.isfile(path):
+            raise MeasureError(f'{path}: missing')
+    with open(arguments_file) as handle:
+        arguments = handle.read().split()
+    arguments += [f'+corner_vdd={supply:g}', f'+corner_temp={temperature:g}', '+agree_delay_s=1e-3',
+                  f'+periods={PERIODS}']
+    run = subprocess.run(['vvp', '-n', program] + arguments, cwd=folder, capture_output=True, text=True)
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r'^(\w+) = (\S+)$', line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if run.returncode != 0 or 'iavg_na' not in figures or 'period_ms' not in figures:
+        raise MeasureError(f'the model run in {folder} at {temperature} C failed: {run.stdout[-300:]}{run.stderr[-300:]}')
+    return figures['period_ms'], figures['iavg_na']
+
+
+def model_curves(folder, run, out):
+    curves = {}
+    for corner, supply, _ in CORNERS:
+        icarus = os.path.join(folder, 'model', corner, 'icarus')
+        points = []
+        for temperature in TEMPERATURES:
+            period, current = record(icarus, supply, temperature)
+            print(f'{corner} {temperature} C: period {period:.3f} ms, average current {current:.1f} nA', flush=True)
+            points.append((temperature, period, current))
+        curves[corner] = points
+
+    caption = f'Source: the behavioural model fitted in {run}, {PERIODS} refresh periods at each point'
+    for index, (name, label, title) in enumerate((
+            ('refresh_period_temperature.png', 'refresh period (ms)', 'Refresh period against temperature, model'),
+            ('average_current_temperature.png', 'average supply current (nA)',
+             'Average supply current against temperature, model'))):
+        figure, axes = plot.subplots(figsize=SIZE)
+        for corner, supply, colour in CORNERS:
+            points = curves[corner]
+            axes.plot([point[0] for point in points], [point[1 + index] for point in points], marker='o',
+                      color=colour, label=f'{corner}, {supply:g} V')
+        axes.set_xlabel('temperature (C)')
+        axes.set_ylabel(label)
+        axes.set_title(title)
+        axes.legend()
+        finish(figure, axes, caption, os.path.join(out, name))
 
 
 def main():
@@ -92,6 +149,7 @@ def main():
         vref_temperature(arguments.spec, caption, os.path.join(arguments.out, 'vref_temperature.png'))
         held_vref(arguments.spec, caption, os.path.join(arguments.out, 'held_vref_period.png'))
         startup(arguments.spec, caption, os.path.join(arguments.out, 'startup.png'))
+        model_curves(arguments.spec, arguments.run, arguments.out)
     except (MeasureError, KeyError) as error:
         print(f'plot failed: {error}', file=sys.stderr)
         return 1

@@ -122,7 +122,7 @@ The tools are the ones of this machine: ngspice, xschem, Yosys, Icarus Verilog, 
 | `make crossings` | each block's shortest bench at the crossings of the ranges, and the whole circuit at ff, 70 C and 1.7 V, written to `doc/crossings.rst` |
 | `make logic` | the sequencer's self-checking bench around the behavioural model and the reset test, in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd at the slow and fast corners, in `build/flow` (about 1.5 minutes) |
-| `python3 scripts/plot_datasheet.py SPEC RUN` and `python3 scripts/plot_model.py SPEC RUN` | the datasheet's curves in `doc/plots/` from the folder `build/signoff/giasr/spec` of a sign-off run (they import matplotlib, which CI does not install) |
+| `python3 scripts/plot_datasheet.py SPEC RUN` | the datasheet's curves in `doc/plots/` from the folder `build/signoff/giasr/spec` of a sign-off run, the model's by running its long record again at each temperature (it imports matplotlib, which CI does not install) |
 | `make dips` | the whole circuit with supply dips at tt, ss and ff, written to `doc/dips.rst` (about 70 minutes on 8 cores) |
 
 `signoff run signoff/giasr.toml` runs every bench at its corners and judges it against the limits; `signoff run signoff/bgr_core.toml` checks the drawn core (DRC, LVS, extraction and its own row). `signoff sim signoff/giasr.toml BENCH --corner tt` runs one bench while you work. `.ci/run` does what CI does: it installs what the scripts import, checks the tools, builds everything from source, runs `make test` and signs off both configurations at once.
