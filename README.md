@@ -42,7 +42,7 @@ The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gi
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 27d109c, with an empty HOME, which built everything from source, ran `make test`, and signed off both configurations in 1841 s, with nothing else running on the machine. Both `signoff/bgr_core.toml` and `signoff/giasr.toml` ended in `SIGNOFF PASS`. The items that stay open are the project's own, in `signoff/pending`. Where a row lists three figures they are for tt, ss and ff in that order (tt: 1.8 V, 27 C; ss: 1.7 V, 0 C, high resistance and capacitance; ff: 1.9 V, 70 C, low resistance and capacitance).
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 27d109c, with an empty HOME, which built everything from source, ran `make test`, and signed off both configurations in 1841 s, with nothing else running on the machine. The same run on a clean clone of commit 0b30717, after changes to documents and the plot script only, gave every figure unchanged in 1627 s. Both `signoff/bgr_core.toml` and `signoff/giasr.toml` ended in `SIGNOFF PASS`. The items that stay open are the project's own, in `signoff/pending`. Where a row lists three figures they are for tt, ss and ff in that order (tt: 1.8 V, 27 C; ss: 1.7 V, 0 C, high resistance and capacitance; ff: 1.9 V, 70 C, low resistance and capacitance).
 
 "Extracted core" means that bgr_core in that bench is the netlist extracted from its layout with wiring capacitance (`parasitics = "c"`, 2535 fF of wiring), and every other block is its schematic; "schematic" means that the bench has no bgr_core. The sign-off's reports label every row of `signoff/giasr.toml` "on the schematic", a configuration of kind models; the netlists of those runs (`cells.spice` of the loop run, read for this table) hold the extracted core.
 
