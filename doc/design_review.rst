@@ -106,7 +106,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - At reltol 1e-5 refresh_period needs about 20 minutes for 14 ms, the 270 core_dc runs are queued ahead of it, and the faults run after the rows, so CI reaches about 37 minutes.
      - medium
      - core_dc stays an operating point from a known state, whole-circuit runs end soon after their last event, and the faults aim at short benches.
-     - The wall time of ``.ci/run`` on a clean clone, recorded at each landing: 1247 s at d0d7de1, 1942 s at a481b61, 2525 s at 68f456a with other simulations sharing the cores, 1744 s in the landing check of 10cc8dc, then 1534 s, 1556 s and 1811 s on three commits that were lost with their machine before they landed, the first with the circuit of commit bd5a461 and the other two with the sources of commit f3e8d9b, these three with nothing else running and with the same figures. At commit e4c350f it took 1968 s with ``make dips`` sharing the machine, and at commit 27d109c, with the model, logic and flow benches and four planted faults, 1841 s alone. At commit 0b30717, with the same sources of circuits and benches, it took 1627 s alone, within the 30 minutes. The specification's aim of 30 minutes (1800 s) held in four of these runs and was missed in the last two; refresh_period is the longest bench and ends last. A maximum step of 1 us in refresh_period, tried at tt, failed its sequence check (failure note on flip-flops upset by loose time-step control). The wall time varies by about a fifth between runs of the same sources, so it is recorded at each landing rather than listed as pending.
+     - The wall time of ``.ci/run`` on a clean clone, recorded at each landing: 1247 s at d0d7de1, 1942 s at a481b61, 2525 s at 68f456a with other simulations sharing the cores, 1744 s in the landing check of 10cc8dc, then 1534 s, 1556 s and 1811 s on three commits that were lost with their machine before they landed, the first with the circuit of commit bd5a461 and the other two with the sources of commit f3e8d9b, these three with nothing else running and with the same figures. At commit e4c350f it took 1968 s with ``make dips`` sharing the machine, and at commit 27d109c, with the model, logic and flow benches and four planted faults, 1841 s alone. At commit 0b30717, with the same sources of circuits and benches, it took 1627 s alone, within the 30 minutes. The specification's aim of 30 minutes (1800 s) held at d0d7de1, 10cc8dc, the first two lost commits and 0b30717, and was missed in the other runs; refresh_period is the longest bench and ends last. A maximum step of 1 us in refresh_period, tried at tt, failed its sequence check (failure note on flip-flops upset by loose time-step control). The wall time varies by about a fifth between runs of the same sources, so the aim is not held reliably, and the case stays in the pending list as ci_wall_time.
    * - E1
      - On the extracted core, core_wake read 30.0 us at ss. The tail switch kicks the ib_core line by about 50 mV at each wake, and the 5 nA diode recharges 31 mirror units with a time constant near 5 us, so vbg overshoots and follows the line back.
      - high
