@@ -11,7 +11,7 @@ Renable en_source en 1k
 Ibias ib_core 0 26n
 
 * Core, with out closed onto fb as in the top level
-Xdut VDD 0 en ib_core out out vbg bgr_core
+Xdut VDD 0 en ib_core out out vbg 0 0 0 0 0 0 bgr_core
 
 * Start from the powered-up state
 .include benches/core_alone_state.inc

@@ -7,7 +7,7 @@ rsupply vsrc vdd 10
 
 * bias, core and hold switch
 xbias vdd 0 ib_osc ib_fast ib_core ib_por ptat_ref
-xcore vdd 0 en ib_core vout vout vbg bgr_core
+xcore vdd 0 en ib_core vout vout vbg 0 0 0 0 0 0 bgr_core
 xhold vdd 0 trg vbg vref hold_switch
 
 * oscillator and reset inputs on the other bias outputs

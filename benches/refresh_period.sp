@@ -4,7 +4,7 @@ Giasr average current over one refresh period
 * supply ramp through the package and board resistance
 vsupply vsrc 0 pwl(0 0 100u {vdd})
 rsupply vsrc vdd 10
-xdut vdd 0 vref giasr_top
+xdut vdd 0 vref 0 0 0 0 0 0 giasr_top
 
 * retention regulator and brown-out comparator gates, 2 pF
 XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8

@@ -1,6 +1,6 @@
 * Giasr top level
 
-.subckt giasr_top VDD VSS VREF
+.subckt giasr_top VDD VSS VREF trim0 trim1 trim2 trim3 trim4 trim5
 
 * bias and timing
 xbias VDD VSS ib_osc ib_fast ib_core ib_por ptat_ref
@@ -10,7 +10,7 @@ xosc VDD VSS ib_osc ib_fast ileak fast clk relax_osc
 xseq VDD VSS clk rst_n en trg fast refresh_seq
 
 * core and sample, with trg held off while the supply is too low for the core
-xcore VDD VSS en ib_core vout vout vbg bgr_core
+xcore VDD VSS en ib_core vout vout vbg trim0 trim1 trim2 trim3 trim4 trim5 bgr_core
 xgate VDD VSS ib_core en trg VREF trg_held supply_gate
 xhold VDD VSS trg_held vbg VREF hold_switch
 

@@ -10,9 +10,9 @@ from sheet import Sheet, mim, nfet, pfet, pnp, resistor  # noqa: E402
 # Resistor units, all 1 um wide
 UNIT_WIDTH = 1
 UNIT_LENGTH = 20
-TOP_UNITS = 83
+TOP_UNITS = 91
 PTAT_UNITS = 8
-DIVIDER_TOP_UNITS = 17
+DIVIDER_TOP_UNITS = 21
 DIVIDER_UNIT_LENGTH = 200
 DIVIDER_BOTTOM_UNITS = 74
 NULLING_UNITS = 3
@@ -22,7 +22,7 @@ NULLING_UNITS = 3
 # Main resistor array: RTA, RTB, RP and RZ units interleaved, one dummy unit at
 # each end of every row (both ends and body on VSS).
 RESISTOR_ROWS = 3
-RESISTOR_ROW_UNITS = 59
+RESISTOR_ROW_UNITS = 64
 # Divider array: one row of RDB units and one row of RDT units, each row with a
 # dummy of its own unit at both ends.
 DIVIDER_BOTTOM_ROWS = 1
@@ -41,10 +41,26 @@ LOAD_LENGTH = 20
 LOAD_STACK = 4
 LOAD_SPLIT = 2
 
+# Trim ladder between Rtop and Rptat of the PTAT branch: 63 segments, one group of
+# 8 (the last of 7) for each length, wide and short so that a segment is about
+# 150 ohm. The segments are graded, longest at the top, because a step of the tap
+# moves the ratio by the segment over Rptat plus the ladder below the tap, and
+# equal segments gave steps that grew 1.36 times across the range.
+TRIM_BITS = 6
+LADDER_SEGMENTS = 2 ** TRIM_BITS - 1
+LADDER_WIDTH = 5.73
+LADDER_GROUP = 8
+LADDER_LENGTHS = [1.66, 1.54, 1.43, 1.32, 1.22, 1.12, 1.03, 0.95]
+RTB_UNITS = 90
+
+# Tap mux switches, a transmission gate at each branch of the binary tree
+SWITCH_N = (1, 0.15)
+SWITCH_P = (1, 0.15)
+
 PORTS = [
     ('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'en'), ('iopin', 'ib_core'),
     ('opin', 'out'), ('iopin', 'fb'), ('opin', 'vbg'),
-]
+] + [('ipin', 'trim%d' % bit) for bit in range(TRIM_BITS)]
 
 # name, drain, gate, source, body, W, L, reason
 ENABLE = [
@@ -224,8 +240,10 @@ def pnp_device(name):
 # Resistor chains: name prefix, first net, last net, units, unit length, reason of the first unit
 CHAINS = {
     'RTA': ('fb', 'va', TOP_UNITS, UNIT_LENGTH, 'Rtop to the single pnp, %d units, zero-TC ratio' % TOP_UNITS),
-    'RTB': ('fb', 'vb', TOP_UNITS, UNIT_LENGTH, 'Rtop to the PTAT branch, %d units' % TOP_UNITS),
-    'RP': ('vb', 've8', PTAT_UNITS, UNIT_LENGTH, 'Rptat, %d units, 1 uA at tt 27 C' % PTAT_UNITS),
+    'RTB': ('fb', 'tap0', RTB_UNITS, UNIT_LENGTH,
+            'Rtop to the PTAT branch, %d units, with the ladder above the tap the zero-TC ratio' % RTB_UNITS),
+    'RP': ('tap%d' % LADDER_SEGMENTS, 've8', PTAT_UNITS, UNIT_LENGTH,
+           'Rptat, %d units, 0.93 uA at tt 27 C with the ladder below the tap' % PTAT_UNITS),
     'RZ': ('xc', 'x', NULLING_UNITS, UNIT_LENGTH, 'nulling resistor, near 1/gm of M5'),
     'RDT': ('out', 'vbg', DIVIDER_TOP_UNITS, UNIT_LENGTH, 'divider top, 1.200 V at tt 27 C'),
     'RDB': ('vbg', 'div_s', DIVIDER_BOTTOM_UNITS, DIVIDER_UNIT_LENGTH, 'divider bottom, about 4.8 MOhm'),
@@ -249,7 +267,7 @@ def resistor_rows():
     """Main array: RP in the middle of the middle row, RZ at the start of the first
     row, RTA and RTB alternating in the rest, each row wrapped in two dummies."""
     rows, columns = RESISTOR_ROWS, RESISTOR_ROW_UNITS
-    assert rows * columns == 2 * TOP_UNITS + PTAT_UNITS + NULLING_UNITS, 'main array does not fill'
+    assert rows * columns == TOP_UNITS + RTB_UNITS + PTAT_UNITS + NULLING_UNITS, 'main array does not fill'
     slots = [[None] * columns for _ in range(rows)]
     middle, first = rows // 2, (columns - PTAT_UNITS) // 2
     for k in range(PTAT_UNITS):
@@ -265,7 +283,7 @@ def resistor_rows():
                 count[prefix] += 1
                 row[column] = '%s%d' % (prefix, count[prefix])
                 turn += 1
-    assert count == {'RTA': TOP_UNITS, 'RTB': TOP_UNITS}
+    assert count == {'RTA': TOP_UNITS, 'RTB': RTB_UNITS}
     dummies = iter(range(1, 2 * rows + 1))
     return [['RXD%d' % next(dummies)] + row + ['RXD%d' % next(dummies)] for row in slots]
 
@@ -283,6 +301,72 @@ def divider_rows():
             rows.append(['%s%d' % (dummy, next(dummies[dummy]))] + body
                         + ['%s%d' % (dummy, next(dummies[dummy]))])
     return rows
+
+
+def ladder_rows():
+    """Ladder: one row for each length group, tap0 end first, with a dummy of the
+    row's own length at both ends."""
+    rows = []
+    for group, length in enumerate(LADDER_LENGTHS):
+        first = group * LADDER_GROUP + 1
+        last = min(first + LADDER_GROUP - 1, LADDER_SEGMENTS)
+        row = [resistor('RLD%d' % (2 * group + 1), 'VSS', 'VSS', 'VSS', LADDER_WIDTH, length,
+                        'dummy segment, ends and body on VSS')]
+        for index in range(first, last + 1):
+            row.append(resistor('RL%d' % index, 'tap%d' % (index - 1), 'tap%d' % index, 'VSS',
+                                LADDER_WIDTH, length,
+                                'segment of %g um, about 0.13 %% of VREF a step' % length
+                                if index == first else 'segment'))
+        row.append(resistor('RLD%d' % (2 * group + 2), 'VSS', 'VSS', 'VSS', LADDER_WIDTH, length,
+                            'dummy segment'))
+        rows.append(row)
+    return rows
+
+
+def select_lines(level):
+    """Gate nets that pass the odd input of a level, then the even input. The last
+    level reads trim5 inverted, so that code 0 selects tap 32."""
+    bit = level - 1
+    if bit == TRIM_BITS - 1:
+        return 'trimb%d' % bit, 'trim%d' % bit
+    return 'trim%d' % bit, 'trimb%d' % bit
+
+
+def mux_net(level, index):
+    if level == 0:
+        return 'tap%d' % index
+    if level == TRIM_BITS:
+        return 'vb'
+    return 'mux%d_%d' % (level, index)
+
+
+def tap_mux():
+    """Binary tree of transmission gates from the 64 taps to vb, one level for each bit."""
+    parts = []
+    for bit in range(TRIM_BITS):
+        parts += [
+            pfet('MTIP%d' % bit, 'trimb%d' % bit, 'trim%d' % bit, 'VDD', 'VDD', 1, 0.15,
+                 'trim bit inverter, static' if bit == 0 else 'trim bit inverter'),
+            nfet('MTIN%d' % bit, 'trimb%d' % bit, 'trim%d' % bit, 'VSS', 'VSS', 0.5, 0.15,
+                 'trim bit inverter'),
+        ]
+    for level in range(1, TRIM_BITS + 1):
+        odd, even = select_lines(level)
+        for index in range(2 ** (TRIM_BITS - level)):
+            output = mux_net(level, index)
+            for side, source, gate_n, gate_p in (('A', mux_net(level - 1, 2 * index), even, odd),
+                                                 ('B', mux_net(level - 1, 2 * index + 1), odd, even)):
+                name = '%d_%d%s' % (level, index, side)
+                first = index == 0 and side == 'A'
+                parts += [
+                    nfet('MTN' + name, output, gate_n, source, 'VSS', SWITCH_N[0], SWITCH_N[1],
+                         'tap switch, carries no current, so its on-resistance adds no error'
+                         if first else 'tap switch'),
+                    pfet('MTP' + name, output, gate_p, source, 'VDD', SWITCH_P[0], SWITCH_P[1],
+                         'keeps the switch on when the supply sags toward the gate threshold'
+                         if first else 'tap switch'),
+                ]
+    return parts
 
 
 def main():
@@ -314,6 +398,12 @@ def main():
                 % (RESISTOR_ROWS, RESISTOR_ROW_UNITS),
                 [chain_unit(name) for row in resistor_rows() for name in row],
                 columns=RESISTOR_ROW_UNITS + 2, pitch=120, row_height=160)
+    # place the trim ladder and its tap mux
+    sheet.group('trim ladder between Rtop and Rptat, graded segments, one row for each length',
+                [part for row in ladder_rows() for part in row],
+                columns=LADDER_GROUP + 2, pitch=160, row_height=160)
+    sheet.group('tap mux, trim0 to trim5, trim5 inverted', tap_mux(), columns=8, pitch=300)
+
     sheet.group('output divider array',
                 [chain_unit(name) for row in divider_rows() for name in row] +
                 [nfet('MDIV', 'div_s', 'en', 'VSS', 'VSS', 1, 0.5, 'en switch at the divider foot')],
