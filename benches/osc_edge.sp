@@ -25,7 +25,9 @@ XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29
 * sleep tick takes a few hundred microseconds rather than a millisecond
 .ic v(xdut.ramp)=0.8
 
-.option method=gear reltol=1e-4 trtol=1 klu
+* Keep gmin at 1e-15, because the ramp charges on a floor current of about
+* 0.5 nA
+.option method=gear reltol=1e-4 trtol=1 gmin=1e-15 klu
 .save v(clk) v(vdd) i(vosc)
 
 .control

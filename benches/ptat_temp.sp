@@ -16,7 +16,9 @@ XMcore_gate VDD ib_core VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=80 nf=80 ad=11.6 a
 Vpor VDD por_top 0
 XMpor ib_por ib_por por_top por_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-.option method=gear
+* Keep gmin at 1e-15, so that the default's picoamperes stay out of the
+* floor current of about 0.5 nA
+.option method=gear gmin=1e-15
 .save i(vosc) i(vfast) i(vcore) i(vpor)
 
 * Start up from 0 V at each temperature, because the operating point

@@ -10,8 +10,9 @@ xdut vdd 0 vref 0 0 0 0 0 0 giasr_top
 XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
 
 * Keep reltol at 1e-5: at 1e-4 the sequencer's flip-flops changed state
-* between clock edges and skipped counts.
-.option method=gear reltol=1e-5 trtol=1 klu
+* between clock edges and skipped counts. Keep gmin at 1e-15, because the
+* default of 1e-12 S drains the hold node by about 1.7 pA.
+.option method=gear reltol=1e-5 trtol=1 gmin=1e-15 klu
 .save v(vref) v(xdut.vbg) v(xdut.clk) v(xdut.en) v(xdut.trg) v(vdd)
 
 .control

@@ -15,7 +15,7 @@ Cw_fast fast 0 10f
 Cw_clk clk 0 10f
 Cw_rst rst_n 0 5f
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 gmin=1e-15
 .save v(clk) v(en) v(trg) v(fast) i(vsupply)
 
 .control

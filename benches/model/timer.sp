@@ -30,7 +30,7 @@ XMcore_gate VDD ib_core VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=80 nf=80 ad=11.6 a
 
 * Leave KLU out, because with it a run from a supply ramp stopped on a too
 * small time step while por released
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 gmin=1e-15
 .save v(clk) v(vdd) v(fast) v(rst_n) i(vosc_supply) i(vpor_supply)
 
 * Start the bias from its powered-up state and the timing capacitor empty.
