@@ -327,6 +327,23 @@ def hold(table, supply):
     }
 
 
+# The droop is read from this long after en falls, when the sample step is
+# over, to this long before the next en rise
+DROOP_START = 0.2e-3
+DROOP_STOP = 1e-6
+
+
+def droop(table, en_fall, next_rise):
+    """Fall of VREF over a hold, from DROOP_START after en falls to DROOP_STOP before en rises again.
+
+    A rise of VREF reads as a negative droop."""
+    time, vref = column(table, "time"), column(table, "v(vref)")
+    start, stop = en_fall + DROOP_START, next_rise - DROOP_STOP
+    if start >= stop:
+        raise MeasureError(f"the hold from {start:g} s to {stop:g} s is empty")
+    return value_at(time, vref, start) - value_at(time, vref, stop)
+
+
 def refresh_period(table, supply):
     """Average supply current and held VREF over one whole ordinary refresh period."""
     time, vref = column(table, "time"), column(table, "v(vref)")
@@ -339,6 +356,7 @@ def refresh_period(table, supply):
     return {
         "iavg_na": -window_average(time, current, start, stop) * 1e9,
         "vref_v": 1.2 + extreme_deviation(time, vref, done[1]["trg_fall"], done[2]["trg_rise"], 1.2),
+        "droop_mv": droop(table, done[1]["en_fall"], done[2]["en_rise"]) * 1e3,
         "period_ms": (stop - start) * 1e3,
         "refreshes": len(done),
     }

@@ -297,6 +297,42 @@ def test_refresh_period_current_and_worst_vref():
     assert figures["iavg_na"] == pytest.approx(expected, rel=0.05)
     assert figures["period_ms"] == pytest.approx(10.0, abs=0.01)
     assert figures["vref_v"] == pytest.approx(1.196, abs=1e-4)
+    # VREF falls 4 mV in the 5 ms after trg, less the tick to the fall of en and the first 0.2 ms
+    assert figures["droop_mv"] == pytest.approx(4 * (5e-3 - 0.2e-3 - 9e-6) / 5e-3, abs=0.05)
+
+
+def hold_table(start_v, stop_v):
+    """VREF held from 0 to 10 ms, moving linearly from start_v at 0.2 ms to stop_v at 10 ms."""
+    time = grid(10e-3, 10e-6)
+    slope = (stop_v - start_v) / (10e-3 - 0.2e-3)
+    return {"time": time, "v(vref)": [start_v + slope * (moment - 0.2e-3) for moment in time]}
+
+
+def test_droop_of_a_known_fall():
+    table = hold_table(1.20108, 1.19967)
+    # en falls at 0 and rises again 1 us after the end of the ramp
+    fall = measure.droop(table, 0.0, 10e-3 + 1e-6)
+    print(f"droop {fall * 1e3:.4f} mV")
+    assert fall * 1e3 == pytest.approx(1.41, abs=1e-6)
+
+
+def test_droop_tells_a_rise_from_a_fall():
+    falling = measure.droop(hold_table(1.2003, 1.2), 0.0, 10e-3 + 1e-6)
+    rising = measure.droop(hold_table(1.2, 1.2003), 0.0, 10e-3 + 1e-6)
+    assert falling * 1e3 == pytest.approx(0.3, abs=1e-6)
+    assert rising * 1e3 == pytest.approx(-0.3, abs=1e-6)
+
+
+def test_droop_without_vref_fails():
+    table = hold_table(1.2, 1.2)
+    del table["v(vref)"]
+    with pytest.raises(measure.MeasureError, match="no column v\\(vref\\)"):
+        measure.droop(table, 0.0, 10e-3)
+
+
+def test_droop_of_an_empty_hold_fails():
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.droop(hold_table(1.2, 1.2), 5e-3, 5.1e-3)
 
 
 # bad input
