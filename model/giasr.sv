@@ -5,6 +5,7 @@
 module giasr_model (
     input  real  vdd,
     input  real  temp,
+    input  logic [5:0] trim,
     output real  vref,
     output real  idd,
     output logic clk,
@@ -30,6 +31,9 @@ module giasr_model (
     // core output, quadratic in temperature and linear in supply
     real vbg_v0, vbg_v1, vbg_v2;
     real vbg_s0, vbg_s1, vbg_s2;
+
+    // trim, cubic in the code, as a share of the output at code 0
+    real trim_1, trim_2, trim_3;
 
     // hold node
     real ch_f;
@@ -82,6 +86,7 @@ module giasr_model (
     initial begin
         load("vbg_v0", vbg_v0);  load("vbg_v1", vbg_v1);  load("vbg_v2", vbg_v2);
         load("vbg_s0", vbg_s0);  load("vbg_s1", vbg_s1);  load("vbg_s2", vbg_s2);
+        load("trim_1", trim_1);  load("trim_2", trim_2);  load("trim_3", trim_3);
         load("ch_f", ch_f);
         load("sample_tau_s", sample_tau_s);
         load("step_0", step_0);  load("step_1", step_1);  load("step_2", step_2);
@@ -131,6 +136,16 @@ module giasr_model (
     function automatic real vbg_at(input real t, input real v);
         return quadratic(vbg_v0, vbg_v1, vbg_v2, t - T0)
              + quadratic(vbg_s0, vbg_s1, vbg_s2, t - T0) * (v - V0);
+    endfunction
+
+    // Scale of the core output at the trim code, two's complement with trim5
+    // the sign. A pin left unknown gives NaN, as a missing value does.
+    function automatic real trim_factor(input logic [5:0] pins);
+        real code;
+        if (^pins === 1'bx)
+            return nan();
+        code = $signed(pins);
+        return 1.0 + code * (trim_1 + code * (trim_2 + code * trim_3));
     endfunction
 
     // charge injection and feedthrough when trg falls, and en after it
@@ -238,7 +253,7 @@ module giasr_model (
 
     always begin
         #(STEP * 1e9);
-        vbg = vbg_at(temp, vdd);
+        vbg = vbg_at(temp, vdd) * trim_factor(trim);
         if (trg && en)
             vref = vbg + (vref - vbg) * $exp(-STEP / sample_tau_s);
         else

@@ -8,12 +8,13 @@ module giasr_records;
     real temp;
     real vref, idd;
     logic clk, rst_n, en, trg, fast;
+    logic [5:0] trim = 6'd0;
 
     giasr_model dut (.*);
 
     // Run settings from the model bench
     real corner_vdd, corner_temp, agree_delay_s;
-    int periods;
+    int periods, trim_code;
 
     function automatic real now_s();
         return $realtime * 1e-9;
@@ -63,6 +64,15 @@ module giasr_records;
         end
         if (dut.missing > 0) $fatal(1);
 
+        // Set the trim pins, all low unless a code is given
+        if ($value$plusargs("trim_code=%d", trim_code)) begin
+            if (trim_code < -32 || trim_code > 31) begin
+                $display("giasr_records: trim code %0d lies outside -32 to 31", trim_code);
+                $fatal(1);
+            end
+            trim = trim_code[5:0];
+        end
+
         // Power up at the corner
         temp = corner_temp;
         #1000 vdd = corner_vdd;
@@ -73,6 +83,7 @@ module giasr_records;
         #(agree_delay_s * 1e9);
         held_v = vref;
         $display("vref_held_v = %.7f", held_v);
+        if ($test$plusargs("held_only")) $finish;
 
         // Average supply current over whole refresh periods
         @(posedge en);

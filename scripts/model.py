@@ -39,6 +39,11 @@ NOT_IN_TIMER = re.compile(r"v\((xdut\.|xhold\.|out\)|vbg\)|vref\))")
 # The transistor run holds the sample this long after en falls
 HOLD_TIME = 1e-3
 
+# Trim codes of the fit, every eighth and both ends, and the end codes that
+# the model is compared at
+TRIM_CODES = (-32, -24, -16, -8, 0, 8, 16, 24, 31)
+TRIM_ENDS = (-32, 31)
+
 # The long record of the average current spans this many refresh periods
 PERIODS = 100
 
@@ -115,6 +120,18 @@ def operating_points(setting):
                    {"SUPPLIES": " ".join(f"{supply:g}" for supply in supplies),
                     "STATE_SS": "1" if process == "ss" else "0", "STATE_FF": "1" if process == "ff" else "0"})
     return fit.read_points(log, "awake", ["temp", "vdd", "vbg", "ib_fast", "ib_osc", "ileak"])
+
+
+def trim_points(setting):
+    """Core output with en high at each code of the fit, at the corner's temperature and supply."""
+    process = setting["process"]
+    log = run_deck(setting, os.path.join(DECKS, "trim_op.sp"), "trim_op",
+                   {"CODES": " ".join(str(code) for code in TRIM_CODES), "TEMPERATURE": f"{setting['temp']:g}",
+                    "STATE_SS": "1" if process == "ss" else "0", "STATE_FF": "1" if process == "ff" else "0"})
+    points = fit.read_points(log, "trim", ["code", "vbg"])
+    if sorted(point["code"] for point in points) != sorted(TRIM_CODES):
+        raise BenchError(f"trim_op printed codes {[point['code'] for point in points]}, not {list(TRIM_CODES)}")
+    return points
 
 
 def hold_leakage(setting):
@@ -228,12 +245,13 @@ def sequencer(setting):
 
 # fit
 
-def fit_model(setting, awake, leaks, steps, supplies, por, timers, gates):
+def fit_model(setting, awake, trims, leaks, steps, supplies, por, timers, gates):
     parameters = {}
     supply = setting["vdd"]
 
-    # core output
+    # core output and its trim
     parameters.update(fit.fit_core_output(awake, TEMPERATURES))
+    parameters.update(fit.fit_trim(trims))
 
     # hold node
     corner_step = min(steps, key=lambda point: abs(point["temp"] - setting["temp"]))
@@ -298,33 +316,50 @@ def held_figures(data, supply):
             "delay": instant - after[0]}
 
 
-def held_vref(setting, awake_tick):
+def trim_pins(code):
+    """Nets of trim0 to trim5 for a code, two's complement."""
+    if not fit.TRIM_LOWEST <= code <= fit.TRIM_HIGHEST:
+        raise BenchError(f"trim code {code} lies outside {fit.TRIM_LOWEST} to {fit.TRIM_HIGHEST}")
+    word = code % 64
+    return " ".join("VDD" if word >> bit & 1 else "0" for bit in range(6))
+
+
+def held_vref(setting, awake_tick, code=0):
     run_end = 100e-6 + 7 * awake_tick + HOLD_TIME
-    run_deck(setting, os.path.join(DECKS, "held_vref.sp"), "held_vref",
+    name = "held_vref" if code == 0 else f"held_vref_{code}"
+    run_deck(setting, os.path.join(DECKS, "held_vref.sp"), name,
              {"TEMPERATURE": f"{setting['temp']:g}", "AWAKE_TICK": f"{awake_tick:.6e}",
-              "RUN_END": f"{run_end:.6e}"})
-    return held_figures(table(setting, "held_vref", "held_vref.txt"), setting["vdd"])
+              "RUN_END": f"{run_end:.6e}", "TRIM_PINS": trim_pins(code)})
+    return held_figures(table(setting, name, "held_vref.txt"), setting["vdd"])
 
 
 # Icarus run
 
-def icarus(setting, parameters, delay):
+def icarus(setting, parameters, delay, code=0):
+    """The model's records at the code, or its held VREF alone at a code other than 0."""
     folder = os.path.join(setting["folder"], "icarus")
     os.makedirs(folder, exist_ok=True)
     arguments = os.path.join(folder, "model.args")
-    fit.write_plusargs(parameters, arguments)
     program = os.path.join(folder, "records.vvp")
-    print("running the model in Icarus", flush=True)
+    if code == 0:
+        fit.write_plusargs(parameters, arguments)
+        built = subprocess.run(["iverilog", "-g2012", "-o", program] + SOURCES, capture_output=True, text=True)
+        if built.returncode != 0:
+            raise BenchError(f"iverilog failed: {built.stderr.strip()}")
+    elif not os.path.isfile(program):
+        raise BenchError("the model is built by its run at code 0, which has not run")
+    print(f"running the model in Icarus at code {code}", flush=True)
     started = time.time()
-    built = subprocess.run(["iverilog", "-g2012", "-o", program] + SOURCES, capture_output=True, text=True)
-    if built.returncode != 0:
-        raise BenchError(f"iverilog failed: {built.stderr.strip()}")
     with open(arguments) as handle:
         plusargs = handle.read().split()
     plusargs += [f"+corner_vdd={setting['vdd']:g}", f"+corner_temp={setting['temp']:g}",
-                 f"+agree_delay_s={delay:.9e}", f"+periods={PERIODS}"]
+                 f"+agree_delay_s={delay:.9e}", f"+periods={PERIODS}", f"+trim_code={code}"]
+    wanted = ["vref_held_v", "iavg_na", "period_ms", "hold_error_mv", "hold_error_temp_c"]
+    if code != 0:
+        plusargs.append("+held_only")
+        wanted = wanted[:1]
     run = subprocess.run(["vvp", "-n", program] + plusargs, cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as handle:
+    with open(os.path.join(folder, "run.log" if code == 0 else f"run_{code}.log"), "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0 or "missing" in run.stdout or "fatal" in run.stdout.lower():
         raise BenchError(f"the model run failed: {(run.stdout + run.stderr).strip()[-400:]}")
@@ -336,7 +371,7 @@ def icarus(setting, parameters, delay):
         match = re.match(r"^(\w+) = (\S+)$", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    for key in ("vref_held_v", "iavg_na", "period_ms", "hold_error_mv", "hold_error_temp_c"):
+    for key in wanted:
         if key not in figures or not math.isfinite(figures[key]):
             raise BenchError(f"the model printed no {key}")
     return figures
@@ -349,6 +384,7 @@ def main():
 
         # block simulations
         awake = operating_points(setting)
+        trims = trim_points(setting)
         leaks = hold_leakage(setting)
         steps = sample_step(setting)
         supplies = sleep_current(setting)
@@ -361,8 +397,12 @@ def main():
         gates = sequencer(setting)
 
         # fit
-        parameters = fit_model(setting, awake, leaks, steps, supplies, por, timers, gates)
+        parameters = fit_model(setting, awake, trims, leaks, steps, supplies, por, timers, gates)
         print(f"fitted {len(parameters)} values")
+        untrimmed = next(point["vbg"] for point in trims if point["code"] == 0)
+        residual = max(abs(untrimmed * fit.trim_factor(parameters, point["code"]) - point["vbg"]) for point in trims)
+        print(f"trim fit: {fit.trim_factor(parameters, -32) - 1:+.4%} at code -32, "
+              f"{fit.trim_factor(parameters, 31) - 1:+.4%} at code 31, worst residual {residual * 1e3:.4f} mV")
         for temperature in TEMPERATURES:
             print(f"at {temperature} C: vbg {fit.core_output(parameters, temperature, setting['vdd']):.6f} V, "
                   f"sleep tick {fit.sleep_tick(parameters, temperature) * 1e6:.1f} us, "
@@ -370,8 +410,15 @@ def main():
                   f"hold leakage {fit.hold_leakage(parameters, temperature) * 1e15:.3f} fA")
 
         # transistors, then the model at the same instant
-        transistors = held_vref(setting, fit.awake_tick(parameters, setting["temp"]))
+        tick = fit.awake_tick(parameters, setting["temp"])
+        transistors = held_vref(setting, tick)
         figures = icarus(setting, parameters, transistors["delay"])
+
+        # the same at the end codes
+        ends = {}
+        for code in TRIM_ENDS:
+            held = held_vref(setting, tick, code)
+            ends[code] = (held, icarus(setting, parameters, held["delay"], code)["vref_held_v"])
     except (BenchError, FitError, MeasureError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -379,6 +426,11 @@ def main():
     print(f"held VREF {transistors['vref']:.7f} V on transistors, {figures['vref_held_v']:.7f} V in the model, "
           f"{transistors['delay'] * 1e6:.1f} us after trg fell")
     print(f"vref_error_mv = {abs(figures['vref_held_v'] - transistors['vref']) * 1e3:.5f}")
+    for code, (held, modelled) in ends.items():
+        print(f"at code {code}: held VREF {held['vref']:.7f} V on transistors, {modelled:.7f} V in the model, "
+              f"error {abs(modelled - held['vref']) * 1e3:.5f} mV")
+    worst = max(abs(modelled - held["vref"]) for held, modelled in ends.values())
+    print(f"vref_error_ends_mv = {worst * 1e3:.5f}")
     print(f"iavg_na = {figures['iavg_na']:.4f}")
     print(f"period_ms = {figures['period_ms']:.4f}")
     print(f"hold_error_mv = {figures['hold_error_mv']:.5f}")

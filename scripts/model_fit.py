@@ -11,6 +11,11 @@ V0 = 1.8
 # scale of the hold node's leakage, below which it is fitted as a linear quantity
 HOLD_SCALE = 1e-15
 
+# trim code, two's complement on six pins, and the degree of its fit
+TRIM_LOWEST = -32
+TRIM_HIGHEST = 31
+TRIM_DEGREE = 3
+
 
 class FitError(Exception):
     pass
@@ -80,17 +85,18 @@ def solve(matrix, vector):
     return result
 
 
-def polynomial(xs, ys, degree):
-    """Least-squares coefficients c0, c1, ... of y = c0 + c1 x + ... ."""
+def polynomial(xs, ys, degree, lowest=0):
+    """Least-squares coefficients of y = c_lowest x^lowest + ... + c_degree x^degree."""
     if len(xs) != len(ys):
         raise FitError("the fit has unequal numbers of points and values")
-    if len(set(xs)) <= degree:
-        raise FitError(f"a fit of degree {degree} needs {degree + 1} distinct points, not {len(set(xs))}")
+    size = degree + 1 - lowest
+    if len(set(xs)) < size:
+        raise FitError(f"a fit of {size} terms needs {size} distinct points, not {len(set(xs))}")
     if not all(math.isfinite(value) for value in list(xs) + list(ys)):
         raise FitError("the fit has a value that is not finite")
-    size = degree + 1
-    matrix = [[sum(x ** (i + j) for x in xs) for j in range(size)] for i in range(size)]
-    vector = [sum(y * x ** i for x, y in zip(xs, ys)) for i in range(size)]
+    powers = range(lowest, degree + 1)
+    matrix = [[sum(x ** (i + j) for x in xs) for j in powers] for i in powers]
+    vector = [sum(y * x ** i for x, y in zip(xs, ys)) for i in powers]
     return solve(matrix, vector)
 
 
@@ -148,6 +154,28 @@ def fit_tick_charge(name, temperatures, ticks, currents):
     return {f"{name}_{index}": value for index, value in enumerate(coefficients)}
 
 
+def fit_trim(points):
+    """vbg(code) = vbg(0) (1 + t1 code + t2 code^2 + t3 code^3), from points at one temperature and supply.
+
+    The polynomial has no constant term, so code 0 gives the core output of the other fits exactly."""
+    codes = []
+    for point in points:
+        code = point["code"]
+        if code != int(code) or not TRIM_LOWEST <= code <= TRIM_HIGHEST:
+            raise FitError(f"trim code {code:g} is not a code from {TRIM_LOWEST} to {TRIM_HIGHEST}")
+        codes.append(int(code))
+    if len(set(codes)) != len(codes):
+        raise FitError("a trim code appears twice")
+    if 0 not in codes:
+        raise FitError("the trim points have no code 0")
+    untrimmed = points[codes.index(0)]["vbg"]
+    if untrimmed <= 0:
+        raise FitError(f"the core output at code 0 is {untrimmed:g} V")
+    others = [(code, point["vbg"] / untrimmed - 1) for code, point in zip(codes, points) if code != 0]
+    coefficients = polynomial([code for code, _ in others], [shift for _, shift in others], TRIM_DEGREE, lowest=1)
+    return {f"trim_{index + 1}": value for index, value in enumerate(coefficients)}
+
+
 def fit_quadratic(name, temperatures, values):
     """X(T) = x0 + x1 dT + x2 dT^2, for the sample step, supply currents and clock charge."""
     coefficients = quadratic_in_temperature(temperatures, values)
@@ -165,6 +193,10 @@ def core_output(parameters, temperature, supply):
     level = quadratic([parameters[f"vbg_v{index}"] for index in range(3)], dt)
     slope = quadratic([parameters[f"vbg_s{index}"] for index in range(3)], dt)
     return level + slope * (supply - V0)
+
+
+def trim_factor(parameters, code):
+    return 1 + sum(parameters[f"trim_{power}"] * code ** power for power in range(1, TRIM_DEGREE + 1))
 
 
 def log_current(parameters, name, temperature):

@@ -139,6 +139,57 @@ def test_fit_needs_three_temperatures():
         fit.fit_quadratic("isleep", (0, 27, 27), [1e-8, 2e-8, 3e-8])
 
 
+# trim fit
+
+TRIM_CODES = (-32, -24, -16, -8, 0, 8, 16, 24, 31)
+TRIM_TRUTH = {"trim_1": 1.32e-3, "trim_2": -4e-7, "trim_3": 2e-9}
+
+
+def trim_points(truth=TRIM_TRUTH, codes=TRIM_CODES, untrimmed=1.2004):
+    return [{"code": code, "vbg": untrimmed * fit.trim_factor(truth, code)} for code in codes]
+
+
+def test_trim_fit_recovers_a_known_cubic():
+    found = fit.fit_trim(trim_points())
+    print("trim fit", found)
+    assert found == pytest.approx(TRIM_TRUTH, rel=1e-6)
+    for code in (-32, 31):
+        assert 1.2004 * fit.trim_factor(found, code) == pytest.approx(1.2004 * fit.trim_factor(TRIM_TRUTH, code),
+                                                                      abs=1e-9)
+
+
+def test_trim_fit_ignores_the_order_of_the_codes():
+    points = trim_points()
+    swapped = list(reversed(points))
+    swapped[0], swapped[4] = swapped[4], swapped[0]
+    assert fit.fit_trim(swapped) == pytest.approx(fit.fit_trim(points), rel=1e-9)
+
+
+TRIM_LOG = "".join(f"trim code={point['code']} vbg={point['vbg']:.6g}\n" for point in trim_points())
+
+
+def test_trim_points_are_read_from_the_log():
+    found = fit.fit_trim(fit.read_points(TRIM_LOG, "trim", ["code", "vbg"]))
+    assert 1.2004 * fit.trim_factor(found, -32) == pytest.approx(1.2004 * fit.trim_factor(TRIM_TRUTH, -32), abs=20e-6)
+
+
+def test_garbled_trim_line_fails():
+    with pytest.raises(FitError, match="vbg=1.1S"):
+        fit.read_points(TRIM_LOG.replace("vbg=1.2004", "vbg=1.1S"), "trim", ["code", "vbg"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda points: points + [dict(points[1])], "appears twice"),
+    (lambda points: [point for point in points if point["code"] != 0], "no code 0"),
+    (lambda points: points[:-1] + [{"code": 40, "vbg": 1.25}], "not a code"),
+    (lambda points: points[:-1] + [{"code": 30.5, "vbg": 1.25}], "not a code"),
+    (lambda points: points[3:6], "distinct points"),
+])
+def test_bad_trim_points_fail(change, message):
+    with pytest.raises(FitError, match=message):
+        fit.fit_trim(change(trim_points()))
+
+
 # reading the block simulations
 
 LOG = """Note: Simulation executed from .control section
@@ -377,6 +428,26 @@ def test_records_average_current_counts_the_tail_charge(tmp_path):
     tail = records(tmp_path, sleep_tail_0=10e-12)
     assert tail["iavg_na"] - without["iavg_na"] == pytest.approx(10e-12 / (without["period_ms"] * 1e-3) * 1e9,
                                                                  rel=0.01)
+
+
+def held_at_code(tmp_path, code):
+    plusargs = hand_values() + ["+corner_vdd=1.8", "+corner_temp=27", "+agree_delay_s=1e-3", "+periods=2",
+                                f"+trim_code={code}", "+held_only"]
+    run = run_model(tmp_path, [MODEL, RTL, RECORDS], plusargs)
+    assert run.returncode == 0, run.stderr
+    lines = [line for line in run.stdout.splitlines() if line.startswith("vref_held_v = ")]
+    assert len(lines) == 1
+    assert not any(line.startswith("iavg_na") for line in run.stdout.splitlines())
+    return float(lines[0].split(" = ")[1])
+
+
+def test_model_follows_the_trim_code(tmp_path):
+    # the hand values move the core output by 0.13 % a code
+    untrimmed = held_at_code(tmp_path, 0)
+    for code in (-32, 31):
+        shift = held_at_code(tmp_path, code) - untrimmed
+        print(f"code {code}: {shift * 1e3:.3f} mV")
+        assert shift == pytest.approx(1.2 * 1.3e-3 * code, rel=1e-3)
 
 
 def test_model_takes_ticks_from_a_bench(tmp_path):

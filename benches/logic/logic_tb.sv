@@ -15,7 +15,7 @@ module logic_tb;
     logic [3:0] count_before;
 
     giasr_model dut (
-        .vdd(vdd), .temp(temp), .vref(vref), .idd(idd),
+        .vdd(vdd), .temp(temp), .trim(6'd0), .vref(vref), .idd(idd),
         .clk(clk), .rst_n(rst_n), .en(en), .trg(trg), .fast(fast)
     );
 

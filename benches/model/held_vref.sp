@@ -21,9 +21,10 @@ Vtrigger trg_source 0 pwl(0 {vdd} {early_fall} {vdd} {early_fall + 2n} 0 {trg_ri
 Rtrigger trg_source trg 1k
 
 * Bias, core, hold switch and load, with the supply gate on VREF as in
-* giasr_top. The switch is driven by trg, as in the sample step deck.
+* giasr_top. The switch is driven by trg, as in the sample step deck, and the
+* trim pins are tied to VDD or VSS for the code.
 Xbias VDD 0 ib_osc ib_fast ib_core ib_por ptat_ref
-Xdut VDD 0 en ib_core out out vbg 0 0 0 0 0 0 bgr_core
+Xdut VDD 0 en ib_core out out vbg @TRIM_PINS@ bgr_core
 Xgate VDD 0 ib_core en trg vref trg_held supply_gate
 Cw_held trg_held 0 20f
 Xhold VDD 0 trg vbg vref hold_switch
