@@ -18,6 +18,9 @@ Ports
    * - temp
      - input real
      - die temperature in degrees Celsius
+   * - trim
+     - input logic [5:0]
+     - trim code, two's complement with trim[5] the sign, all low for the untrimmed VREF
    * - vref
      - output real
      - the hold node in volts
@@ -42,6 +45,9 @@ Every polynomial is taken about 27 C and 1.8 V, with dT the temperature less 27 
    * - core output
      - vbg = (v0 + v1 dT + v2 dT²) + (s0 + s1 dT + s2 dT²)(vdd − 1.8)
      - operating points with en high at 0, 27 and 70 C and at 1.7 V, 1.9 V and the corner's supply (``awake_op.sp``)
+   * - trim
+     - vbg is scaled by 1 + t1 c + t2 c² + t3 c³, with c the signed code
+     - operating points with en high at codes -32, -24, -16, -8, 0, 8, 16, 24 and 31, at the corner's temperature and supply (``trim_op.sp``)
    * - sample
      - while trg is high, vref settles toward vbg with the time constant sample_tau_s
      - the re-sample of a hold node pushed 41 mV high (``sample_step.sp``)
@@ -71,6 +77,8 @@ The hold leakage is fitted through asinh because it changes sign where the switc
 
 The bias currents and the tick charges are taken at the corner's supply, so the timer and the supply current do not follow vdd.
 
+The trim's scale has no constant term, so code 0 gives the core output of the other fits exactly. It is fitted at the corner's temperature and supply and applied at every temperature and supply, so the model does not carry the change of TC that a trimmed code brings. The ladder's graded segments give steps of 1.56 mV to 1.62 mV at tt, which a cubic follows to within 0.074 mV at every code (operating points at all 64 codes at tt, nine of them fitted).
+
 Parameters
 ----------
 
@@ -79,7 +87,7 @@ The model has no default for any fitted value. Each is read at time 0 from a plu
 The model bench
 ---------------
 
-The bench ``model`` in ``signoff/giasr.toml`` runs ``scripts/model.py`` once for each corner. The script runs the decks in ``benches/model/`` with the corner's header and netlist, fits the values with ``scripts/model_fit.py``, writes them to ``icarus/model.args`` in the run folder, and runs ``model/giasr_records.sv`` in Icarus. It then runs its own transistor run of the held VREF (``held_vref.sp``): bgr_core, hold_switch, the supply gate and the 2 pF load, through a real sample sequence timed by the corner's awake tick and 1 ms of hold, with the step control of the whole-circuit benches. It prints:
+The bench ``model`` in ``signoff/giasr.toml`` runs ``scripts/model.py`` once for each corner. The script runs the decks in ``benches/model/`` with the corner's header and netlist, fits the values with ``scripts/model_fit.py``, writes them to ``icarus/model.args`` in the run folder, and runs ``model/giasr_records.sv`` in Icarus. It then runs its own transistor run of the held VREF (``held_vref.sp``): bgr_core, hold_switch, the supply gate and the 2 pF load, through a real sample sequence timed by the corner's awake tick and 1 ms of hold, with the step control of the whole-circuit benches. It makes the same run with the trim pins tied for codes -32 and +31, and runs the model at each of those codes (``+trim_code`` and ``+held_only`` of ``giasr_records.sv``) for its held VREF alone. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +98,9 @@ The bench ``model`` in ``signoff/giasr.toml`` runs ``scripts/model.py`` once for
    * - vref_error_mv
      - the model's held VREF against the transistor run, at the same time after the fall of trg
      - model_agreement
+   * - vref_error_ends_mv
+     - the same at codes -32 and +31, the worse of the two
+     - model_agreement_trim_ends
    * - iavg_na
      - average supply current over 100 refresh periods at the corner's supply and temperature
      - model_average_current
