@@ -43,7 +43,11 @@ FLOATING = {'xdut.kick_s', 'xdut.kick', 'xdut.low', 'xdut.d1_up'}
 CORE_PORTS = {'ib_core', 'out', 'vbg'}
 
 # Driven nodes, resistor-chain taps and the resistors' own body nodes get no nodeset.
-SKIP = re.compile(r'^(vdd_source|en_source|trg_source|vdd|en|trg|0)$|\.r\d+$|\.r[a-z]+_\d+$|\.xr[a-z]+\d+\.')
+# Neither do the trim inverters' outputs, because the decks that set another code
+# failed to converge from the levels of code 0. The ladder taps and the mux nodes
+# keep theirs, since every tap lies within a few millivolts of tap 32.
+SKIP = re.compile(r'^(vdd_source|en_source|trg_source|vdd|en|trg|0)$|\.r\d+$|\.r[a-z]+_\d+$|\.xr[a-z]+\d+\.'
+                  r'|\.trimb\d+$')
 
 
 def header(process, supply, rescap, res, cap, temperature):
