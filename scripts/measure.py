@@ -362,9 +362,77 @@ def tempco(table):
     return {"tc_ppm": box_tc_ppm(temperature, vref), "vref_low_temp_v": vref[0], "vref_high_temp_v": vref[-1]}
 
 
+def sample_error(time, vref, vbg, refresh):
+    """Held VREF just after a sample against the core's output read while the sample is taken."""
+    during = value_at(time, vbg, refresh["trg_fall"] - 0.2e-6)
+    held = value_at(time, vref, refresh["trg_fall"] + 1e-6)
+    return held, during
+
+
+def trim_ends(table, supply):
+    """Error of the last sample of a power-up at a fixed trim code."""
+    time, vref, vbg = column(table, "time"), column(table, "v(vref)"), column(table, "v(xdut.vbg)")
+    done = refreshes(time, column(table, "v(xdut.clk)"), column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"),
+                     supply)
+    if not done:
+        raise MeasureError("the power-up refresh never ended")
+    held, during = sample_error(time, vref, vbg, done[-1])
+    return {"sample_error_mv": (held - during) * 1e3, "vref_v": held, "vbg_v": during, "refreshes": len(done)}
+
+
+def trim_change(table, supply):
+    """The first ordinary refresh after a change of the trim code in the sleep tick before it."""
+    time, vref, vbg = column(table, "time"), column(table, "v(vref)"), column(table, "v(xdut.vbg)")
+    done = refreshes(time, column(table, "v(xdut.clk)"), column(table, "v(xdut.en)"), column(table, "v(xdut.trg)"),
+                     supply)
+    if len(done) < 2:
+        raise MeasureError(f"{len(done)} refreshes in the run; the first ordinary refresh never came")
+    changes = pulses(time, column(table, "v(trim0)"), supply, "trim0")
+    if len(changes) != 1 or changes[0][1] is not None:
+        raise MeasureError(f"trim0 rose {len(changes)} times and must rise once and stay high")
+    change = changes[0][0]
+    if not done[0]["en_fall"] < change < done[1]["en_rise"]:
+        raise MeasureError(f"the code changed at {microseconds(change)}, outside the sleep tick from "
+                           f"{microseconds(done[0]['en_fall'])} to {microseconds(done[1]['en_rise'])}")
+    before, _ = sample_error(time, vref, vbg, done[0])
+    held, during = sample_error(time, vref, vbg, done[1])
+    return {
+        "error_pct": (held / during - 1) * 100,
+        "vref_v": held,
+        "vbg_v": during,
+        "change_pct": (held / before - 1) * 100,
+        "change_us": change * 1e6,
+    }
+
+
+TRIM_CODES = range(-32, 32)
+
+
+def trim_steps(table):
+    """Steps and range of VREF over the trim codes, against the default code 0."""
+    codes, vref = column(table, "code"), column(table, "vref_v")
+    if [round(code) for code in codes] != list(TRIM_CODES) or any(code != round(code) for code in codes):
+        raise MeasureError(f"the table holds codes {codes[0]:g} to {codes[-1]:g} in {len(codes)} rows, "
+                           "not every code from -32 to 31 in order")
+    if not all(1.0 < value < 1.4 for value in vref):
+        raise MeasureError(f"VREF lies from {min(vref):.4f} V to {max(vref):.4f} V, not a powered-up core")
+    steps = [later - earlier for earlier, later in zip(vref, vref[1:])]
+    default = vref[TRIM_CODES.index(0)]
+    return {
+        "step_min_mv": min(steps) * 1e3,
+        "step_max_mv": max(steps) * 1e3,
+        "range_low_pct": (vref[0] / default - 1) * 100,
+        "range_high_pct": (vref[-1] / default - 1) * 100,
+        "vref_default_v": default,
+    }
+
+
 BENCHES = {"startup": (startup, "startup.txt", True), "hold": (hold, "hold.txt", True),
            "refresh_period": (refresh_period, "refresh_period.txt", True),
-           "line": (line, "line.txt", False), "tempco": (tempco, "tempco.txt", False)}
+           "line": (line, "line.txt", False), "tempco": (tempco, "tempco.txt", False),
+           "trim_steps": (trim_steps, "trim_steps.txt", False),
+           "function_trim_ends": (trim_ends, "function_trim_ends.txt", True),
+           "trim_change_in_sleep": (trim_change, "trim_change_in_sleep.txt", True)}
 
 
 def main(arguments):

@@ -336,3 +336,129 @@ def test_command_reads_a_table(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     value = float(printed.split("tc_ppm = ")[1].split()[0])
     assert value == pytest.approx(8.33, rel=0.01)
+
+
+# trim steps
+
+def trim_table(step, growth):
+    """VREF over the 64 codes, 1.2 V at code 0, each step larger than the last by growth."""
+    codes = list(range(-32, 32))
+    vref, value = [], 1.2
+    steps = {code: step + growth * code for code in codes}
+    for code in codes:
+        vref.append(value)
+        value += steps[code]
+    shift = vref[32] - 1.2
+    return {"code": [float(code) for code in codes], "vref_v": [value - shift for value in vref]}
+
+
+@pytest.mark.parametrize("growth, smallest, largest", [(4e-6, 1.372, 1.620), (-4e-6, 1.380, 1.628)])
+def test_trim_steps_of_a_graded_ladder(growth, smallest, largest):
+    figures = measure.trim_steps(trim_table(1.5e-3, growth))
+    print(f"trim steps with growth {growth}", figures)
+    assert figures["step_min_mv"] == pytest.approx(smallest, abs=1e-6)
+    assert figures["step_max_mv"] == pytest.approx(largest, abs=1e-6)
+    low = -sum(1.5e-3 + growth * code for code in range(-32, 0)) / 1.2 * 100
+    high = sum(1.5e-3 + growth * code for code in range(0, 31)) / 1.2 * 100
+    assert figures["range_low_pct"] == pytest.approx(low, rel=1e-6)
+    assert figures["range_high_pct"] == pytest.approx(high, rel=1e-6)
+    assert figures["range_low_pct"] < -3.7 and figures["range_high_pct"] > 3.7
+
+
+def test_trim_step_that_falls_is_negative():
+    table = trim_table(1.5e-3, 0.0)
+    table["vref_v"][40] -= 2e-3
+    figures = measure.trim_steps(table)
+    assert figures["step_min_mv"] == pytest.approx(1.5 - 2.0, abs=1e-6)
+    assert figures["step_max_mv"] == pytest.approx(1.5 + 2.0, abs=1e-6)
+
+
+def test_trim_table_with_a_missing_code_fails():
+    table = trim_table(1.5e-3, 0.0)
+    del table["code"][10], table["vref_v"][10]
+    with pytest.raises(measure.MeasureError, match="every code"):
+        measure.trim_steps(table)
+
+
+def test_trim_table_without_vref_fails():
+    table = trim_table(1.5e-3, 0.0)
+    del table["vref_v"]
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.trim_steps(table)
+
+
+def test_trim_table_of_a_dead_core_fails():
+    table = trim_table(1.5e-3, 0.0)
+    table["vref_v"] = [0.0] * 64
+    with pytest.raises(measure.MeasureError, match="not a powered-up core"):
+        measure.trim_steps(table)
+
+
+# whole circuit at trim codes
+
+@pytest.mark.parametrize("offset", [1.5e-3, -0.8e-3])
+def test_trim_ends_reads_the_power_up_sample(offset):
+    table = refresh_table([1e-3], [0.0], stop=1.4e-3)
+    time = table["time"]
+    # the core settles at 1.15 V, and VREF takes an offset late in the sample, which ends at 1.117 ms
+    table["v(xdut.vbg)"] = [1.15 for _ in time]
+    table["v(vref)"] = [min(moment / 1.1e-3, 1.0) * 1.15 + (offset if moment > 1.11e-3 else 0.0)
+                        for moment in time]
+    figures = measure.trim_ends(table, SUPPLY)
+    print(f"trim ends with offset {offset}", figures)
+    assert figures["sample_error_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+    assert figures["vbg_v"] == pytest.approx(1.15)
+
+
+def test_trim_ends_without_a_refresh_fails():
+    table = refresh_table([1e-3], [0.0], stop=1.08e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_ends(table, SUPPLY)
+
+
+def test_trim_ends_without_vbg_fails():
+    table = refresh_table([1e-3], [0.0], stop=1.4e-3)
+    del table["v(xdut.vbg)"]
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.trim_ends(table, SUPPLY)
+
+
+def code_change_table(change, error):
+    """Power-up refresh at 1 ms and the first ordinary one at 2.5 ms, with the code raised
+    at change, after which vbg moves to 1.25 V and the next sample holds it with error."""
+    table = refresh_table([1e-3, 2.5e-3], [0.0, 0.0], stop=2.7e-3)
+    time = table["time"]
+    table["v(trim0)"] = pulse_train(time, [(change, None)])
+    table["v(xdut.vbg)"] = [1.2 if moment < change + 20e-6 else 1.25 for moment in time]
+    table["v(vref)"] = [1.2 if moment < 2.546e-3 else 1.25 * (1 + error) for moment in time]
+    return table
+
+
+@pytest.mark.parametrize("error", [0.004, -0.012])
+def test_trim_change_in_sleep(error):
+    figures = measure.trim_change(code_change_table(1.5e-3, error), SUPPLY)
+    print(f"trim change with error {error}", figures)
+    assert figures["error_pct"] == pytest.approx(error * 100, rel=1e-6)
+    assert figures["vbg_v"] == pytest.approx(1.25)
+    assert figures["change_pct"] == pytest.approx((1.25 * (1 + error) / 1.2 - 1) * 100, rel=1e-6)
+    assert figures["change_us"] == pytest.approx(1500, abs=20)
+
+
+def test_trim_change_before_the_sleep_tick_fails():
+    with pytest.raises(measure.MeasureError, match="outside the sleep tick"):
+        measure.trim_change(code_change_table(1.05e-3, 0.0), SUPPLY)
+
+
+def test_trim_change_that_never_happens_fails():
+    table = code_change_table(1.5e-3, 0.0)
+    table["v(trim0)"] = [0.0 for _ in table["time"]]
+    with pytest.raises(measure.MeasureError, match="rose 0 times"):
+        measure.trim_change(table, SUPPLY)
+
+
+def test_trim_change_without_an_ordinary_refresh_fails():
+    table = code_change_table(1.5e-3, 0.0)
+    keep = [index for index, moment in enumerate(table["time"]) if moment < 2.3e-3]
+    table = {name: [values[index] for index in keep] for name, values in table.items()}
+    with pytest.raises(measure.MeasureError, match="never came"):
+        measure.trim_change(table, SUPPLY)
