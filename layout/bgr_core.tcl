@@ -763,7 +763,7 @@ draw_tracks
 # Nets between the blocks run on metal3 tracks in a band above the amplifier. Each
 # block reaches down to its tracks on metal4, which crosses the arrays freely.
 puts "routing the band between the blocks"
-set band_nets {x VSS va ve8 vb fb xc div_s out vbg}
+set band_nets {x va ve8 VSS vb VDD tap0 tap63 fb xc div_s out vbg}
 array set band_y {}
 array set band_span {}
 set index 0
@@ -802,21 +802,21 @@ proc ring_to_vss {x y} {
 }
 
 # Main resistor array
-# Rtop of both branches alternates unit by unit in three rows of 59. The nulling
-# resistor starts the bottom row and Rptat sits in the middle of the middle row.
-# The Rtop chains step between rows at the row ends, so the top row swaps the
-# column parity to give each chain 83 units.
+# Rtop of both branches alternates unit by unit in three rows of 64, in the order of
+# the schematic's resistor_rows(). The nulling resistor starts the bottom row and
+# Rptat sits in the middle of the middle row. The Rtop chains step between rows at
+# the row ends.
 puts "drawing the main resistor array"
-set main_columns 59
+set main_columns 64
 set main_rows {}
 for {set row 0} {$row < 3} {incr row} {
     set chains {}
     for {set column 1} {$column <= $main_columns} {incr column} {
         if {$row == 0 && $column <= 3} {
             lappend chains RZ
-        } elseif {$row == 1 && $column >= 26 && $column <= 33} {
+        } elseif {$row == 1 && $column >= 29 && $column <= 36} {
             lappend chains RP
-        } elseif {($column + ($row == 2)) % 2 == 0} {
+        } elseif {$column % 2 == 0} {
             lappend chains RTA
         } else {
             lappend chains RTB
@@ -836,16 +836,387 @@ ring_to_vss [expr {$main_x - 2.6}] [expr {$main_y - 2.6}]
 
 # bring the chain ends to the band
 foreach {chain end net layer} {RTA first fb metal1 RTB first fb metal2 RZ first xc metal1
-                               RZ last x metal1 RTA last va metal1 RTB last vb metal2
-                               RP first vb metal1 RP last ve8 metal1} {
+                               RZ last x metal1 RTA last va metal1 RTB last tap0 metal2
+                               RP first tap63 metal1 RP last ve8 metal1} {
     set pad [dict get $main $chain]
     set pad [expr {$end eq "first" ? [lrange $pad 0 2] : [lrange $pad 3 5]}]
     band_link $net {*}[escape $pad [dict get $main_bands $chain] $layer]
 }
 
+# Trim ladder
+# 63 segments of p+ poly 5.73 um wide with the heads of the 1 um units, one row for
+# each length group as the schematic's ladder_rows(), inside the main array's ring
+# beside its rows, with a bar of the ring between. Rows run left to right and right
+# to left in turn, so that a row's last segment sits under the next row's first and
+# the joint between rows is one metal2 riser. Every joint is a tap: a metal2 riser in
+# the gap beside it lifts it to its own metal3 track, which runs straight to its
+# input of the tap mux. The segments carry the branch current, the taps none.
+puts "drawing the trim ladder"
+set ladder_width 5.73
+set ladder_pitch 6.73
+set ladder_row_pitch 9.0
+set ladder_lengths {1.66 1.54 1.43 1.32 1.22 1.12 1.03 0.95}
+set ladder_segments 63
+
+proc ladder_unit {x y length} {
+    global ladder_width head_length
+    set body [expr {$length - 0.16}]
+    set right [expr {$x + $ladder_width}]
+    set top_head [expr {$y + $head_length + $body}]
+    paint_rect xpc $x $y $right [expr {$y + $head_length}]
+    paint_rect xhrpoly $x [expr {$y + $head_length}] $right $top_head
+    paint_rect xpc $x $top_head $right [expr {$top_head + $head_length}]
+}
+
+# Metal1 over both contact bands of a ladder head, with contacts across its width.
+# Returns the pad's centre height.
+proc ladder_pad {x y length end} {
+    global ladder_width
+    set low [band_y $y $length $end 0]
+    set high [band_y $y $length $end 1]
+    paint_rect metal1 $x [expr {min($low, $high) - 0.25}] [expr {$x + $ladder_width}] [expr {max($low, $high) + 0.25}]
+    for {set along 0.35} {$along < $ladder_width - 0.3} {set along [expr {$along + 0.5}]} {
+        li_contact [expr {$x + $along}] $low
+        li_contact [expr {$x + $along}] $high
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Lift a tap from a pad point on metal1 to its metal3 track at height track
+proc ladder_tap {x y track} {
+    via_stack $x $y 2
+    wire metal2 0.5 $x $y $x $track
+    via23 $x $track
+}
+
+proc ladder_x {column} {
+    global ladder_x0 ladder_pitch
+    return [expr {$ladder_x0 + $column * $ladder_pitch}]
+}
+
+set ladder_x0 [expr {$main_right + 5.2}]
+set ladder_right [expr {[ladder_x 9] + $ladder_width}]
+set ladder_y0 [expr {$main_y + 2.0}]
+set mux_y0 [expr {$ladder_y0 - 1.0}]
+set mux_pitch [expr {$ladder_row_pitch / 4.0}]
+
+# track of tap j: the inputs of the mux's first column, two to a cell
+proc tap_track {tap} {
+    global mux_y0 mux_pitch
+    set cell [expr {$tap / 2}]
+    return [expr {$mux_y0 + $cell * $mux_pitch + ($tap % 2 == 0 ? 0.155 : 1.145)}]
+}
+
+array set tap_point {}
+for {set row 0} {$row < 8} {incr row} {
+    set length [lindex $ladder_lengths $row]
+    set y [expr {$ladder_y0 + $row * $ladder_row_pitch}]
+    set first [expr {$row * 8 + 1}]
+    set last [expr {min($first + 7, $ladder_segments)}]
+    set count [expr {$last - $first + 1}]
+    set forward [expr {$row % 2 == 0}]
+    # columns of the segments in order, then of the two dummies
+    set columns {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend columns [expr {$forward ? $k : 9 - $k}]
+    }
+    set dummies [expr {$forward ? [list 0 [expr {$count + 1}]] : [list [expr {8 - $count}] 9]}]
+    foreach column [concat $columns $dummies] {
+        ladder_unit [ladder_x $column] $y $length
+    }
+
+    # dummies: both heads to the ring bar or the ring beside the row
+    foreach column $dummies {
+        set x [ladder_x $column]
+        foreach end {bottom top} {
+            ladder_pad $x $y $length $end
+            set low [expr {min([band_y $y $length $end 0], [band_y $y $length $end 1]) - 0.25}]
+            set high [expr {max([band_y $y $length $end 0], [band_y $y $length $end 1]) + 0.25}]
+            if {$column < 4} {
+                paint_rect metal1 [expr {$ladder_x0 - 2.6}] $low $x $high
+            } else {
+                paint_rect metal1 $x $low [expr {$ladder_right + 2.6}] $high
+            }
+        }
+    }
+
+    # segments: enter each at the bottom and at the top in turn, strap each joint
+    # across the gap and lift it as a tap
+    for {set k 1} {$k <= $count} {incr k} {
+        set column [lindex $columns [expr {$k - 1}]]
+        set x [ladder_x $column]
+        set in [expr {$k % 2 == 1 ? "bottom" : "top"}]
+        set out [expr {$k % 2 == 1 ? "top" : "bottom"}]
+        set in_y [ladder_pad $x $y $length $in]
+        set out_y [ladder_pad $x $y $length $out]
+        set tap [expr {$first + $k - 2}]
+        set gap [expr {$forward ? $x - 0.5 : $x + $ladder_width + 0.5}]
+        if {$k == 1} {
+            # the row's first tap, on a stub of the entry pad into the gap before it
+            set stub [expr {$forward ? $gap - 0.3 : $gap + 0.3}]
+            paint_rect metal1 $stub [expr {$in_y - 0.4}] [expr {$forward ? $x : $x + $ladder_width}] [expr {$in_y + 0.4}]
+        }
+        ladder_tap $gap $in_y [tap_track $tap]
+        set tap_point($tap) [list $gap [tap_track $tap]]
+        if {$k > 1} {
+            # strap the joint between this segment and the one before it
+            set before [ladder_x [lindex $columns [expr {$k - 2}]]]
+            set low [expr {min([band_y $y $length $in 0], [band_y $y $length $in 1]) - 0.25}]
+            set high [expr {max([band_y $y $length $in 0], [band_y $y $length $in 1]) + 0.25}]
+            paint_rect metal1 [expr {min($x, $before)}] $low [expr {max($x, $before) + $ladder_width}] $high
+        }
+        set exit_x [expr {$x + $ladder_width / 2.0}]
+        set exit_y $out_y
+        set exit_column $column
+    }
+
+    if {$row < 7} {
+        # the last segment's exit rises to the next row's first segment, in the same column
+        set next_y [expr {$y + $ladder_row_pitch}]
+        set next_length [lindex $ladder_lengths [expr {$row + 1}]]
+        set next_in [expr {([band_y $next_y $next_length bottom 0] + [band_y $next_y $next_length bottom 1]) / 2.0}]
+        via_stack $exit_x $exit_y 2
+        via_stack $exit_x $next_in 2
+        wire metal2 0.6 $exit_x $exit_y $exit_x $next_in
+    } else {
+        # tap 63 from a stub of the last exit into the gap after it
+        set x [ladder_x $exit_column]
+        set gap [expr {$forward ? $x + $ladder_width + 0.5 : $x - 0.5}]
+        set stub [expr {$forward ? $gap + 0.3 : $gap - 0.3}]
+        paint_rect metal1 $stub [expr {$exit_y - 0.4}] [expr {$forward ? $x + $ladder_width : $x}] [expr {$exit_y + 0.4}]
+        ladder_tap $gap $exit_y [tap_track $ladder_segments]
+        set tap_point($ladder_segments) [list $gap [tap_track $ladder_segments]]
+    }
+}
+guard_ring [expr {$ladder_x0 - 3.0}] [expr {$main_y - 3.0}] [expr {$ladder_right + 3.0}] [expr {$main_top + 3.0}]
+
+# the ends of the ladder down to the band, where Rtop and Rptat meet them, from their
+# tracks beside the ladder
+foreach {tap net offset} [list 0 tap0 0.5 $ladder_segments tap63 1.7] {
+    set x [expr {$ladder_right + $offset}]
+    set y [lindex $tap_point($tap) 1]
+    band_link $net $x $y
+}
+
+# Tap mux
+# A binary tree of transmission gates, one column for each level, beside the ladder.
+# Each cell is a pair of gates: an n strip and a p strip, each of two devices in
+# series with the output between them (input A below, input B above). Three poly
+# rails run down the column and are the gates: the left one the n gates of side A,
+# the middle one the n gates of side B and the p gates of side A, the right one the
+# p gates of side B. A column has its substrate tap and VSS on the left, the n well
+# with its tap and VDD on the right, and the level's bit inverter at its top, whose
+# gate is the rail of the bit itself. Inputs come in on li from the left, the output
+# leaves on li to the right, and one metal1 track in each channel joins a cell's
+# output to its parent's input: parent i sits halfway between its children, so the
+# spans of the track never overlap.
+puts "drawing the tap mux"
+set mux_column_pitch 7.0
+set mux_x0 [expr {$ladder_right + 5.2}]
+
+proc mux_x {level} {
+    global mux_x0 mux_column_pitch
+    return [expr {$mux_x0 + ($level - 1) * $mux_column_pitch}]
+}
+
+# Height of cell index of a level
+proc mux_cell_y {level index} {
+    global mux_y0 mux_pitch
+    set span [expr {1 << ($level - 1)}]
+    return [expr {$mux_y0 + $mux_pitch * ($index * $span + ($span - 1) / 2.0)}]
+}
+
+# li line along a row of diffusion contacts of centre height y, reaching 0.08 past
+# them at the side named by grow (below or above) and at its ends
+proc li_line {x0 x1 y {grow above}} {
+    set low [expr {$y - 0.085 - ($grow eq "below" ? 0.08 : 0)}]
+    set high [expr {$y + 0.085 + ($grow eq "above" ? 0.08 : 0)}]
+    paint_rect locali [expr {min($x0, $x1) - 0.085}] $low [expr {max($x0, $x1) + 0.085}] $high
+}
+
+proc li_to_metal1 {x y} {
+    paint_rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    li_contact $x $y
+    paint_rect metal1 [expr {$x - 0.15}] [expr {$y - 0.145}] [expr {$x + 0.15}] [expr {$y + 0.145}]
+}
+
+# poly contact on a rail at height y, centred on x
+proc rail_contact {x y} {
+    paint_rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    paint_rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    paint_rect locali [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+# x offsets in a column: rails, strips, taps and the channel track
+set mux_r1 0.1
+set mux_r2 1.98
+set mux_r4 3.86
+set mux_track 5.45
+
+# Draw one cell at X y: its two strips, four gates and the li of its nets
+proc mux_cell {X y} {
+    # n strip and p strip, contacts at A, the output and B
+    paint_rect ndiffusion [expr {$X + 0.54}] $y [expr {$X + 1.54}] [expr {$y + 1.3}]
+    paint_rect pdiffusion [expr {$X + 2.42}] $y [expr {$X + 3.42}] [expr {$y + 1.3}]
+    foreach {low high} {0.07 0.24 0.565 0.735 1.06 1.23} {
+        paint_rect ndcontact [expr {$X + 0.6}] [expr {$y + $low}] [expr {$X + 1.48}] [expr {$y + $high}]
+        paint_rect pdcontact [expr {$X + 2.48}] [expr {$y + $low}] [expr {$X + 3.36}] [expr {$y + $high}]
+    }
+    # gates: A at 0.33, B at 0.82
+    paint_rect poly $X [expr {$y + 0.33}] [expr {$X + 1.67}] [expr {$y + 0.48}]
+    paint_rect poly [expr {$X + 0.41}] [expr {$y + 0.82}] [expr {$X + 2.08}] [expr {$y + 0.97}]
+    paint_rect poly [expr {$X + 1.88}] [expr {$y + 0.33}] [expr {$X + 3.55}] [expr {$y + 0.48}]
+    paint_rect poly [expr {$X + 2.29}] [expr {$y + 0.82}] [expr {$X + 3.96}] [expr {$y + 0.97}]
+    # A and B in from the left across both strips, the output out to the right
+    li_line [expr {$X - 1.55}] [expr {$X + 3.375}] [expr {$y + 0.155}] below
+    li_line [expr {$X - 1.55}] [expr {$X + 3.375}] [expr {$y + 1.145}] above
+    li_line [expr {$X + 0.595}] [expr {$X + 5.45}] [expr {$y + 0.65}] above
+    return [list [expr {$y + 0.155}] [expr {$y + 1.145}] [expr {$y + 0.65}]]
+}
+
+# Draw the bit inverter at X y. Its n and p strips share the height of the cells'
+# strips; its input is the middle rail (bit) for levels 1 to 5 and the outer rails
+# for level 6, whose cells read the bit inverted. Returns the port point and the
+# heights of its li lines.
+proc mux_inverter {X y inverted} {
+    global mux_r1 mux_r2 mux_r4
+    paint_rect ndiffusion [expr {$X + 0.54}] $y [expr {$X + 1.04}] [expr {$y + 0.81}]
+    paint_rect pdiffusion [expr {$X + 2.42}] $y [expr {$X + 3.42}] [expr {$y + 0.81}]
+    foreach {low high} {0.07 0.24 0.57 0.74} {
+        paint_rect ndcontact [expr {$X + 0.6}] [expr {$y + $low}] [expr {$X + 0.98}] [expr {$y + $high}]
+        paint_rect pdcontact [expr {$X + 2.48}] [expr {$y + $low}] [expr {$X + 3.36}] [expr {$y + $high}]
+    }
+    # sources to the supplies
+    li_line [expr {$X - 0.65}] [expr {$X + 0.975}] [expr {$y + 0.155}] below
+    li_to_metal1 [expr {$X - 0.65}] [expr {$y + 0.155}]
+    li_line [expr {$X + 2.475}] [expr {$X + 4.55}] [expr {$y + 0.155}] below
+    li_to_metal1 [expr {$X + 4.55}] [expr {$y + 0.155}]
+    set top [expr {$y + 1.4}]
+    if {!$inverted} {
+        # gate on the middle rail; output to the outer rails
+        paint_rect poly [expr {$X + 0.41}] [expr {$y + 0.33}] [expr {$X + 3.55}] [expr {$y + 0.48}]
+        rail_contact [expr {$X + $mux_r1}] [expr {$y + 0.88}]
+        rail_contact [expr {$X + $mux_r4}] [expr {$y + 0.88}]
+        li_line [expr {$X + $mux_r1}] [expr {$X + $mux_r4}] [expr {$y + 0.655}]
+        rail_contact [expr {$X + $mux_r2}] $top
+        set input_x [expr {$X + $mux_r2}]
+    } else {
+        # gates on the outer rails; output to the middle rail
+        paint_rect poly $X [expr {$y + 0.33}] [expr {$X + 1.17}] [expr {$y + 0.48}]
+        paint_rect poly [expr {$X + 2.29}] [expr {$y + 0.33}] [expr {$X + 3.96}] [expr {$y + 0.48}]
+        rail_contact [expr {$X + $mux_r2}] [expr {$y + 0.88}]
+        li_line [expr {$X + 0.595}] [expr {$X + 3.375}] [expr {$y + 0.655}]
+        rail_contact [expr {$X + $mux_r1}] $top
+        rail_contact [expr {$X + $mux_r4}] $top
+        li_line [expr {$X + $mux_r1}] [expr {$X + $mux_r4}] $top
+        set input_x [expr {$X + $mux_r2}]
+    }
+    # the bit's input from a metal1 pad above
+    set pad_y [expr {$top + 0.7}]
+    li_line $input_x $input_x $top
+    paint_rect locali [expr {$input_x - 0.085}] $top [expr {$input_x + 0.085}] $pad_y
+    li_to_metal1 $input_x $pad_y
+    return [list $input_x $pad_y [expr {$y + 0.155}] [expr {$y + 0.88}] $top]
+}
+
+set mux_bottom [expr {$mux_y0 - 0.6}]
+set mux_top [expr {$mux_y0 + 32 * $mux_pitch + 0.5}]
+array set mux_out {}
+for {set level 1} {$level <= 6} {incr level} {
+    set X [mux_x $level]
+    set cells [expr {64 >> $level}]
+    set left_lines {}
+    set right_lines {}
+    for {set index 0} {$index < $cells} {incr index} {
+        lassign [mux_cell $X [mux_cell_y $level $index]] a b o
+        lappend left_lines $a $b
+        lappend right_lines $o
+        set mux_out($level,$index) $o
+        set mux_in($level,$index) [list $a $b]
+    }
+    lassign [mux_inverter $X $mux_top [expr {$level == 6}]] input_x input_y supply_low middle top
+    lappend left_lines $supply_low
+    lappend right_lines $supply_low
+
+    # rails, well, substrate and well taps, supply rails
+    set rail_top [expr {$level == 6 ? $top + 0.165 : $middle + 0.165}]
+    foreach rail [list $mux_r1 $mux_r4] {
+        paint_rect poly [expr {$X + $rail - 0.1}] $mux_bottom [expr {$X + $rail + 0.1}] $rail_top
+    }
+    set rail_top [expr {$level == 6 ? $middle + 0.165 : $top + 0.165}]
+    paint_rect poly [expr {$X + $mux_r2 - 0.1}] $mux_bottom [expr {$X + $mux_r2 + 0.1}] $rail_top
+    paint_rect nwell [expr {$X + 2.0}] [expr {$mux_bottom - 0.5}] [expr {$X + 5.0}] [expr {$top + 0.8}]
+    paint_rect psubdiff [expr {$X - 0.9}] $mux_bottom [expr {$X - 0.4}] $top
+    paint_rect nsubdiff [expr {$X + 4.3}] $mux_bottom [expr {$X + 4.8}] $top
+    paint_rect metal1 [expr {$X - 0.9}] [expr {$mux_y0 - 1.25}] [expr {$X - 0.4}] $top
+    paint_rect metal1 [expr {$X + 4.3}] [expr {$mux_y0 - 2.25}] [expr {$X + 4.8}] $top
+    foreach {tap_x lines type} [list [expr {$X - 0.65}] $left_lines psubdiffcont \
+                                    [expr {$X + 4.55}] $right_lines nsubdiffcont] {
+        for {set y [expr {$mux_bottom + 0.3}]} {$y < $top - 0.3} {set y [expr {$y + 0.5}]} {
+            set clear 1
+            foreach line $lines {
+                if {abs($y - $line) < 0.5} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                paint_rect $type [expr {$tap_x - 0.085}] [expr {$y - 0.085}] [expr {$tap_x + 0.085}] [expr {$y + 0.085}]
+                paint_rect locali [expr {$tap_x - 0.165}] [expr {$y - 0.165}] [expr {$tap_x + 0.165}] [expr {$y + 0.165}]
+                li_contact $tap_x $y
+            }
+        }
+    }
+    via_stack [expr {$X - 0.65}] [expr {$mux_y0 - 1.0}] 2
+    via_stack [expr {$X + 4.55}] [expr {$mux_y0 - 2.0}] 2
+
+    # the bit's port
+    set bit [expr {$level - 1}]
+    port_label trim$bit metal1 [expr {$input_x - 0.25}] [expr {$input_y - 0.25}] [expr {$input_x + 0.25}] [expr {$input_y + 0.25}]
+
+    # inputs: taps from their metal3 tracks, or the children's outputs on the channel track
+    for {set index 0} {$index < $cells} {incr index} {
+        lassign $mux_in($level,$index) a b
+        set track [expr {$X - $mux_column_pitch + $mux_track}]
+        if {$level == 1} {
+            foreach y [list $a $b] {
+                li_to_metal1 $track $y
+                via_stack $track $y 3
+            }
+            continue
+        }
+        foreach y [list $a $b] child [list [expr {2 * $index}] [expr {2 * $index + 1}]] {
+            set from $mux_out([expr {$level - 1}],$child)
+            li_to_metal1 $track $y
+            li_to_metal1 $track $from
+            wire metal1 0.3 $track $y $track $from
+        }
+    }
+}
+
+# tap tracks from the ladder to the first column
+for {set tap 0} {$tap <= $ladder_segments} {incr tap} {
+    lassign $tap_point($tap) x y
+    wire metal3 0.3 $x $y [expr {[mux_x 1] - $mux_column_pitch + $mux_track}] $y
+}
+
+# supplies along the foot of the columns: VSS to the ring, VDD to the band
+set mux_right [expr {[mux_x 6] + 5.0}]
+wire metal2 0.5 [expr {$ladder_right + 2.6}] [expr {$mux_y0 - 1.0}] [expr {[mux_x 6] - 0.65}] [expr {$mux_y0 - 1.0}]
+via_stack [expr {$ladder_right + 2.6}] [expr {$mux_y0 - 1.0}] 2
+wire metal2 0.5 [expr {[mux_x 1] + 4.55}] [expr {$mux_y0 - 2.0}] [expr {$mux_right + 2.0}] [expr {$mux_y0 - 2.0}]
+via_stack [expr {$mux_right + 2.0}] [expr {$mux_y0 - 2.0}] 3
+band_link VDD [expr {$mux_right + 2.0}] [expr {$mux_y0 - 2.0}]
+
+# vb, the last level's output, to the band and on to the input pair
+set vb_x [expr {[mux_x 6] + $mux_track}]
+set vb_y $mux_out(6,0)
+li_to_metal1 $vb_x $vb_y
+via_stack $vb_x $vb_y 3
+band_link vb $vb_x $vb_y
+
 # pnp array
 puts "drawing the pnp array"
-set pnp_x [expr {$main_right + 12.0}]
+set pnp_x [expr {$mux_right + 14.0}]
 set pnp_y [expr {$main_y + 20.0}]
 lassign [pnp_array $pnp_x $pnp_y] ve8_x ve8_y va_x va_y pnp_span
 guard_ring [expr {$pnp_x - 2.5}] [expr {$pnp_y - 2.5}] [expr {$pnp_x + $pnp_span + 2.5}] [expr {$pnp_y + $pnp_span + 2.5}]
@@ -864,7 +1235,7 @@ band_link va $va_x $va_y
 puts "drawing the output divider"
 set divider_y [expr {$band_top + 7.0}]
 set rdt_x [expr {$pnp_x + $pnp_span + 12.0}]
-set rdt_units 17
+set rdt_units 21
 set rdt [resistor_array $rdt_x $divider_y 20 [list [lrepeat $rdt_units RDT]] {RDT bottom} {RDT 0}]
 set rdt_right [expr {$rdt_x + ($rdt_units + 1) * $unit_pitch + $unit_width}]
 guard_ring [expr {$rdt_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdt_right + 3.0}] [expr {$divider_y + [unit_height 20] + 3.0}]
