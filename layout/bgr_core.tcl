@@ -828,7 +828,7 @@ set main_x 40.0
 set main_y [expr {$band_top + 7.0}]
 set main_bands {RTA 0 RTB 1 RP 1 RZ 0}
 set main [resistor_array $main_x $main_y 20 $main_rows \
-              {RTA bottom RTB bottom RP top RZ bottom} $main_bands]
+              {RTA bottom RTB bottom RP bottom RZ bottom} $main_bands]
 set main_right [expr {$main_x + ($main_columns + 1) * $unit_pitch + $unit_width}]
 set main_top [expr {$main_y + 3 * [unit_height 20] + 2 * $row_gap}]
 guard_ring [expr {$main_x - 3.0}] [expr {$main_y - 3.0}] [expr {$main_right + 3.0}] [expr {$main_top + 3.0}]
