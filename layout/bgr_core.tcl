@@ -1012,6 +1012,8 @@ foreach {tap net offset} [list 0 tap0 0.5 $ladder_segments tap63 1.7] {
 # spans of the track never overlap.
 puts "drawing the tap mux"
 set mux_column_pitch 7.0
+# trim bit that drives each column, level 1 (the taps) first
+set mux_bits {0 1 2 3 4 5}
 set mux_x0 [expr {$ladder_right + 5.2}]
 
 proc mux_x {level} {
@@ -1170,7 +1172,7 @@ for {set level 1} {$level <= 6} {incr level} {
     via_stack [expr {$X + 4.55}] [expr {$mux_y0 - 2.0}] 2
 
     # the bit's port
-    set bit [expr {$level - 1}]
+    set bit [lindex $mux_bits [expr {$level - 1}]]
     port_label trim$bit metal1 [expr {$input_x - 0.25}] [expr {$input_y - 0.25}] [expr {$input_x + 0.25}] [expr {$input_y + 0.25}]
 
     # inputs: taps from their metal3 tracks, or the children's outputs on the channel track
