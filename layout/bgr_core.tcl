@@ -1216,10 +1216,17 @@ li_to_metal1 $vb_x $vb_y
 via_stack $vb_x $vb_y 3
 band_link vb $vb_x $vb_y
 
+# The bay right of the input pair, above the mirror load's rows, holds the pnp array
+# and the divider top; the divider bottom stands beside the tap mux, its top level
+# with the main array's and its foot in the bay, so that no block widens the core.
+set rdb_x [expr {$mux_right + 7.3}]
+set rdt_x [expr {$rdb_x - 52.0}]
+set bay_y [expr {$track_y(r2_gate,d1) + 40.0}]
+
 # pnp array
 puts "drawing the pnp array"
-set pnp_x [expr {$mux_right + 14.0}]
-set pnp_y [expr {$main_y + 20.0}]
+set pnp_x [expr {$rdt_x - 40.5}]
+set pnp_y $bay_y
 lassign [pnp_array $pnp_x $pnp_y] ve8_x ve8_y va_x va_y pnp_span
 guard_ring [expr {$pnp_x - 2.5}] [expr {$pnp_y - 2.5}] [expr {$pnp_x + $pnp_span + 2.5}] [expr {$pnp_y + $pnp_span + 2.5}]
 ring_to_vss [expr {$pnp_x - 2.1}] [expr {$pnp_y - 2.1}]
@@ -1235,17 +1242,15 @@ band_link va $va_x $va_y
 
 # Output divider
 puts "drawing the output divider"
-set divider_y [expr {$band_top + 7.0}]
-set rdt_x [expr {$pnp_x + $pnp_span + 12.0}]
+set divider_y $bay_y
 set rdt_units 21
 set rdt [resistor_array $rdt_x $divider_y 20 [list [lrepeat $rdt_units RDT]] {RDT bottom} {RDT 0}]
 set rdt_right [expr {$rdt_x + ($rdt_units + 1) * $unit_pitch + $unit_width}]
 guard_ring [expr {$rdt_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdt_right + 3.0}] [expr {$divider_y + [unit_height 20] + 3.0}]
 ring_to_vss [expr {$rdt_x - 2.6}] [expr {$divider_y - 2.6}]
 
-# the long divider units stand beside the amplifier, with their ends at the bottom
-set rdb_x [expr {$amp_right + 12.0}]
-set rdb_y 6.0
+# the long divider units stand with their ends at the bottom, clear of the load's gate track
+set rdb_y [expr {max($main_top - [unit_height 200], $track_y(r2_gate,d1) + 4.0)}]
 set rdb_units 74
 set rdb [resistor_array $rdb_x $rdb_y 200 [list [lrepeat $rdb_units RDB]] {RDB bottom} {RDB 0}]
 set rdb_right [expr {$rdb_x + ($rdb_units + 1) * $unit_pitch + $unit_width}]
