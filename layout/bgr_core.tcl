@@ -494,9 +494,10 @@ foreach net $trunk_nets {
 
 # Keep the trunks of the first stage over the middle of the input pair, and the
 # output's near the middle of its loads, so that their tracks stay short. They sit
-# clear of the metal4 that comes down from the arrays.
+# clear of the metal4 that comes down from the arrays. vb's trunk is the farthest
+# from x's: beside it vb took 6.6 fF from x, three trunks away 2.6 fF.
 set index 0
-foreach net {va d1 tail x vb} {
+foreach net {x d1 tail va vb} {
     set trunk_x($net) [expr {96.0 + 1.6 * $index}]
     incr index
 }
