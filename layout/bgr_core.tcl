@@ -1289,6 +1289,34 @@ lappend band_span(xc) $bottom_x
 draw_band
 draw_trunks
 
+# Names of inner nets
+# Label each inner net that the benches' nodesets name on its trunk, band track or
+# channel track, so that an extraction that does not match the schematic, as of a
+# planted layout fault, still gives those nets their names.
+proc name_net {net} {
+    global trunk_x trunk_span band_y band_span track_y track_span
+    if {[info exists trunk_x($net)]} {
+        set x $trunk_x($net)
+        set y [tcl::mathfunc::min {*}$trunk_span($net)]
+        set layer metal4
+    } elseif {[info exists band_span($net)]} {
+        set x [tcl::mathfunc::min {*}$band_span($net)]
+        set y $band_y($net)
+        set layer metal3
+    } else {
+        set key [lindex [lsort [array names track_span *,$net]] 0]
+        set x [tcl::mathfunc::min {*}$track_span($key)]
+        set y $track_y($key)
+        set layer metal3
+    }
+    box values [units $x] [units $y] [units $x] [units $y]
+    label $net c $layer
+}
+foreach net {ab aux_m d1 d1_up div_s enb kick kick_s low low_s nbias pbias sense tail tail_m
+             va vb ve8 x xc} {
+    name_net $net
+}
+
 # Ports on metal
 # Label the supplies and inputs where their trunks already end, so that no trunk is
 # stretched across the band.
