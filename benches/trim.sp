@@ -97,15 +97,19 @@ foreach offset -1 0 1
   end
 end
 
-* Read VREF with that code over temperature and supply
+* Read VREF with that code over temperature and supply, 1.8 V first. Newton
+* from the stored state failed for some ss samples at 1.9 V, so these points
+* may step gmin, and each must then lie within 10 mV of the 1.8 V reading to
+* rule out a wrong state.
+let centre = 0
 foreach temperature 0 27 70
-  foreach supply 1.7 1.8 1.9
+  foreach supply 1.8 1.7 1.9
     alterparam vdd = $supply
     alterparam state_temp = $temperature
     alterparam code = $&best
     reset
     option temp = $temperature
-    optran 1 0 0 0 0 0
+    optran 1 1 0 0 0 0
     op
     if length(v(vref)) <> 1
       echo "Error: no operating point from the powered-up state at $temperature C and $supply V"
@@ -116,12 +120,18 @@ foreach temperature 0 27 70
     let reading = {$point_plot}.v(vref)
     destroy $point_plot
     echo "trimmed: $temperature C, $supply V gives $&reading V"
+    if $supply eq 1.8
+      let centre = reading
+    end
+    if abs(reading - centre) gt 0.01
+      echo "Error: VREF at $temperature C and $supply V lies $&reading V, over 10 mV from the 1.8 V reading"
+      quit 1
+    end
     if abs(reading - target) gt worst_error
       let worst_error = abs(reading - target)
     end
   end
 end
-
 let trimmed_error_mv = worst_error * 1000
 echo "code = $&best"
 echo "trimmed_error_mv = $&trimmed_error_mv"

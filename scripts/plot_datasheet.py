@@ -6,9 +6,12 @@
 # startup/{tt,ss,ff}/startup.txt, and the model bench's Icarus folders
 # model/{tt,ss,ff}/icarus (model.args, the corner's fitted values, and records.vvp),
 # whose long record it runs again at each temperature from 0 C to 70 C at the
-# corner's supply. Pass that folder, and the run's name for the captions.
+# corner's supply, and the trim benches' results trim_steps/{tt,ss,ff}/trim_steps.txt
+# and the run log of each mismatch sample under trim/. Pass that folder, and the
+# run's name for the captions.
 
 import argparse
+import glob
 import os
 import re
 import subprocess
@@ -88,6 +91,51 @@ def startup(folder, caption, path):
     finish(figure, axes, caption, path)
 
 
+def vref_code(folder, caption, path):
+    figure, axes = plot.subplots(figsize=SIZE)
+    for corner, _, colour in CORNERS:
+        table = waveform(folder, 'trim_steps', corner, 'trim_steps.txt')
+        axes.plot(column(table, 'code'), column(table, 'vref_v'), marker='.', color=colour, label=corner)
+    axes.set_xlabel('trim code')
+    axes.set_ylabel('VREF (V)')
+    axes.set_title('VREF against trim code, 27 C, 1.8 V, extracted core')
+    axes.legend(loc='lower right')
+    finish(figure, axes, caption, path)
+
+
+def trimmed_readings(log):
+    readings = {}
+    with open(log) as handle:
+        for line in handle:
+            match = re.match(r'^trimmed: (\S+) C, (\S+) V gives (\S+) V$', line.strip())
+            if match:
+                readings[(float(match.group(1)), float(match.group(2)))] = float(match.group(3))
+    if len(readings) != 9:
+        raise MeasureError(f'{log}: {len(readings)} trimmed readings, not 9')
+    return readings
+
+
+def trimmed_vref(folder, caption, path):
+    figure, axes = plot.subplots(figsize=SIZE)
+    for corner, _, colour in CORNERS:
+        logs = sorted(glob.glob(os.path.join(folder, 'trim', f'{corner}_*sample_*', 'run.log')))
+        if len(logs) != 30:
+            raise MeasureError(f'{len(logs)} trim samples at {corner}, not 30')
+        print(f'reading {len(logs)} trim samples at {corner}')
+        for index, log in enumerate(logs):
+            readings = trimmed_readings(log)
+            temperatures = sorted({key[0] for key in readings})
+            axes.plot(temperatures, [(readings[(temperature, 1.8)] - 1.2) * 1e3 for temperature in temperatures],
+                      color=colour, alpha=0.5, linewidth=0.8, label=corner if index == 0 else None)
+    for limit in (-6, 6):
+        axes.axhline(limit, color='#888888', linestyle='--', linewidth=0.8)
+    axes.set_xlabel('temperature (C)')
+    axes.set_ylabel('VREF - 1.200 V (mV)')
+    axes.set_title('Trimmed VREF at 1.8 V, 30 mismatch samples, extracted core')
+    axes.legend(loc='lower left')
+    finish(figure, axes, caption, path)
+
+
 def record(folder, supply, temperature):
     arguments_file = os.path.join(folder, 'model.args')
     program = os.path.join(folder, 'records.vvp')
@@ -149,6 +197,8 @@ def main():
         vref_temperature(arguments.spec, caption, os.path.join(arguments.out, 'vref_temperature.png'))
         held_vref(arguments.spec, caption, os.path.join(arguments.out, 'held_vref_period.png'))
         startup(arguments.spec, caption, os.path.join(arguments.out, 'startup.png'))
+        vref_code(arguments.spec, caption, os.path.join(arguments.out, 'vref_trim_code.png'))
+        trimmed_vref(arguments.spec, caption, os.path.join(arguments.out, 'trimmed_vref_temperature.png'))
         model_curves(arguments.spec, arguments.run, arguments.out)
     except (MeasureError, KeyError) as error:
         print(f'plot failed: {error}', file=sys.stderr)
