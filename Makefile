@@ -46,7 +46,7 @@ build/layout/bgr_core.gds: layout/bgr_core.tcl
 # picture of the drawn core, with the klayout module of $(PYTHON_EXE)
 layout-plot: build/layout/bgr_core.gds scripts/plot_layout.py
 	@mkdir -p doc/plots
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bgr_core.gds doc/plots/bgr_core_layout.png --cell bgr_core --width 1100
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bgr_core.gds doc/plots/bgr_core_layout.png --cell bgr_core --width 800
 
 clean:
 	rm -rf build

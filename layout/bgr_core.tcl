@@ -193,8 +193,10 @@ proc pnp_array {x0 y0} {
 # offers only the characterised widths, so the unit is drawn here, and extraction
 # gives the generic res_high_po with the drawn w. The body is drawn 0.16 um short,
 # because extraction adds that length back.
+# Units stand 0.4 um apart, above the 0.21 um of poly.2, and the resistor implant
+# closes over the gaps.
 set unit_width 1.0
-set unit_pitch 2.0
+set unit_pitch 1.4
 set head_length 2.16
 set row_gap 3.0
 
@@ -661,7 +663,8 @@ set below0 {div_s enb x kick_s VDD d1_up d1 kick low low_s sense nbias pbias out
 set y [expr {2.0 + [channel_depth [llength $below0]]}]
 lassign [amplifier_row r0 $amp_x $y $row0 $below0 {en out enb kick low sense x nbias} VSS] top right
 
-# Mirror load, a common-centroid quad of series stacks with dummy stacks at the row ends
+# Mirror load, one series stack to a row with a dummy at each end, M3 in the outer
+# rows and M4 in the inner ones
 set load_width 1
 set load_stack 4
 
@@ -669,11 +672,11 @@ proc load_entries {names} {
     global nfet load_width load_stack
     set entries {}
     foreach name $names {
+        if {[string match MLD* $name]} {
+            lappend entries [list $name $nfet $load_width 20 1 VSS VSS VSS]
+            continue
+        }
         for {set index 1} {$index <= $load_stack} {incr index} {
-            if {[string match MLD* $name]} {
-                lappend entries [list ${name}_$index $nfet $load_width 20 1 VSS VSS VSS]
-                continue
-            }
             set source [expr {$index == 1 ? ([string match M3* $name] ? "d1" : "x") : ""}]
             set drain [expr {$index == $load_stack ? "VSS" : ""}]
             lappend entries [list ${name}$index $nfet $load_width 20 1 $source $drain d1]
@@ -696,14 +699,15 @@ proc stack_link {upper lower net} {
     label $net c metal2
 }
 
-foreach row {r1 r2} names {{MLD1 M3A M4A MLD2} {MLD3 M4B M3B MLD4}} {
+foreach row {r1 r2 r3 r4} names {{MLD1 M3A MLD2} {MLD3 M4A MLD4} {MLD5 M4B MLD6} {MLD7 M3B MLD8}} {
+    # Keep the channel three tracks deep, so that an x track stays 3.4 um from the d1
+    # gate track of the row below.
     set y [expr {$top + [channel_depth 3]}]
-    # leave an empty track between d1 and x
-    lassign [amplifier_row $row $amp_x $y [load_entries $names] {d1 gap x} {d1} VSS] top right
-    foreach name [lrange $names 1 2] {
-        for {set index 1} {$index < $load_stack} {incr index} {
-            stack_link $name$index $name[expr {$index + 1}] [string tolower $name]_$index
-        }
+    set stack [lindex $names 1]
+    set drain [expr {[string match M3* $stack] ? "d1" : "x"}]
+    lassign [amplifier_row $row $amp_x $y [load_entries $names] [list $drain] {d1} VSS] top right
+    for {set index 1} {$index < $load_stack} {incr index} {
+        stack_link $stack$index $stack[expr {$index + 1}] [string tolower $stack]_$index
     }
 }
 
@@ -723,13 +727,13 @@ proc pair_entries {names} {
     return $entries
 }
 
-foreach row {r3 r4} names {{MPD1 M1A M2A M2B M1B MPD2} {MPD3 M2C M1C M1D M2D MPD4}} {
+foreach row {r5 r6} names {{MPD1 M1A M2A M2B M1B MPD2} {MPD3 M2C M1C M1D M2D MPD4}} {
     set y [expr {$top + [channel_depth 3]}]
     lassign [amplifier_row $row $amp_x $y [pair_entries $names] {x d1 tail} {va vb} VDD] top right
 }
 
 # Bias mirrors, switches and the output stage
-set row5 [list \
+set row7 [list \
     [list MLP $pfet 0.42 1 1 VDD low out] \
     [list MKP $pfet 0.42 1 1 VDD kick sense] \
     [list MSOFF $pfet 0.42 1 1 VDD sense en] \
@@ -750,9 +754,9 @@ set row5 [list \
     [list MST $pfet 2 0.5 1 tail_m tail enb]]
 # Keep ib_core's tracks away from out and x. The 26 nA diode leaves ib_core near a
 # megohm, and 4 fF between ib_core and out cost about 2 degrees of phase margin at ff.
-set below5 {out sense kick low pbias ab tail_m tail aux_m nbias ib_core enb}
-set y [expr {$top + [channel_depth [llength $below5]]}]
-lassign [amplifier_row r5 $amp_x $y $row5 $below5 {out en ab sense enb pbias ib_core} VDD] top right
+set below7 {out sense kick low pbias ab tail_m tail aux_m nbias ib_core enb}
+set y [expr {$top + [channel_depth [llength $below7]]}]
+lassign [amplifier_row r7 $amp_x $y $row7 $below7 {out en ab sense enb pbias ib_core} VDD] top right
 foreach {upper lower net} {MB0A MB0B mb0_1 MB0B MB0C mb0_2 MB0C MB0D mb0_3} {
     stack_link $upper $lower $net
 }
@@ -825,8 +829,11 @@ for {set row 0} {$row < 3} {incr row} {
     }
     lappend main_rows $chains
 }
-set main_x 40.0
-set main_y [expr {$band_top + 7.0}]
+# Raise the array, if need be, so that the tap mux beside the ladder clears the ring
+# of the divider bottom, which stands under the mux from the foot of the core.
+set rdb_y 3.0
+set main_x 3.0
+set main_y [expr {max($band_top + 7.0, $rdb_y + [unit_height 200] + 4.6)}]
 set main_bands {RTA 0 RTB 1 RP 1 RZ 0}
 set main [resistor_array $main_x $main_y 20 $main_rows \
               {RTA bottom RTB bottom RP bottom RZ bottom} $main_bands]
@@ -1217,17 +1224,16 @@ li_to_metal1 $vb_x $vb_y
 via_stack $vb_x $vb_y 3
 band_link vb $vb_x $vb_y
 
-# The bay right of the input pair, above the mirror load's rows, holds the pnp array
-# and the divider top; the divider bottom stands beside the tap mux, its top level
-# with the main array's and its foot in the bay, so that no block widens the core.
-set rdb_x [expr {$mux_right + 7.3}]
-set rdt_x [expr {$rdb_x - 52.0}]
-set bay_y [expr {$track_y(r2_gate,d1) + 40.0}]
+# Column right of the amplifier: the divider bottom from the foot of the core up to
+# the band, and above it the tap mux, then the divider top under the pnp array.
+set rdb_x [expr {$amp_right + 5.0}]
+set rdt_x [expr {$mux_right + 7.5}]
+set rdt_y [expr {$rdb_y + [unit_height 200] + 8.0}]
+set pnp_x [expr {$rdt_x - 0.5}]
+set pnp_y [expr {$rdt_y + [unit_height 20] + 8.0}]
 
 # pnp array
 puts "drawing the pnp array"
-set pnp_x [expr {$rdt_x - 40.5}]
-set pnp_y $bay_y
 lassign [pnp_array $pnp_x $pnp_y] ve8_x ve8_y va_x va_y pnp_span
 guard_ring [expr {$pnp_x - 2.5}] [expr {$pnp_y - 2.5}] [expr {$pnp_x + $pnp_span + 2.5}] [expr {$pnp_y + $pnp_span + 2.5}]
 ring_to_vss [expr {$pnp_x - 2.1}] [expr {$pnp_y - 2.1}]
@@ -1243,17 +1249,15 @@ band_link va $va_x $va_y
 
 # Output divider
 puts "drawing the output divider"
-set divider_y $bay_y
 set rdt_units 21
-set rdt [resistor_array $rdt_x $divider_y 20 [list [lrepeat $rdt_units RDT]] {RDT bottom} {RDT 0}]
+set rdt [resistor_array $rdt_x $rdt_y 20 [list [lrepeat $rdt_units RDT]] {RDT bottom} {RDT 0}]
 set rdt_right [expr {$rdt_x + ($rdt_units + 1) * $unit_pitch + $unit_width}]
-guard_ring [expr {$rdt_x - 3.0}] [expr {$divider_y - 3.0}] [expr {$rdt_right + 3.0}] [expr {$divider_y + [unit_height 20] + 3.0}]
-ring_to_vss [expr {$rdt_x - 2.6}] [expr {$divider_y - 2.6}]
+guard_ring [expr {$rdt_x - 3.0}] [expr {$rdt_y - 3.0}] [expr {$rdt_right + 3.0}] [expr {$rdt_y + [unit_height 20] + 3.0}]
+ring_to_vss [expr {$rdt_x - 2.6}] [expr {$rdt_y - 2.6}]
 
-# the long divider units stand with their ends at the bottom, clear of the load's gate track
-set rdb_y [expr {max($main_top - [unit_height 200], $track_y(r2_gate,d1) + 4.0)}]
+# the long divider units end at the top, just above the band
 set rdb_units 74
-set rdb [resistor_array $rdb_x $rdb_y 200 [list [lrepeat $rdb_units RDB]] {RDB bottom} {RDB 0}]
+set rdb [resistor_array $rdb_x $rdb_y 200 [list [lrepeat $rdb_units RDB]] {RDB top} {RDB 0}]
 set rdb_right [expr {$rdb_x + ($rdb_units + 1) * $unit_pitch + $unit_width}]
 guard_ring [expr {$rdb_x - 3.0}] [expr {$rdb_y - 3.0}] [expr {$rdb_right + 3.0}] [expr {$rdb_y + [unit_height 200] + 3.0}]
 ring_to_vss [expr {$rdb_x - 2.6}] [expr {$rdb_y + 20.0}]
@@ -1263,11 +1267,11 @@ foreach {block end net} {rdt first out rdt last vbg rdb first vbg rdb last div_s
     band_link $net {*}[escape $pad 0 metal1]
 }
 
-# Miller capacitor beside the input pair, top plate to out and bottom plate to xc
+# Miller capacitor right of the second-stage row, top plate to out and bottom plate to xc
 puts "placing the Miller capacitor"
 set mim_size 20
-set mim_x 173.0
-set mim_y [expr {[lindex $devices(M1A) 1] + 4.0}]
+set mim_x 140.0
+set mim_y 4.0
 place sky130_fd_pr__cap_mim_m3_1 CC $mim_x $mim_y w $mim_size l $mim_size
 lassign [cellname list property [instance list celldef CC] FIXED_BBOX] x0 y0 x1 y1
 set mim_centre_x [expr {$mim_x - $x0 / 200.0}]
@@ -1316,6 +1320,7 @@ foreach net {ab aux_m d1 d1_up div_s enb kick kick_s low low_s nbias pbias sense
              va vb ve8 x xc} {
     name_net $net
 }
+
 
 # Ports on metal
 # Label the supplies and inputs where their trunks already end, so that no trunk is

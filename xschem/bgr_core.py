@@ -34,8 +34,9 @@ PAIR_WIDTH = 100
 PAIR_LENGTH = 20
 PAIR_SPLIT = 4
 # Mirror load: each side as LOAD_SPLIT equal instances, each a series stack of
-# LOAD_STACK devices, drawn as a common-centroid quad in two rows with a dummy
-# stack at each row end (every terminal on VSS).
+# LOAD_STACK devices, drawn one stack to a row in four rows, M3 in the outer rows
+# and M4 in the inner ones, with a dummy device at each row end (every terminal on
+# VSS).
 LOAD_WIDTH = 1
 LOAD_LENGTH = 20
 LOAD_STACK = 4
@@ -154,19 +155,21 @@ def pair_device(name):
     return pfet(name, drain, gate, 'tail', 'VDD', PAIR_UNIT, PAIR_LENGTH, reason, flavour='_lvt')
 
 
-# Mirror load: instance names of the quad, rows as drawn.
+# Mirror load: instance names of the stacks and end dummies, rows as drawn.
 LOAD_ROWS = [
-    ['MLD1', 'M3A', 'M4A', 'MLD2'],
-    ['MLD3', 'M4B', 'M3B', 'MLD4'],
+    ['MLD1', 'M3A', 'MLD2'],
+    ['MLD3', 'M4A', 'MLD4'],
+    ['MLD5', 'M4B', 'MLD6'],
+    ['MLD7', 'M3B', 'MLD8'],
 ]
 
 
 def load_stack(name):
-    """One instance of the mirror load, a series stack of LOAD_STACK devices."""
+    """One instance of the mirror load, a series stack of LOAD_STACK devices, or
+    an end dummy of one device."""
     if name.startswith('MLD'):
-        return [nfet('%s_%d' % (name, index + 1), 'VSS', 'VSS', 'VSS', 'VSS', LOAD_WIDTH, LOAD_LENGTH,
-                     'load dummy, every terminal on VSS' if index == 0 else 'dummy stack member')
-                for index in range(LOAD_STACK)]
+        return [nfet(name, 'VSS', 'VSS', 'VSS', 'VSS', LOAD_WIDTH, LOAD_LENGTH,
+                     'load dummy, every terminal on VSS' if name == 'MLD1' else 'load dummy')]
     drain = 'd1' if name.startswith('M3') else 'x'
     nets = [drain] + ['%s_%d' % (name.lower(), index) for index in range(1, LOAD_STACK)] + ['VSS']
     reasons = ['stack of %d, %g um2 a side, strong inversion at 0.2 uA'
@@ -382,10 +385,10 @@ def main():
     # place the input pair and the mirror load, row by row as drawn
     sheet.group('lvt input pair, ABBA over BAAB, dummies at the row ends',
                 [pair_device(name) for row in PAIR_ROWS for name in row], columns=len(PAIR_ROWS[0]))
-    sheet.group('mirror load, common-centroid quad of %d-device stacks, dummy stacks at the row ends'
+    sheet.group('mirror load, %d-device stacks in four rows, M3 outside and M4 inside, dummies at the row ends'
                 % LOAD_STACK,
                 [device for row in LOAD_ROWS for name in row for device in load_stack(name)],
-                columns=len(LOAD_ROWS[0]) * LOAD_STACK, pitch=200)
+                columns=LOAD_STACK + 2, pitch=200)
     sheet.group('second stage and compensation', SECOND_STAGE)
     sheet.group('start-up comparator and kick', START)
 
