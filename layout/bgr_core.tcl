@@ -1321,6 +1321,20 @@ foreach net {ab aux_m d1 d1_up div_s enb kick kick_s low low_s nbias pbias sense
     name_net $net
 }
 
+# name each tap at its riser and each mux cell's output on its channel track
+for {set tap 0} {$tap <= $ladder_segments} {incr tap} {
+    lassign $tap_point($tap) x y
+    box values [units $x] [units $y] [units $x] [units $y]
+    label tap$tap c metal3
+}
+for {set level 1} {$level < 6} {incr level} {
+    set x [expr {[mux_x $level] + $mux_track}]
+    for {set index 0} {$index < (64 >> $level)} {incr index} {
+        set y $mux_out($level,$index)
+        box values [units $x] [units $y] [units $x] [units $y]
+        label mux${level}_$index c metal1
+    }
+}
 
 # Ports on metal
 # Label the supplies and inputs where their trunks already end, so that no trunk is
