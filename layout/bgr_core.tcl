@@ -665,21 +665,22 @@ lassign [amplifier_row r0 $amp_x $y $row0 $below0 {en out enb kick low sense x n
 
 # Mirror load, one series stack to a row with a dummy at each end, M3 in the outer
 # rows and M4 in the inner ones
-set load_width 1
+set load_width 1.5
+set load_length 15
 set load_stack 4
 
 proc load_entries {names} {
-    global nfet load_width load_stack
+    global nfet load_width load_length load_stack
     set entries {}
     foreach name $names {
         if {[string match MLD* $name]} {
-            lappend entries [list $name $nfet $load_width 20 1 VSS VSS VSS]
+            lappend entries [list $name $nfet $load_width $load_length 1 VSS VSS VSS]
             continue
         }
         for {set index 1} {$index <= $load_stack} {incr index} {
             set source [expr {$index == 1 ? ([string match M3* $name] ? "d1" : "x") : ""}]
             set drain [expr {$index == $load_stack ? "VSS" : ""}]
-            lappend entries [list ${name}$index $nfet $load_width 20 1 $source $drain d1]
+            lappend entries [list ${name}$index $nfet $load_width $load_length 1 $source $drain d1]
         }
     }
     return $entries

@@ -36,9 +36,12 @@ PAIR_SPLIT = 4
 # Mirror load: each side as LOAD_SPLIT equal instances, each a series stack of
 # LOAD_STACK devices, drawn one stack to a row in four rows, M3 in the outer rows
 # and M4 in the inner ones, with a dummy device at each row end (every terminal on
-# VSS).
-LOAD_WIDTH = 1
-LOAD_LENGTH = 20
+# VSS). The load keeps its gate area but runs at twice the W/L of a 1/20 unit, so
+# d1 sits about 0.1 V lower. With 1/20 units M1 was left 0.18 V of drain-source
+# voltage at ff and 70 C, and the offset that this added when hot grew with each
+# sample's tail current.
+LOAD_WIDTH = 1.5
+LOAD_LENGTH = 15
 LOAD_STACK = 4
 LOAD_SPLIT = 2
 
@@ -174,7 +177,7 @@ def load_stack(name):
     nets = [drain] + ['%s_%d' % (name.lower(), index) for index in range(1, LOAD_STACK)] + ['VSS']
     reasons = ['stack of %d, %g um2 a side, strong inversion at 0.2 uA'
                % (LOAD_STACK, LOAD_WIDTH * LOAD_LENGTH * LOAD_STACK * LOAD_SPLIT)]
-    reasons += ['stack member, L=20 is the longest model bin'] * (LOAD_STACK - 1)
+    reasons += ['stack member'] * (LOAD_STACK - 1)
     return [nfet('%s%d' % (name, index + 1), nets[index], 'd1', nets[index + 1], 'VSS',
                  LOAD_WIDTH, LOAD_LENGTH, reason)
             for index, reason in enumerate(reasons)]
