@@ -20,7 +20,7 @@ XMpor ib_por ib_por vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29
 
 * gate on its own supply branch, so that its current can be read
 vgate vdd vdd_gate 0
-xgate vdd_gate 0 ib_core en trg vref trg_held supply_gate
+xgate vdd_gate 0 ib_core en trg vref trg_held latch_out supply_gate
 
 * Held VREF on 10 pF of MIM and the 2 pF load, starting at held_v
 XChold vref 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=100 MF=1 m=1
@@ -33,7 +33,7 @@ xhold vdd 0 trg_held switched switched hold_switch
 cw_held trg_held 0 20f
 
 .option method=gear reltol=1e-4 trtol=1 klu
-.save v(vdd) v(vref) v(trg_held) i(vgate)
+.save v(vdd) v(vref) v(trg_held) v(latch_out) i(vgate)
 
 .control
 tran 0.1u 1400u 0 1u
@@ -53,6 +53,14 @@ let pass_delay_us = (pass_s - 650u) * 1e6
 let opened = open_max lt 0.3
 let latched = held_max lt 0.3
 
+* Check that latched stays low until the gate blocks and high from then on,
+* read as a share of the supply, which falls to 1.15 V in the dip
+let latched_share = v(latch_out) / v(vdd)
+let quiet_to = block_s - 2u
+meas tran quiet_max max latched_share from=550u to=$&quiet_to
+meas tran report_min min latched_share from=$&open_from to=1400u
+let reported = (quiet_max lt 0.3) * (report_min gt 0.7)
+
 * VREF step from the comparator waking, and the gate's own current
 meas tran vref_before find v(vref) at=590u
 meas tran vref_awake find v(vref) at=645u
@@ -66,6 +74,7 @@ echo "threshold_v = $&threshold_v"
 echo "pass_delay_us = $&pass_delay_us"
 echo "opened = $&opened"
 echo "latched = $&latched"
+echo "reported = $&reported"
 echo "vref_step_mv = $&vref_step_mv"
 echo "sleep_pa = $&sleep_pa"
 echo "awake_na = $&awake_na"

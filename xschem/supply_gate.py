@@ -10,7 +10,7 @@ from sheet import Sheet, chain, nfet, pfet, wire_load  # noqa: E402
 PORTS = [
     ('iopin', 'VDD'), ('iopin', 'VSS'),
     ('ipin', 'ib_core'), ('ipin', 'en'), ('ipin', 'trg'), ('ipin', 'vref'),
-    ('opin', 'trg_held'),
+    ('opin', 'trg_held'), ('opin', 'latched'),
 ]
 
 # Divider of VDD onto the comparator, 5 units over 20, so the gate opens below
@@ -89,6 +89,8 @@ OUTPUT = [
     nfet('MGN3', 'gate_c', 'allow', 'VSS', 'VSS', 0.42, 0.5, ''),
     pfet('MTP', 'trg_held', 'gate_b', 'VDD', 'VDD', 1, 0.5, 'drives the hold switch and its inverter'),
     nfet('MTN', 'trg_held', 'gate_b', 'VSS', 'VSS', 0.42, 0.5, ''),
+    pfet('MRP', 'latched', 'allow', 'VDD', 'VDD', 0.42, 0.5, 'reports the latch to the sequencer, low while en is low'),
+    nfet('MRN', 'latched', 'allow', 'VSS', 'VSS', 0.42, 0.5, ''),
     wire_load('CWC', 'cmp', '2f'),
     wire_load('CWD', 'divided', '2f'),
 ]
