@@ -13,7 +13,7 @@ Xreplica VDD 0 ileak leak_replica
 Xdut vdd_osc 0 ib_osc ib_fast ileak fast clk relax_osc
 
 * clk loaded by the sequencer's clock pin and its route, sequencer held in reset
-Xseq VDD 0 clk rst_n en trg fast_unused refresh_seq
+Xseq VDD 0 clk rst_n 0 en trg fast_unused refresh_seq
 Rreset rst_n 0 1k
 Cwire clk 0 10f
 

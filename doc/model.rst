@@ -27,7 +27,7 @@ Ports
    * - idd
      - output real
      - supply current in amperes
-   * - clk, rst_n, en, trg, fast
+   * - clk, rst_n, en, trg, fast, latched
      - output logic
      - the nets of the sequencer
 
@@ -72,6 +72,9 @@ Every polynomial is taken about 27 C and 1.8 V, with dT the temperature less 27 
    * - power-on reset
      - rst_n is low while vdd is below por_trip_v and until por_delay_s after vdd passes por_release_v
      - ``benches/por_trip.sp``
+   * - supply gate
+     - latched rises when vdd is below gate_trip_v while trg is high, and falls when en falls. While it is high the hold node does not follow vbg, and the sample step comes as it rises.
+     - the supply at which the gate opens the hold switch (``benches/supply_gate.sp``)
 
 The hold leakage is fitted through asinh because it changes sign where the switch's channel leakage and the junction leakage of the hold node balance. Its operating points put vbg at 0 V, the state that the leakage replica copies. In a real hold vbg decays from 1.2 V over milliseconds, so the model's droop is an upper bound.
 

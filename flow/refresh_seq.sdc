@@ -21,6 +21,16 @@ set_input_delay 0 -clock clk [get_ports rst_n]
 set_max_delay 2 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# Latch report from supply_gate
+# latched is timed as an input launched by the edge before the one that reads
+# it, because the sequencer reads it only on the edge that drops en, a tick
+# after the gate can last set it, and the gate clears it only after en falls.
+# Its driver is an inverter of L = 0.5 um, slower than inv_1, so its edge is
+# taken at the Liberty's 1.5 ns limit.
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y -input_transition_rise 1.5 -input_transition_fall 1.5 [get_ports latched]
+set_input_delay -max 100 -clock clk [get_ports latched]
+set_input_delay -min 0 -clock clk [get_ports latched]
+
 # Loads of the analog blocks
 # Each is the gate capacitance that the output drives in the blocks plus its
 # wire in giasr_top, rounded up (en about 72 fF, fast 35 fF, trg 18 fF).

@@ -12,7 +12,8 @@ module giasr_model (
     output logic rst_n,
     output logic en,
     output logic trg,
-    output logic fast
+    output logic fast,
+    output logic latched
 );
 
     // Reference point of the fitted polynomials
@@ -51,6 +52,9 @@ module giasr_model (
 
     // power-on reset
     real por_trip_v, por_release_v, por_delay_s;
+
+    // supply gate
+    real gate_trip_v;
 
     // supply current
     real isleep_0, isleep_1, isleep_2;
@@ -96,6 +100,7 @@ module giasr_model (
         load("clk_high_awake_s", clk_high_awake_s);
         load("por_trip_v", por_trip_v);  load("por_release_v", por_release_v);
         load("por_delay_s", por_delay_s);
+        load("gate_trip_v", gate_trip_v);
         load("isleep_0", isleep_0);  load("isleep_1", isleep_1);  load("isleep_2", isleep_2);
         load("ifast_0", ifast_0);  load("ifast_1", ifast_1);  load("ifast_2", ifast_2);
         load("icore_0", icore_0);  load("icore_1", icore_1);  load("icore_2", icore_2);
@@ -235,12 +240,24 @@ module giasr_model (
     // Refresh sequencer, the real RTL
 
     refresh_seq sequencer (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .en   (en),
-        .trg  (trg),
-        .fast (fast)
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .latched(latched),
+        .en     (en),
+        .trg    (trg),
+        .fast   (fast)
     );
+
+    // Supply gate. A supply below gate_trip_v while trg is high opens the hold
+    // switch and keeps it open until en falls.
+
+    initial latched = 0;
+
+    always @(vdd, trg, en)
+        if (en !== 1'b1)
+            latched = 0;
+        else if (trg === 1'b1 && vdd < gate_trip_v)
+            latched = 1;
 
     // Hold node. While trg is high it settles toward the core's output through
     // the switch, and when trg falls it takes the sample step. Otherwise it
@@ -254,7 +271,7 @@ module giasr_model (
     always begin
         #(STEP * 1e9);
         vbg = vbg_at(temp, vdd) * trim_factor(trim);
-        if (trg && en)
+        if (trg && en && !latched)
             vref = vbg + (vref - vbg) * $exp(-STEP / sample_tau_s);
         else
             vref = vref + ihold_at(temp) * STEP / ch_f;
@@ -265,7 +282,8 @@ module giasr_model (
     always @(posedge trg)
         sampling = 1;
 
-    always @(negedge trg)
+    // The switch opens when trg falls, or earlier if the gate latches
+    always @(negedge trg or posedge latched)
         if (sampling) begin
             vref = vref + step_at(temp);
             sampling = 0;

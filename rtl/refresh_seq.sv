@@ -3,6 +3,7 @@
 module refresh_seq (
     input  logic clk,
     input  logic rst_n,
+    input  logic latched,
     output logic en,
     output logic trg,
     output logic fast
@@ -26,6 +27,7 @@ module refresh_seq (
     logic       boot_n;
     logic       en_next;
     logic       sample;
+    logic       retry;
 
     // Store the count and the boot flag so that every one of these flops
     // resets to 0. The set flop of the kit flipped its state with the clock
@@ -44,10 +46,11 @@ module refresh_seq (
 
     // The count starts at the last sleep tick, so en rises on the first edge
     // after release. After the power-up sample it restarts there again, which
-    // leaves a single sleep tick before the first ordinary refresh.
+    // leaves a single sleep tick before the first ordinary refresh. A refresh
+    // whose sample the supply gate blocked is repeated after one sleep tick too.
     always_comb begin
         if (en) en_next = count != (boot ? EN_FALL_BOOT : EN_FALL);
-        else    en_next = count == SLEEP_LAST;
+        else    en_next = count == SLEEP_LAST || retry;
     end
 
     // Step the sequence
@@ -57,6 +60,7 @@ module refresh_seq (
             boot_n       <= 1'b0;
             en           <= 1'b0;
             sample       <= 1'b0;
+            retry        <= 1'b0;
             fast         <= 1'b1;
         end else begin
             en   <= en_next;
@@ -70,6 +74,14 @@ module refresh_seq (
             end else begin
                 count_stored <= (count + 4'd1) ^ COUNT_FLIP;
             end
+
+            // Read latched only on the edge that drops en. The gate sets it only
+            // while trg is high, a whole tick earlier, and clears it once en is
+            // low, so it is steady there and needs no second stage.
+            if (en && !en_next)
+                retry <= latched;
+            else if (!en && en_next)
+                retry <= 1'b0;
 
             // Clear the sample whenever en is about to fall, so an upset of the
             // count can never leave the hold switch on with the core asleep

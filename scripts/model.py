@@ -19,6 +19,7 @@ from model_fit import FitError  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 POR_DECK = os.path.join(ROOT, "benches", "por_trip.sp")
+GATE_DECK = os.path.join(ROOT, "benches", "supply_gate.sp")
 SOURCES = [os.path.join(ROOT, "model", "giasr.sv"), os.path.join(ROOT, "rtl", "refresh_seq.sv"),
            os.path.join(ROOT, "model", "giasr_records.sv")]
 
@@ -165,6 +166,14 @@ def power_on_reset(setting):
             "por_delay_s": values["release_us"] * 1e-6 - crossing}
 
 
+def supply_gate(setting):
+    log = run_deck(setting, GATE_DECK, "supply_gate")
+    match = re.search(r"^threshold_v = (\S+)$", log, re.MULTILINE)
+    if not match:
+        raise BenchError("supply_gate printed no threshold_v")
+    return {"gate_trip_v": float(match.group(1))}
+
+
 def timer_figures(data, supply, sleep_end):
     """Sleep and awake ticks, clk high times and the oscillator's and por's supply current in each."""
     moments = measure.column(data, "time")
@@ -245,7 +254,7 @@ def sequencer(setting):
 
 # fit
 
-def fit_model(setting, awake, trims, leaks, steps, supplies, por, timers, gates):
+def fit_model(setting, awake, trims, leaks, steps, supplies, por, gate, timers, gates):
     parameters = {}
     supply = setting["vdd"]
 
@@ -275,8 +284,9 @@ def fit_model(setting, awake, trims, leaks, steps, supplies, por, timers, gates)
     parameters["clk_high_sleep_s"] = corner_timer["high_sleep"]
     parameters["clk_high_awake_s"] = corner_timer["high_awake"]
 
-    # power-on reset
+    # power-on reset and supply gate
     parameters.update(por)
+    parameters.update(gate)
 
     # supply current: asleep, the extra while fast is high, the extra while en is high
     asleep = fit.at_temperatures(supplies, "asleep", TEMPERATURES)
@@ -389,6 +399,7 @@ def main():
         steps = sample_step(setting)
         supplies = sleep_current(setting)
         por = power_on_reset(setting)
+        gate = supply_gate(setting)
         timers = []
         for temperature in TEMPERATURES:
             point = next(point for point in awake
@@ -397,7 +408,7 @@ def main():
         gates = sequencer(setting)
 
         # fit
-        parameters = fit_model(setting, awake, trims, leaks, steps, supplies, por, timers, gates)
+        parameters = fit_model(setting, awake, trims, leaks, steps, supplies, por, gate, timers, gates)
         print(f"fitted {len(parameters)} values")
         untrimmed = next(point["vbg"] for point in trims if point["code"] == 0)
         residual = max(abs(untrimmed * fit.trim_factor(parameters, point["code"]) - point["vbg"]) for point in trims)

@@ -7,7 +7,7 @@ xbias VDD VSS ib_osc ib_fast ib_core ib_por ptat_ref
 xpor VDD VSS ib_por rst_n por
 xreplica VDD VSS ileak leak_replica
 xosc VDD VSS ib_osc ib_fast ileak fast clk relax_osc
-xseq VDD VSS clk rst_n en trg fast refresh_seq
+xseq VDD VSS clk rst_n latched en trg fast refresh_seq
 
 * core and sample, with trg held off while the supply is too low for the core
 xcore VDD VSS en ib_core vout vout vbg trim0 trim1 trim2 trim3 trim4 trim5 bgr_core

@@ -7,7 +7,7 @@ module giasr_model_tb;
     real vdd = 0.0;
     real temp = 27.0;
     real vref, idd;
-    logic clk, rst_n, en, trg, fast;
+    logic clk, rst_n, en, trg, fast, latched;
     logic [5:0] trim = 6'd0;
 
     giasr_model dut (.*);

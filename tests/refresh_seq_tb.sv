@@ -6,6 +6,7 @@ module refresh_seq_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic latched = 1'b0;
     logic en, trg, fast;
 
     int tick = 0;
@@ -13,10 +14,11 @@ module refresh_seq_tb;
     int refresh = 0;
     int en_rise, trg_rise, trg_fall, en_fall;
     bit skipped;
+    bit blocked, blocked_late;
     bit trg_seen;
     logic [3:0] count_before;
 
-    refresh_seq dut (.clk(clk), .rst_n(rst_n), .en(en), .trg(trg), .fast(fast));
+    refresh_seq dut (.clk(clk), .rst_n(rst_n), .latched(latched), .en(en), .trg(trg), .fast(fast));
 
     // Run a 1 us clock
     always #500 clk = !clk;
@@ -24,6 +26,8 @@ module refresh_seq_tb;
     // Check the outputs held in reset
     initial begin
         skipped = $test$plusargs("skip");
+        blocked = $test$plusargs("block");
+        blocked_late = $test$plusargs("block_late");
         repeat (3) @(negedge clk);
         if (en !== 1'b0 || trg !== 1'b0 || fast !== 1'b1) begin
             $display("error: in reset en=%b trg=%b fast=%b, expected 0 0 1", en, trg, fast);
@@ -89,6 +93,21 @@ module refresh_seq_tb;
             force dut.count_stored = 4'd6 ^ 4'b1001;
             #1 release dut.count_stored;
             $display("count forced from %0d to %0d at tick %0d", count_before, dut.count, tick);
+        end
+    end
+
+    // Latch the supply gate in the first ordinary refresh, as a dip does, in the
+    // middle of trg or on the edge that ends it. The gate clears it once en falls.
+    initial begin
+        wait (rst_n);
+        if (blocked || blocked_late) begin
+            wait (refresh == 1 && trg === 1'b1);
+            if (blocked_late) @(posedge clk);
+            else @(negedge clk);
+            latched = 1'b1;
+            $display("gate latched at tick %0d", tick);
+            @(negedge en);
+            #20 latched = 1'b0;
         end
     end
 

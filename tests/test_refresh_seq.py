@@ -66,6 +66,31 @@ def test_skipped_count_drops_trg_with_en(tmp_path):
     assert sleeps == [1, 10, 10]
 
 
+def check_repeated(lines):
+    assert "PASS" in lines, "\n".join(lines)
+    assert any(line.startswith("gate latched at tick") for line in lines)
+    refreshes, sleeps = sequence(lines)
+    # the blocked refresh is repeated after one sleep tick, then the count is ordinary
+    assert refreshes == [(5, 8, 1), (5, 1, 1), (5, 1, 1), (5, 1, 1)]
+    assert sleeps == [1, 1, 10]
+
+
+@pytest.mark.parametrize("when", ["+block", "+block_late"])
+def test_blocked_sample_repeats_the_refresh(tmp_path, when):
+    check_repeated(simulate(tmp_path, [RTL, BENCH], when))
+
+
+def gate_models():
+    if not GATES.is_file():
+        pytest.fail(f"{GATES} is missing; run make all first")
+    return [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v"]
+
+
+def test_gate_netlist_repeats_a_blocked_refresh(tmp_path):
+    check_repeated(simulate(tmp_path, gate_models() + [GATES, BENCH], "+block",
+                            defines=("FUNCTIONAL", "UNIT_DELAY=#1")))
+
+
 def test_gate_netlist_runs_the_refresh_sequence(tmp_path):
     if not GATES.is_file():
         pytest.fail(f"{GATES} is missing; run make all first")

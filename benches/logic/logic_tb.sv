@@ -6,20 +6,21 @@ module logic_tb;
 
     localparam real VDD = 1.8;
     localparam real DIP_VDD = 0.9;
+    localparam real GATE_DIP_VDD = 1.45;
     localparam real RUN_LIMIT = 150.0e6;
 
     real vdd = 0.0;
     real temp = 27.0;
     real vref, idd;
-    logic clk, rst_n, en, trg, fast;
+    logic clk, rst_n, en, trg, fast, latched;
     logic [3:0] count_before;
 
     giasr_model dut (
         .vdd(vdd), .temp(temp), .trim(6'd0), .vref(vref), .idd(idd),
-        .clk(clk), .rst_n(rst_n), .en(en), .trg(trg), .fast(fast)
+        .clk(clk), .rst_n(rst_n), .en(en), .trg(trg), .fast(fast), .latched(latched)
     );
 
-    refresh_check check (.clk(clk), .rst_n(rst_n), .en(en), .trg(trg), .fast(fast));
+    refresh_check check (.clk(clk), .rst_n(rst_n), .en(en), .trg(trg), .fast(fast), .latched(latched));
 
     // Move the supply in 0.5 us steps
     task automatic ramp(input real target, input real duration);
@@ -42,6 +43,22 @@ module logic_tb;
         #20.0e3;
         check.check(check.resets == resets + 1, $sformatf("dip %0d did not reset the sequencer", number));
         ramp(VDD, 5.0e3);
+    endtask
+
+    // Dip the supply below the gate's trip and above the por trip across trg
+    task automatic gate_dip();
+        int resets, latches, repeats;
+        resets = check.resets;
+        latches = check.latches;
+        repeats = check.repeats;
+        $display("dip to %0.2f V across trg at %0.3f us", GATE_DIP_VDD, $realtime / 1000.0);
+        ramp(GATE_DIP_VDD, 2.0e3);
+        #20.0e3;
+        ramp(VDD, 5.0e3);
+        check.check(check.latches == latches + 1, "the dip across trg did not latch the gate");
+        wait_refreshes(check.refreshes + 2);
+        check.check(check.repeats == repeats + 1, "the blocked refresh was not repeated once");
+        check.check(check.resets == resets, "the dip across trg reset the sequencer");
     endtask
 
     task automatic wait_refreshes(input int count);
@@ -93,6 +110,10 @@ module logic_tb;
         check.check(check.reset_in_refresh, "dip 3 came after the refresh");
         wait (check.releases == 4);
         wait_refreshes(3);
+
+        // Dip below the gate's trip as an ordinary refresh raises trg
+        wait (trg === 1'b1);
+        gate_dip();
 
         finish();
     end

@@ -9,7 +9,8 @@ module refresh_check #(
     input logic rst_n,
     input logic en,
     input logic trg,
-    input logic fast
+    input logic fast,
+    input logic latched
 );
 
     // Clock edges of the sequence. rst_n passes two synchroniser stages before
@@ -21,6 +22,7 @@ module refresh_check #(
     localparam int TRG_TO_EN_FALL = 1;
     localparam int SLEEP_BOOT = 1;
     localparam int SLEEP = 10;
+    localparam int SLEEP_REPEAT = 1;
 
     // Tick lengths of the oscillator, set by the bench
     real sleep_tick = 0.0;
@@ -39,13 +41,17 @@ module refresh_check #(
     int releases = 0;
     int resets = 0;
     int trg_pulses;
+    int latches = 0;
+    int repeats = 0;
     bit in_reset = 1'b1;
     bit started;
     bit boot;
     bit in_refresh;
     bit reset_in_refresh;
     bit overdue_reported;
-    logic en_was = 1'b0, trg_was = 1'b0, rst_n_was = 1'b0;
+    bit blocked;
+    bit repeat_due;
+    logic en_was = 1'b0, trg_was = 1'b0, rst_n_was = 1'b0, latched_was = 1'b0;
     realtime edge_time = -1.0;
     bit fast_after_edge;
     bit reset_since_edge;
@@ -96,6 +102,7 @@ module refresh_check #(
 
         check(known(), $sformatf("unknown output en=%b trg=%b fast=%b", en, trg, fast));
         check(trg !== 1'b1 || en === 1'b1, "trg high with en low");
+        check(latched !== 1'b1 || en === 1'b1, "latched high with en low");
         check(en !== 1'b1 || fast === 1'b1, "en high with fast low");
         if (started)
             check(en !== 1'b0 || fast === 1'b0, "fast high in sleep");
@@ -109,17 +116,18 @@ module refresh_check #(
                      && edges - en_rise_edge > WAKE + (boot ? TRG_BOOT : TRG) + TRG_TO_EN_FALL) begin
             miss($sformatf("en still high %0d edges after its rise", edges - en_rise_edge));
             overdue_reported = 1'b1;
-        end else if (started && en === 1'b0 && edges - en_fall_edge > SLEEP) begin
+        end else if (started && en === 1'b0 && edges - en_fall_edge > (repeat_due ? SLEEP_REPEAT : SLEEP)) begin
             miss($sformatf("en still low %0d edges after its fall", edges - en_fall_edge));
             overdue_reported = 1'b1;
         end
     endtask
 
     // Follow the events of each refresh
-    always @(rst_n, en, trg, fast) begin
+    always @(rst_n, en, trg, fast, latched) begin
         #(SETTLE);
         if (rst_n !== rst_n_was) reset_changed();
         if (!in_reset) begin
+            if (latched === 1'b1 && latched_was !== 1'b1) latched_rose();
             if (en === 1'b1 && en_was !== 1'b1) en_rose();
             if (trg === 1'b1 && trg_was !== 1'b1) trg_rose();
             if (trg !== 1'b1 && trg_was === 1'b1) trg_fell();
@@ -129,6 +137,7 @@ module refresh_check #(
         en_was = en;
         trg_was = trg;
         rst_n_was = rst_n;
+        latched_was = latched;
     end
 
     task automatic reset_changed();
@@ -149,6 +158,7 @@ module refresh_check #(
             in_reset = 1'b0;
             started = 1'b0;
             boot = 1'b1;
+            repeat_due = 1'b0;
             overdue_reported = 1'b0;
             release_edge = edges;
             refreshes = 0;
@@ -165,14 +175,34 @@ module refresh_check #(
                             edges - release_edge, RELEASE_TO_EN));
             started = 1'b1;
         end else begin
-            check(edges - en_fall_edge == (refreshes == 1 ? SLEEP_BOOT : SLEEP),
+            check(edges - en_fall_edge == expected_sleep(),
                   $sformatf("refresh %0d slept %0d ticks, expected %0d", refreshes,
-                            edges - en_fall_edge, refreshes == 1 ? SLEEP_BOOT : SLEEP));
+                            edges - en_fall_edge, expected_sleep()));
+            if (repeat_due && edges - en_fall_edge == SLEEP_REPEAT) begin
+                repeats++;
+                $display("refresh %0d repeats a blocked sample", refreshes);
+            end
         end
         en_rise_edge = edges;
         trg_pulses = 0;
+        blocked = 1'b0;
+        repeat_due = 1'b0;
         in_refresh = 1'b1;
         overdue_reported = 1'b0;
+    endtask
+
+    // A blocked sample is repeated after one sleep tick, whatever the count
+    function automatic int expected_sleep();
+        if (repeat_due) return SLEEP_REPEAT;
+        return refreshes == 1 ? SLEEP_BOOT : SLEEP;
+    endfunction
+
+    // The gate latches only while trg is high
+    task automatic latched_rose();
+        latches++;
+        check(in_refresh && trg === 1'b1, "latched rose with trg low");
+        $display("gate latched at %0.3f us in refresh %0d", $realtime / 1000.0, refreshes);
+        blocked = 1'b1;
     endtask
 
     task automatic trg_rose();
@@ -206,6 +236,7 @@ module refresh_check #(
                  trg_rise_edge - en_rise_edge, trg_fall_edge - trg_rise_edge, edges - trg_fall_edge);
         en_fall_edge = edges;
         refreshes++;
+        repeat_due = blocked;
         boot = 1'b0;
         in_refresh = 1'b0;
         overdue_reported = 1'b0;

@@ -13,6 +13,7 @@ module logic_reset_tb;
 
     logic clk = 1'b0;
     logic rst_n;
+    logic latched = 1'b0;
     logic en, trg, fast;
 
     bit counting;
@@ -21,7 +22,7 @@ module logic_reset_tb;
     int edges = 0;
     int refreshes = 0;
 
-    refresh_seq dut (.clk(clk), .rst_n(rst_n), .en(en), .trg(trg), .fast(fast));
+    refresh_seq dut (.clk(clk), .rst_n(rst_n), .latched(latched), .en(en), .trg(trg), .fast(fast));
 
     // Run the oscillator on awake ticks unless fast is low
     always begin

@@ -8,7 +8,7 @@ Vclock clock_source 0 pulse(0 {vdd} 10u 2n 2n 0.25u 10u 8)
 Rclock clock_source clk 1k
 
 * Sequencer gates, with the wire loads of giasr_top
-Xseq VDD 0 clk rst_n en trg fast refresh_seq
+Xseq VDD 0 clk rst_n 0 en trg fast refresh_seq
 Cw_en en 0 20f
 Cw_trg trg 0 10f
 Cw_fast fast 0 10f
