@@ -19,7 +19,7 @@ XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 
 * between clock edges and skipped counts. Keep gmin at 1e-15, because the
 * default of 1e-12 S drains the hold node by about 1.7 pA.
 .option method=gear reltol=1e-5 trtol=1 gmin=1e-15 klu
-.save v(vref) v(xdut.vbg) v(xdut.en) v(xdut.trg) v(xdut.clk) v(xdut.rst_n) v(vdd)
+.save v(vref) v(xdut.vbg) v(xdut.en) v(xdut.trg) v(xdut.clk) v(xdut.rst_n) v(xdut.latched) v(vdd)
 
 .control
 set wr_singlescale
@@ -28,6 +28,6 @@ set wr_vecnames
 * than the default digits resolve, and time would repeat in the file.
 set numdgt=15
 tran 0.2u $&stop_time 0 0.2u uic
-wrdata dip.txt v(vref) v(xdut.vbg) v(xdut.en) v(xdut.trg) v(xdut.clk) v(xdut.rst_n) v(vdd)
+wrdata dip.txt v(vref) v(xdut.vbg) v(xdut.en) v(xdut.trg) v(xdut.clk) v(xdut.rst_n) v(xdut.latched) v(vdd)
 .endc
 .end

@@ -16,7 +16,7 @@ SUPPLIES = {"tt": 1.8, "ss": 1.7, "ff": 1.9}
 LOGIC_FLOOR = 0.5
 JOBS = int(os.environ.get("DIPS_JOBS", "4"))
 RECOVERY_LIMIT = 2e-3
-BAND = 0.01
+ERROR_LIMIT = 2e-3
 
 # Deep dips sit in sleep, after the power-up refresh, where the hold switch faces
 # a sleeping core. Shallow dips reach their low level as the first ordinary
@@ -59,14 +59,13 @@ def reset_pulses(time, rst_n, supply, after):
 
 
 def recovery(time, vref, reference, returned):
-    """Time from the supply's return until VREF stays within the band, and the worst error past the limit."""
-    band = BAND * reference
+    """Time from the supply's return until VREF stays within ERROR_LIMIT, and the worst error past RECOVERY_LIMIT."""
     if time[-1] < returned + RECOVERY_LIMIT:
         raise MeasureError(f"the run ends {(time[-1] - returned) * 1e3:.3f} ms after the supply returns, "
                            f"short of {RECOVERY_LIMIT * 1e3:g} ms")
     last_out = returned
     for moment, value in zip(time, vref):
-        if moment >= returned and abs(value - reference) > band:
+        if moment >= returned and abs(value - reference) > ERROR_LIMIT:
             last_out = moment
     late = [value - reference for moment, value in zip(time, vref) if moment >= returned + RECOVERY_LIMIT]
     late.append(value_at(time, vref, returned + RECOVERY_LIMIT) - reference)
@@ -91,7 +90,7 @@ def checked_refreshes(table, supply):
     release of rst_n to the next fall is checked on its own and begins with a power-up refresh."""
     time, vdd = column(table, "time"), column(table, "v(vdd)")
     logic = {name: normalised(column(table, name), vdd, supply)
-             for name in ("v(xdut.clk)", "v(xdut.en)", "v(xdut.trg)", "v(xdut.rst_n)")}
+             for name in ("v(xdut.clk)", "v(xdut.en)", "v(xdut.trg)", "v(xdut.rst_n)", "v(xdut.latched)")}
     logic["time"] = time
     # Below half the supply the cells and por have no defined output, and the scaled rst_n can
     # rise over its threshold on the supply ramp (it did for 3.4 us at 0.42 V at tt), so a release
@@ -107,7 +106,8 @@ def checked_refreshes(table, supply):
     for release in releases:
         stop = next((moment for moment in resets if moment > release), time[-1])
         part = segment(logic, release, stop)
-        found += refreshes(part["time"], part["v(xdut.clk)"], part["v(xdut.en)"], part["v(xdut.trg)"], supply)
+        found += refreshes(part["time"], part["v(xdut.clk)"], part["v(xdut.en)"], part["v(xdut.trg)"], supply,
+                           part["v(xdut.latched)"])
     return found
 
 
@@ -142,10 +142,11 @@ def judge(table, supply):
         "reference_v": reference,
         "por_reset": 1 if resets else 0,
         "refreshes": len(done),
+        "blocked": sum(1 for one in done if one["blocked"]),
         "overlaps_trg": 1 if overlaps(start, returned, pulses) else 0,
         "recovery_ms": settle * 1e3,
         "late_error_mv": worst * 1e3,
-        "met": 1 if abs(worst) <= BAND * reference else 0,
+        "met": 1 if abs(worst) <= ERROR_LIMIT else 0,
     }
 
 
@@ -213,7 +214,7 @@ def run_case(corner, number, level, length, start, folder):
     except MeasureError as error:
         figures, note = None, str(error).splitlines()[0]
     print(f"{corner} dip to {level} V for {length} us: " + (note or f"recovery {figures['recovery_ms']:.3f} ms, "
-          f"error after 2 ms {figures['late_error_mv']:.2f} mV"), flush=True)
+          f"error after 2 ms {figures['late_error_mv']:.2f} mV, {figures['blocked']} blocked"), flush=True)
     return corner, level, length, start, figures, note
 
 
@@ -225,7 +226,11 @@ def write_record(path, trips, rows, commit):
         "Each case runs the whole circuit (every analog block as transistors and the sequencer as standard cells)",
         "through a 100 us supply ramp and one dip with 10 us edges. Deep dips start 200 us after the power-up",
         "refresh ends, in sleep. Shallow dips reach their low level as the first ordinary refresh raises trg.",
-        "VREF must stay within 1 % of its value before the dip from 2 ms after the supply returns.",
+        f"VREF must stay within {ERROR_LIMIT * 1e3:g} mV of its value before the dip from "
+        f"{RECOVERY_LIMIT * 1e3:g} ms after the supply returns.",
+        "A shallow dip latches the supply gate, and the sequencer repeats that refresh after one sleep tick,",
+        "so the table gives the refreshes that the gate blocked. Recovery is the time from the supply's",
+        f"return until VREF stays within {ERROR_LIMIT * 1e3:g} mV.",
         "",
         f"The table was written by ``make dips`` (``scripts/dips.py``) at commit {commit}.",
         "",
@@ -238,6 +243,7 @@ def write_record(path, trips, rows, commit):
         "     - Length (us)",
         "     - por reset",
         "     - Overlaps trg",
+        "     - Blocked refreshes",
         "     - Recovery (ms)",
         "     - Error after 2 ms (mV)",
         "     - Result",
@@ -245,11 +251,12 @@ def write_record(path, trips, rows, commit):
     for corner, level, length, start, figures, note in rows:
         lines += [f"   * - {corner}", f"     - {trips[corner]:.3f}", f"     - {level:.3f}", f"     - {length:g}"]
         if figures is None:
-            lines += ["     -", "     -", "     -", "     -", f"     - run failed: {note}"]
+            lines += ["     -", "     -", "     -", "     -", "     -", f"     - run failed: {note}"]
             continue
         lines += [
             f"     - {'yes' if figures['por_reset'] else 'no'}",
             f"     - {'yes' if figures['overlaps_trg'] else 'no'}",
+            f"     - {figures['blocked']}",
             f"     - {figures['recovery_ms']:.3f}",
             f"     - {figures['late_error_mv']:.2f}",
             f"     - {'met' if figures['met'] else 'missed'}",

@@ -129,6 +129,7 @@ SAMPLE_TICKS_BOOT = 8
 RELEASE_TICKS = 1
 SLEEP_TICKS = 10
 SLEEP_TICKS_BOOT = 1
+SLEEP_TICKS_REPEAT = 1
 
 # an output edge must follow its clock edge within this time
 CLOCK_TO_OUTPUT = 0.5e-6
@@ -187,11 +188,13 @@ def check_clocked(edges, moments, name):
                                f"in the {CLOCK_TO_OUTPUT * 1e6:g} us before it")
 
 
-def refreshes(time, clk, en, trg, supply):
+def refreshes(time, clk, en, trg, supply, latched=None):
     """Every refresh of the run, checked tick by tick against the sequencer's sequence.
 
     Each entry holds the en rise, trg rise, trg fall and en fall of a complete refresh, with its
-    tick counts. The first refresh is the power-up one. A wrong sequence raises MeasureError."""
+    tick counts. The first refresh is the power-up one. A refresh in which the supply gate's
+    latched rose is repeated after one sleep tick; without a latched signal no repeat is
+    accepted. A wrong sequence raises MeasureError."""
     edges, _ = logic_edges(time, clk, supply)
     if not edges:
         raise MeasureError("clk has no edges")
@@ -213,6 +216,11 @@ def refreshes(time, clk, en, trg, supply):
     check_clocked(edges, [moment for pulse in en_pulses for moment in pulse if moment is not None], "en")
     check_clocked(edges, [moment for pulse in trg_pulses for moment in pulse if moment is not None], "trg")
 
+    # the gate reports a latch only during a refresh
+    latches = [rise for rise, _ in pulses(time, latched, supply, "latched")] if latched is not None else []
+    for rise in latches:
+        if not any(start < rise and (stop is None or rise < stop) for start, stop in en_pulses):
+            raise MeasureError(f"wrong sequence: latched rose at {microseconds(rise)} outside a pulse of en")
 
     found = []
     for number, (en_rise, en_fall) in enumerate(en_pulses):
@@ -256,8 +264,11 @@ def refreshes(time, clk, en, trg, supply):
             raise MeasureError(f"wrong sequence: en of the {where} fell {release} ticks after trg, "
                                f"not {RELEASE_TICKS}")
 
-        # sleep until the next refresh
-        sleep = SLEEP_TICKS_BOOT if boot else SLEEP_TICKS
+        # sleep until the next refresh, which repeats a blocked one
+        blocked = any(en_rise < rise < en_fall for rise in latches)
+        if blocked:
+            kind = f"{kind} that the gate blocked"
+        sleep = SLEEP_TICKS_REPEAT if blocked else SLEEP_TICKS_BOOT if boot else SLEEP_TICKS
         following = en_pulses[number + 1][0] if number + 1 < len(en_pulses) else None
         slept = ticks(edges if following else counted, en_fall, following or end)
         if (following and slept != sleep) or (not following and slept > sleep):
@@ -265,7 +276,8 @@ def refreshes(time, clk, en, trg, supply):
                                f"{slept} sleep ticks, not {sleep}")
 
         found.append({"en_rise": en_rise, "trg_rise": trg_rise, "trg_fall": trg_fall, "en_fall": en_fall,
-                      "wake_ticks": wake, "sample_ticks": held, "sleep_ticks": slept if following else None})
+                      "wake_ticks": wake, "sample_ticks": held, "sleep_ticks": slept if following else None,
+                      "blocked": blocked})
     print(f"sequence checked: {len(found)} whole refreshes, {len(edges)} clk edges")
     return found
 

@@ -30,9 +30,11 @@ SLEEP_TICK = 1e-3
 DELAY = 50e-9
 
 
-def sequence(release, stop):
-    """Clock edges and the en and trg pulses of the sequencer from a release of reset until stop."""
-    edges, en, trg = [], [], []
+def sequence(release, stop, blocked=()):
+    """Clock edges, the en and trg pulses of the sequencer and the gate's latched pulses from a
+    release of reset until stop. The refreshes numbered in blocked latch the gate 3 us into trg
+    and are repeated after one sleep tick."""
+    edges, en, trg, latched = [], [], [], []
     moment, boot = release + 5e-6, True
     while moment < stop:
         start = moment
@@ -41,36 +43,40 @@ def sequence(release, stop):
         sample = 8 if boot else 1
         en.append((start + DELAY, ticks[5 + sample + 1] + DELAY))
         trg.append((ticks[5] + DELAY, ticks[5 + sample] + DELAY))
-        slept = 1 if boot else 10
+        repeated = len(en) - 1 in blocked
+        if repeated:
+            latched.append((ticks[5] + 3e-6, ticks[5 + sample + 1] + 2 * DELAY))
+        slept = 1 if boot or repeated else 10
         asleep = [ticks[5 + sample + 1] + SLEEP_TICK * count for count in range(1, slept)]
         edges += asleep
         moment, boot = ticks[5 + sample + 1] + SLEEP_TICK * slept, False
-    return [edge for edge in edges if edge < stop], en, trg
+    return [edge for edge in edges if edge < stop], en, trg, latched
 
 
 def dip_table(dip_start=1.0e-3, dip_end=1.05e-3, low=0.9, vref_error=0.0, recover_at=None, reset=False,
-              stop=3.6e-3, reset_after=5e-6):
+              stop=3.6e-3, reset_after=5e-6, blocked=()):
     """A whole-circuit record with the power-up refresh before the dip and a VREF error from the dip on.
 
     VREF is 1.2 V, carries vref_error once the supply is low, and returns to 1.2 V at recover_at. With
     reset, rst_n falls reset_after into the dip and releases 300 us after it, and a new power-up
-    refresh follows."""
+    refresh follows. The refreshes numbered in blocked latch the gate and are repeated."""
     releases = [0.3e-3] + ([dip_end + 300e-6] if reset else [])
     resets = [dip_start + reset_after] if reset else []
-    edges, en, trg = [], [], []
+    edges, en, trg, latched = [], [], [], []
     for number, release in enumerate(releases):
         until = resets[number] if number < len(resets) else stop
-        part = sequence(release, until)
+        part = sequence(release, until, blocked)
         edges += part[0]
         en += [(rise, min(fall, until)) for rise, fall in part[1] if rise < until]
         trg += [(rise, min(fall, until)) for rise, fall in part[2] if rise < until]
+        latched += [(rise, min(fall, until)) for rise, fall in part[3] if rise < until]
     clock = [(edge, edge + 0.1e-6) for edge in edges]
-    marks = [moment for pair in en + trg + clock for moment in pair] + releases + resets
+    marks = [moment for pair in en + trg + latched + clock for moment in pair] + releases + resets
     times = [index * STEP for index in range(int(round(stop / STEP)) + 1)]
     times = sorted(set(times + [mark + offset for mark in marks for offset in (0, 5e-9, 10e-9, 20e-9)
                                 if mark + offset <= stop]))
     table = {"time": times, "v(vref)": [], "v(vdd)": [], "v(xdut.en)": [], "v(xdut.trg)": [],
-             "v(xdut.rst_n)": [], "v(xdut.vbg)": [], "v(xdut.clk)": []}
+             "v(xdut.rst_n)": [], "v(xdut.vbg)": [], "v(xdut.clk)": [], "v(xdut.latched)": []}
     released = [(release, resets[number] if number < len(resets) else stop + 1)
                 for number, release in enumerate(releases)]
     for moment in times:
@@ -92,6 +98,7 @@ def dip_table(dip_start=1.0e-3, dip_end=1.05e-3, low=0.9, vref_error=0.0, recove
         table["v(xdut.trg)"].append(level(moment, trg, supply))
         table["v(xdut.rst_n)"].append(level(moment, released, supply))
         table["v(xdut.clk)"].append(level(moment, clock, supply))
+        table["v(xdut.latched)"].append(level(moment, latched, supply))
     return table
 
 
@@ -138,16 +145,34 @@ def test_error_sign_kept():
     assert high["met"] == low["met"] == 0
 
 
-def test_small_error_within_band():
-    print("an error of 10 mV stays within 1 % of 1.2 V")
-    assert dips.judge(dip_table(vref_error=-0.010), SUPPLY)["met"] == 1
+def test_small_error_within_limit():
+    print("an error of 1.9 mV stays within 2 mV")
+    assert dips.judge(dip_table(vref_error=-0.0019), SUPPLY)["met"] == 1
 
 
-def test_reset_seen():
-    print("a dip that resets the sequencer, followed by a new power-up refresh")
-    figures = dips.judge(dip_table(reset=True), SUPPLY)
-    assert figures["por_reset"] == 1
+@pytest.mark.parametrize("error", [0.0021, 0.00926])
+def test_error_over_limit_misses(error):
+    print(f"an error of {error * 1e3:g} mV misses the 2 mV, though within 1 % of 1.2 V")
+    figures = dips.judge(dip_table(vref_error=error), SUPPLY)
+    assert figures["met"] == 0
+    assert figures["late_error_mv"] == pytest.approx(error * 1e3, abs=0.01)
+
+
+def test_blocked_refresh_repeated():
+    print("the gate latches in the first ordinary refresh, which is repeated after one sleep tick")
+    figures = dips.judge(dip_table(stop=4.6e-3, blocked=(1,)), SUPPLY)
+    assert figures["blocked"] == 1
     assert figures["refreshes"] == 3
+    assert figures["met"] == 1
+
+
+def test_blocked_refresh_without_its_repeat_fails():
+    print("the gate latches in the first ordinary refresh, which is not repeated")
+    table = dip_table(stop=4.6e-3)
+    table["v(xdut.latched)"] = [value if 1.4e-3 < moment < 1.6e-3 else 0.0
+                                for moment, value in zip(table["time"], table["v(xdut.trg)"])]
+    with pytest.raises(MeasureError, match="gate blocked at 1431.1 us was followed by 3 sleep ticks, not 1"):
+        dips.judge(table, SUPPLY)
 
 
 def blip(table, start, stop):

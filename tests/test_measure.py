@@ -242,6 +242,72 @@ def test_missing_power_up_trg_fails():
         check(logic_table(edges, en, trg[1:], 14e-3))
 
 
+# a refresh that the supply gate blocked, repeated after one sleep tick
+
+REPEATED = [1e-3, 2.5e-3, 3.6e-3, 14e-3]
+REPEATED_SLEEP = [1, 1, 10, 10]
+
+
+def latched_table(starts, sleep, blocked, stop=16e-3):
+    """Refreshes at starts with the gate latched from 3 us into the trg of each refresh in blocked
+    until 20 ns after its en falls, as the gate clears it."""
+    edges, en, trg = sequence(starts, stop, sleep=sleep)
+    table = logic_table(edges, en, trg, stop)
+    latches = [(trg[number][0] + 3e-6, en[number][1] + 20e-9) for number in blocked]
+    table["v(xdut.latched)"] = pulse_train(table["time"], latches)
+    return table
+
+
+def check_latched(table):
+    return measure.refreshes(table["time"], table["v(xdut.clk)"], table["v(xdut.en)"], table["v(xdut.trg)"], SUPPLY,
+                             table["v(xdut.latched)"])
+
+
+def test_blocked_refresh_repeated_after_one_sleep_tick_passes():
+    done = check_latched(latched_table(REPEATED, REPEATED_SLEEP, [1]))
+    print("repeated refresh", done)
+    assert len(done) == 4
+    assert [one["blocked"] for one in done] == [False, True, False, False]
+    assert [one["sleep_ticks"] for one in done] == [1, 1, 10, None]
+
+
+def test_blocked_power_up_refresh_keeps_its_single_sleep_tick():
+    done = check_latched(latched_table([1e-3, 2.5e-3, 12.5e-3], None, [0], stop=14e-3))
+    assert [one["blocked"] for one in done] == [True, False, False]
+    assert [one["sleep_ticks"] for one in done] == [1, 10, None]
+
+
+def test_repeat_without_the_latched_signal_fails():
+    table = latched_table(REPEATED, REPEATED_SLEEP, [1])
+    with pytest.raises(measure.MeasureError, match="1 sleep ticks, not 10"):
+        check(table)
+
+
+def test_repeat_of_a_refresh_that_did_not_latch_fails():
+    table = latched_table(REPEATED, REPEATED_SLEEP, [])
+    with pytest.raises(measure.MeasureError, match="1 sleep ticks, not 10"):
+        check_latched(table)
+
+
+def test_repeat_after_the_wrong_refresh_fails():
+    table = latched_table(REPEATED, REPEATED_SLEEP, [2])
+    with pytest.raises(measure.MeasureError, match="refresh at 2500.0 us was followed by 1 sleep ticks, not 10"):
+        check_latched(table)
+
+
+def test_blocked_refresh_not_repeated_fails():
+    table = latched_table([1e-3, 2.5e-3, 12.5e-3], None, [1], stop=14e-3)
+    with pytest.raises(measure.MeasureError, match="gate blocked at 2500.0 us was followed by 10 sleep ticks, not 1"):
+        check_latched(table)
+
+
+def test_latched_outside_a_refresh_fails():
+    table = latched_table([1e-3, 2.5e-3, 12.5e-3], None, [], stop=14e-3)
+    table["v(xdut.latched)"] = pulse_train(table["time"], [(5e-3, 5.1e-3)])
+    with pytest.raises(measure.MeasureError, match="latched rose at 50[0-9][0-9].0 us outside a pulse of en"):
+        check_latched(table)
+
+
 def test_missing_clock_fails():
     table = refresh_table([1e-3, 2.5e-3, 12.5e-3], [0.0, 0.0, 0.0], stop=14e-3)
     del table["v(xdut.clk)"]
