@@ -228,9 +228,9 @@ def write_record(path, trips, rows, commit):
         "refresh ends, in sleep. Shallow dips reach their low level as the first ordinary refresh raises trg.",
         f"VREF must stay within {ERROR_LIMIT * 1e3:g} mV of its value before the dip from "
         f"{RECOVERY_LIMIT * 1e3:g} ms after the supply returns.",
-        "A shallow dip latches the supply gate, and the sequencer repeats that refresh after one sleep tick,",
-        "so the table gives the refreshes that the gate blocked. Recovery is the time from the supply's",
-        f"return until VREF stays within {ERROR_LIMIT * 1e3:g} mV.",
+        "When a dip latches the supply gate during trg, the gate keeps the hold switch open and the sequencer",
+        "repeats the refresh one sleep tick later. The column of blocked refreshes counts the refreshes in which",
+        f"the gate latched. Recovery is the time from the supply's return until VREF stays within {ERROR_LIMIT * 1e3:g} mV.",
         "",
         f"The table was written by ``make dips`` (``scripts/dips.py``) at commit {commit}.",
         "",
