@@ -19,9 +19,9 @@ The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gi
    +------> relax_osc <---+
    |          | clk    ^ fast
    |          v        |
-   |       refresh_seq-+
-   |         en |   | trg
-   | ib_core    v   v
+   |       refresh_seq-+ <-----+
+   |         en |   | trg      | latched
+   | ib_core    v   v          |
    +------> bgr_core  supply_gate <-- VDD, VREF, en, ib_core
                | vbg     | trg_held
                v         v
@@ -35,9 +35,9 @@ The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gi
 | por | power-on reset, delay from ib_por and a supply trip with hysteresis (1.2 V to 1.4 V, below the core's minimum supply; the supply gate covers the gap), which also trips from its charged delay node when the supply collapses under its bias | VDD VSS ib_por rst_n |
 | leak_replica | off replica of the hold switch, scaled in width and mirrored into ileak | VDD VSS ileak |
 | relax_osc | current-starved relaxation oscillator with a Schmitt-trigger comparator and a regenerative last stage | VDD VSS ib_osc ib_fast ileak fast clk |
-| refresh_seq | refresh sequencer, SystemVerilog synthesised onto sky130_fd_sc_hd | VDD VSS clk rst_n en trg fast |
+| refresh_seq | refresh sequencer, SystemVerilog synthesised onto sky130_fd_sc_hd, which repeats a refresh one sleep tick later when the supply gate latched during it | VDD VSS clk rst_n latched en trg fast |
 | bgr_core | op-amp-forced bandgap with a 1:8 pnp_05v5 array, res_high_po arrays and an en-switched output divider, drawn in Magic (`layout/bgr_core.tcl`) | VDD VSS en ib_core out fb vbg |
-| supply_gate | comparator of VDD against VREF / 0.8 that opens the hold switch during trg while the supply is below about 1.52 V to 1.56 V, and keeps it open until en falls | VDD VSS ib_core en trg vref trg_held |
+| supply_gate | comparator of VDD against VREF / 0.8 that opens the hold switch during trg while the supply is below about 1.52 V to 1.56 V, keeps it open until en falls, and reports that latch to the sequencer on latched | VDD VSS ib_core en trg vref trg_held latched |
 | hold_switch | transmission gate with half-size dummies and a cap_mim_m3_1 hold capacitor | VDD VSS trg vbg vref |
 
 ## Results
