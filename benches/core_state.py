@@ -35,9 +35,8 @@ SETTLED = 5e-3
 # 70 C, so both are left out of the settling check. low takes the gate leakage
 # of MKG from kick_s through the weak pull-down of the out inverter, and still
 # fell by 6.5 mV from 1.5 ms to 2 ms at tt and 0 C, so it is left out too. A
-# nodeset only starts Newton's method. d1_up, like kick_s, lies between two off
-# devices (MDPL and MDPK) and moved by 8.3 mV from 1.5 ms to 2 ms at tt and 0 C.
-FLOATING = {'xdut.kick_s', 'xdut.kick', 'xdut.low', 'xdut.d1_up'}
+# nodeset only starts Newton's method.
+FLOATING = {'xdut.kick_s', 'xdut.kick', 'xdut.low'}
 
 # Nets of the core's own ports that the core-alone decks name
 CORE_PORTS = {'ib_core', 'out', 'vbg'}

@@ -649,7 +649,7 @@ set row0 [list \
     [list MKICK $nfet 0.42 1 1 kick_s x kick] \
     [list MKG $nfet 0.42 1 1 VSS kick_s low] \
     [list MDPL $nfet 0.42 1 1 d1_up VDD low] \
-    [list MDPK $nfet 0.42 1 1 d1 d1_up kick] \
+    [list MDPK $nfet 0.42 8 1 d1 d1_up en] \
     [list MKN $nfet 0.42 1 1 VSS kick sense] \
     [list MLN $nfet 0.42 2 1 low_s low out] \
     [list MLEN $nfet 2 0.5 1 VSS low_s en] \

@@ -206,9 +206,15 @@ SECOND_STAGE = units('n', 'M5', SINK_UNITS, 'out', 'x', 'VSS', 'VSS', OUTPUT_N,
 # In sleep d1, the gate of the mirror load, leaks down to about 0.33 V, and at wake
 # M1 alone charged its gate area of about 2.7 pF back to 0.8 V in some 5 us, with
 # the mirror too weak to hold x down; out sagged after the kick and the wake took
-# 26 us in the slowest sample at ss. While the kick fires, a follower from VDD lifts
-# d1 to within a threshold of the kick's high level, and the diode-connected load
-# brings it back from above, where it is fast.
+# 26 us in the slowest sample at ss. While en is high and out is below the trip, a
+# follower from VDD lifts d1 to within a threshold of the inverter's high level,
+# and the diode-connected load brings it back from above.
+# The lift is not gated by the kick. In the slow samples at ss M6 lifted out past
+# the trip before sense fell, so the kick never fired, d1 was still 0.08 V low, x
+# rose to 0.55 V and M5 pulled out back to 0.58 V, where it crept up for 10 us.
+# The 1.5/15 load settles d1 near 0.75 V and returns slowly from above, so the lift
+# is kept weak. Lifted to 0.86 V, d1 held x low for 3 us after out passed the trip,
+# and out overshot to 1.5 V while vb still lagged va.
 START = units('p', 'MSC', OUTPUT_UNITS // 8, 'sense', 'pbias', 'VDD', 'VDD', OUTPUT_P, '1/8 copy of M6') + [
     nfet('MSN', 'sense', 'x', 'VSS', 'VSS', OUTPUT_N[0], OUTPUT_N[1], '1/%d copy of M5' % SINK_UNITS),
     nfet('MSR', 'sense', 'nbias', 'VSS', 'VSS', BIAS_N[0], BIAS_N[1], 'half of MNB0, trips below about 0.4 uA of out current'),
@@ -217,8 +223,8 @@ START = units('p', 'MSC', OUTPUT_UNITS // 8, 'sense', 'pbias', 'VDD', 'VDD', OUT
     nfet('MKN', 'kick', 'sense', 'VSS', 'VSS', 0.42, 1, 'inverter'),
     nfet('MKICK', 'x', 'kick', 'kick_s', 'VSS', 0.42, 1, 'overrides the 0.2 uA of M2, M6 then lifts out'),
     nfet('MKG', 'kick_s', 'low', 'VSS', 'VSS', 0.42, 1, 'series gate of the kick'),
-    nfet('MDPL', 'VDD', 'low', 'd1_up', 'VSS', 0.42, 1, 'gates the d1 lift with out low, as MKG does the kick'),
-    nfet('MDPK', 'd1_up', 'kick', 'd1', 'VSS', 0.42, 1, 'lifts d1 while the kick fires, to 0.88 V at ss on the schematic; otherwise off, its source junction the only load it adds to d1'),
+    nfet('MDPL', 'VDD', 'low', 'd1_up', 'VSS', 0.42, 1, 'lifts d1 while out is low, to about 0.88 V at ss; off once out passes the trip'),
+    nfet('MDPK', 'd1_up', 'en', 'd1', 'VSS', 0.42, 8, 'opens the lift in sleep; long, so that it leaves d1 near 0.8 V at ss and not 0.86 V'),
     pfet('MLP', 'low', 'out', 'VDD', 'VDD', 0.42, 1, 'out inverter, pull-up for a trip of 0.66 V to 0.77 V'),
     nfet('MLN', 'low', 'out', 'low_s', 'VSS', 0.42, 2, 'out inverter, weak pull-down for the same trip'),
     nfet('MLEN', 'low_s', 'en', 'VSS', 'VSS', 2, 0.5, 'opens the out inverter in sleep, where out floats near 0.45 V'),
