@@ -1,7 +1,13 @@
 Wake time over 25 us after the trim ladder
 ===========================================
 
-Once the trim ladder and the tap mux were added to bgr_core, core_wake_mismatch failed at ss on the extracted core. The nominal circuit read 19.2 us, and the 30 mismatch samples ranged from 17.3 to 30.5 us with 6 of them over the 25 us limit (samples 20, 14, 24, 5, 29 and 21). The run was ``signoff sim signoff/giasr.toml core_wake --corner ss --samples 30 -j 3`` at commit 200a367. Earlier attempts on the mux switches, the Miller capacitor, PUSH_UNITS, OUTPUT_UNITS and the tail units are recorded elsewhere and are not repeated here.
+Once the trim ladder and the tap mux were added to bgr_core, core_wake_mismatch failed at ss on the extracted core. The nominal circuit read 19.2 us, and the 30 mismatch samples ranged from 17.3 to 30.5 us with 6 of them over the 25 us limit (samples 20, 14, 24, 5, 29 and 21). The run was ``signoff sim signoff/giasr.toml core_wake --corner ss --samples 30 -j 3`` at commit 200a367. On the schematic at ss the nominal wake time had risen from 13.2 us to 19.4 us with the trim commit 34fa650, and the loop's phase margin at ss from 69.1 deg to 63.7 deg, with a pole at the input pair's gate near 305 kHz and one at the mux near 828 kHz. The first attempts took the lag of vb behind the tap mux for the cause:
+
+1. Mux switches four times wider: 19.95 us nominal at ss on the schematic, no gain. With the mux bypassed, as a diagnostic only, it read 17.5 us.
+2. The Miller capacitor at 25 um by 25 um: 21.3 us, worse. PUSH_UNITS at 4: 19.4 us. OUTPUT_UNITS at 24: 18.9 us.
+3. Tail current of 6 units in place of 5, with the 1.5/15 load: on the extracted core the worst of 30 samples at ss fell to 25.76 us (one over the limit), but loop_mismatch fell to 54.6 deg at ff and 70 C and phase_margin at ff to 58.5 deg, so it was not kept. Tails of 4 and 7 units gave 21.2 us and 18.8 us nominal on the schematic.
+
+None of these reached the cause below.
 
 Cause
 -----
