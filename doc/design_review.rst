@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, the datasheet's curves added D1 and M1, and the model and its logic bench added L1 and S1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, the datasheet's curves added D1 and M1, the model and its logic bench added L1 and S1, and a review of the first release and of the trim plan added R4-1 to R4-10. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,8 @@ The plan was read by reviewers who had no part in it, before any design work, an
    * - C3
      - In ``make dips`` at commit f3e8d9b the dip to 1.45 V across trg at ff (1.9 V, 70 C) left VREF 9.26 mV above its value before the dip 2 ms after the supply returned, until the next refresh. The switch stays closed until the supply falls below the gate's threshold (about 1.52 V), and the sample follows vbg, which rose to about 1.208 V while the supply fell. With the first divider (VREF / 0.75, about 1.6 V) the same dip left 0.84 mV.
      - medium
-     - None in this release. The figure is within the 1 % that the dips are judged by, and the next refresh, about 5.5 ms later at ff, restores VREF. A gate that opens on the supply's slope as well as its level would close the gap.
-     - ``make dips`` at commit f3e8d9b (``doc/dips.rst``), met. Open as a finding.
+     - The sequencer repeats a refresh in which the supply gate latched (R4-2).
+     - ``make dips`` on this release, pending as dips_after_latch (R4-2).
    * - D1
      - The curve of VREF against temperature for the datasheet, from the ``.dc temp`` sweep of tempco, drifted by up to 0.9 mV between operating points from the powered-up state and snapped back at 18 C, 30 C, 44 C and 56 C.
      - low
@@ -135,8 +135,8 @@ The plan was read by reviewers who had no part in it, before any design work, an
    * - M1
      - The whole circuit at tt loses 1.41 mV over one refresh period (``refresh_period`` waveform in the clean-clone CI run at commit 27d109c: 1201.08 mV 0.2 ms after en fell, 1199.67 mV just before the next en rise, linear at 0.147 mV/ms), about 1.7 pA out of the hold node. The model's hold leakage at 27 C is 31 fA and its hold error at tt 0.065 mV. At ff and 70 C the whole circuit's hold node gains 0.015 mV/ms instead. model_agreement, taken 1 ms after the sample in a run of bgr_core, hold_switch and supply_gate with the switch driven by trg directly, does not show the loss.
      - medium
-     - None yet. The cause has not been found; the switch's drive through the supply gate in sleep and the sleeping core's vbg differ between the two runs.
-     - hold_error (ff, 70 C, 0.177 mV) and average_current, met. Open in the pending list as model_droop_tt.
+     - ngspice's default gmin across the hold node's junctions, not the circuit (R4-1). Every bench that holds a node for milliseconds sets gmin to 1e-15.
+     - droop_typical (R4-1). Closed by its cause.
    * - L1
      - In the behavioural model a reset that comes in mid-sleep lets the sleep tick already running finish on the sleep current, while in the circuit fast rises with the reset and ib_fast ends that tick within an awake tick. The logic bench therefore skips the length check of a tick that spans a reset.
      - low
@@ -147,3 +147,53 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - low
      - The nodesets only start Newton's method, and every sign-off corner runs at its own supply. The model's operating points at 1.7 V and 1.9 V at every process choose the state of their own process in ``benches/model/awake_op.sp``.
      - core_dc, loop, amp_offset and tempco at their corners, done. The model bench, done.
+   * - R4-1
+     - The droop of M1 came from the simulator. refresh_period set no gmin, so ngspice's default of 1e-12 S sat across each of the hold node's three NMOS and three PMOS junctions. hold_switch alone, open, with vbg at 0 V and 2 pF of load at tt, loses 0.150 mV/ms with the default and 0.003 mV/ms with gmin at 1e-15.
+     - high
+     - gmin at 1e-15 in every bench that holds a node for more than a few microseconds (refresh_period, startup, hold, dip, function_trim_ends, trim_change_in_sleep, osc_edge) and in every run that measures a current below about 1 nA (ptat_temp and the model's decks). At tt the refresh period rose from 9.83 ms to 10.19 ms, because the default gmin had also loaded the replica and the oscillator (failure note on the droop at typical).
+     - droop_typical (refresh_period at tt, from 0.2 ms after en falls to the next en rise, at most 0.3 mV): -0.006 mV with a refresh period of 10.19 ms (``signoff sim`` of refresh_period at tt at commit 68a0007, which has the circuits and benches of 600391d), met; not yet judged by a complete sign-off. The cause of M1 is found, and M1 is closed.
+   * - R4-2
+     - The dip of C3: a dip to 1.45 V across trg at ff left VREF 9.26 mV high until the next refresh, within the 1 % of the dip runs but larger than the whole trimmed budget.
+     - medium
+     - supply_gate reports its latch on a new output, latched, and the sequencer repeats the refresh one sleep tick after a refresh in which the gate latched, so the sample taken while the supply fell is replaced within about a millisecond. The model, the logic bench, the Icarus test of the sequencer and the sequence check of the whole-circuit runs accept a repeated refresh only after a latch.
+     - The Icarus test of the sequencer with a latch during trg and the pytest cases of the sequence check with latched refreshes (``make test``, 165 passed), and logic_bench (0 failures), in the clean-clone CI run at commit 600391d, done. ``make dips`` with every dip within 2 mV of its value before the dip, 2 ms after the supply returns, not run on this release: pending as dips_after_latch.
+   * - R4-3
+     - At tt VREF peaked near 24 C, so the box TC was 32.5 ppm/C where a centred peak gives about 17 ppm/C, and the curvature (-1.21 uV/C2) was about twice the pnp's own.
+     - medium
+     - The nominal ratio raised by 1.6 % with the ladder, so the peak is centred, and the divider set back to 1.200 V. The curvature's shares were found with the sign-off's ngspice settings: VEB of the pnp -0.74 uV/C2, the amplifier's systematic offset -0.48 uV/C2, the PTAT term under 0.05 uV/C2 (failure note on the off-centre peak). No curvature correction was added.
+     - tempco on the extracted core at tt, 25.6 ppm/C in the clean-clone CI run at commit 600391d, done. The extracted curve peaks near 52 C, where the schematic of commit 34fa650 peaked at 33.9 C; that shift has not been traced (failure note on the off-centre peak).
+   * - R4-4
+     - The drawn core was 554 um by 263 um (145,880 um2), and its divider of long units filled about 40 % of it beside empty space.
+     - medium
+     - The core redrawn for the trim with the divider folded beside the tap mux, the mirror load in four rows of one stack and the resistor units at a 1.4 um pitch.
+     - The goal bgr_core.area_um2 of ``signoff/bgr_core.toml`` (at most 90,000 um2), 84,076 um2 (285 um by 295 um) in the clean-clone CI run at commit 600391d, done.
+   * - R4-5
+     - ``.ci/run`` installed pytest with ``python3 -m pip install``, which stops at once on Debian's own python3 (externally managed).
+     - low
+     - pytest goes into a virtual environment in ``build/venv``, made by whichever python3 comes first, with python3-venv installed through apt where it is missing.
+     - ``.ci/run`` on a clean clone of commit 600391d with an empty HOME and Debian's own python3 (3.13, externally managed, which refuses ``pip install``) first on PATH: build/venv was made from it, pytest installed there, and ``make test`` ran 165 tests, all passed. Done.
+   * - R4-6
+     - With cont high a dip below the gate's threshold latches the hold switch open, and the latch clears only when en falls, which never happens in continuous mode.
+     - medium
+     - The sequencer now sees latched (R4-2). The continuous mode is not built yet.
+     - Open. The continuous bench with a dip and its case in the logic bench come with the continuous mode.
+   * - R4-7
+     - A tap moving along the ladder also moves the branch current's ratio, so equal segments give steps that grow 1.36 times across the range, and segments shorter than a unit are mostly head resistance.
+     - medium
+     - 63 graded segments, eight lengths from 1.66 um at the top to 0.95 um, about 150 ohm each, and a range of at least ±3.75 %. The segments' head resistance is not budgeted on its own. Its TC is inside trim_accuracy, which reads every sample at 0 C, 27 C and 70 C.
+     - trim_step, trim_monotonic, trim_range_low and trim_range_high on the extracted core at tt, ss and ff in the clean-clone CI run at commit 600391d: steps of 1.564 mV to 1.639 mV over the three corners, rising at every code, and a range of -4.26 % to -4.27 % at code -32 and +4.09 % to +4.11 % at code +31, done.
+   * - R4-8
+     - At an offset sigma of 0.5 mV the error from trimming out the offset sums to 0.52 %, over 0.5 %. A code computed from one step misses by up to 1.6 steps at the ends, and a trim read at one supply hides the line shift.
+     - medium
+     - The offset is judged as measured (amp_offset_sigma, 30 samples at tt), and the trimmed error is read in each sample rather than summed from a budget. The trim bench searches the code by successive approximation at 27 C and 1.8 V in each sample and reads VREF at 0 C, 27 C and 70 C and at 1.7 V, 1.8 V and 1.9 V. The datasheet tells you to compare the two codes nearest to the one computed from the table.
+     - trim_accuracy and trim_code_inside over 30 samples at tt, ss and ff on the extracted core in the clean-clone CI run at commit 600391d: a largest error of 3.33 mV (tt), 3.09 mV (ss) and 3.20 mV (ff), within the 6 mV, and codes from -9 to +4, done. The stretch row at 3 mV is missed at every corner.
+   * - R4-9
+     - A cont pulse shorter than a tick, seen at the last sleep count, starts a refresh whose trg never rises, and a rise of cont is seen one to two sleep ticks late.
+     - medium
+     - None yet. The continuous mode is not built.
+     - Open. The logic bench and the continuous bench come with the continuous mode.
+   * - R4-10
+     - A register that resets to 000000 and takes its fused code after boot puts the power-up sample about 4 % off, and a later code reaches VREF only at the next refresh.
+     - medium
+     - All pins low is the untrimmed ratio (two's complement, trim5 inverted inside the core). The datasheet says that the code must be valid before por releases and that a later change reaches VREF at the next refresh.
+     - function_trim_ends (the whole circuit from power-up at codes -32 and +31) and trim_change_in_sleep (code 0 to +31 in sleep) at tt. Neither has yet run to its end on this release (failure note on whole-circuit benches past their time-outs). Open.

@@ -94,7 +94,8 @@ def startup(folder, caption, path):
 def vref_code(folder, caption, path):
     figure, axes = plot.subplots(figsize=SIZE)
     for corner, _, colour in CORNERS:
-        table = waveform(folder, 'trim_steps', corner, 'trim_steps.txt')
+        # trim_steps runs at the trim point, so its folder carries 27 C and 1.8 V
+        table = waveform(folder, 'trim_steps', f'{corner}_temp_27_vdd_1.8', 'trim_steps.txt')
         axes.plot(column(table, 'code'), column(table, 'vref_v'), marker='.', color=colour, label=corner)
     axes.set_xlabel('trim code')
     axes.set_ylabel('VREF (V)')

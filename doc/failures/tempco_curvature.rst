@@ -16,3 +16,5 @@ The base current has no share. With bf at 1e6 and ise at 0 in the pnp's model, c
 Note that the deck must run with the sign-off's ngspice settings (``ngbehavior=hsa`` among them). Without them the kit's model expressions evaluate differently, and the same netlist read -1.94 uV/C2 with its peak at 25 C.
 
 Fix: the nominal ratio now centres the peak, which is what the box method rewards. The source of the offset's drift inside the amplifier has not been traced, and no curvature correction was added, because either would change the amplifier that every row has been judged on. tempco on the extracted core at tt covers the centred peak.
+
+On the extracted core the peak did not stay centred. tempco in the clean-clone CI run at commit 600391d read 1.20256 V at 0 C, a peak of about 1.2047 V near 52 C and 1.20449 V at 70 C, so 25.6 ppm/C, against the 32.5 ppm/C of the first release. What moved the peak from 33.9 C (schematic of commit 34fa650) to about 52 C (extracted core of commit 600391d, which also carries the later changes of the mirror load and the wake path) has not been traced.

@@ -30,23 +30,77 @@ The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gi
 
 | block | contents | ports |
 |---|---|---|
-| giasr_top | the whole IP, hand-written SPICE | VDD VSS VREF |
+| giasr_top | the whole IP, hand-written SPICE | VDD VSS VREF trim0 trim1 trim2 trim3 trim4 trim5 |
 | ptat_ref | weak-inversion beta multiplier with injection start-up, one mirror output for each consumer (ib_core 26 nA at tt) | VDD VSS ib_osc ib_fast ib_core ib_por |
 | por | power-on reset, delay from ib_por and a supply trip with hysteresis (1.2 V to 1.4 V, below the core's minimum supply; the supply gate covers the gap), which also trips from its charged delay node when the supply collapses under its bias | VDD VSS ib_por rst_n |
 | leak_replica | off replica of the hold switch, scaled in width and mirrored into ileak | VDD VSS ileak |
 | relax_osc | current-starved relaxation oscillator with a Schmitt-trigger comparator and a regenerative last stage | VDD VSS ib_osc ib_fast ileak fast clk |
 | refresh_seq | refresh sequencer, SystemVerilog synthesised onto sky130_fd_sc_hd, which repeats a refresh one sleep tick later when the supply gate latched during it | VDD VSS clk rst_n latched en trg fast |
-| bgr_core | op-amp-forced bandgap with a 1:8 pnp_05v5 array, res_high_po arrays and an en-switched output divider, drawn in Magic (`layout/bgr_core.tcl`) | VDD VSS en ib_core out fb vbg |
+| bgr_core | op-amp-forced bandgap with a 1:8 pnp_05v5 array, res_high_po arrays, a trim ladder of 63 graded segments between Rtop and Rptat with a 64-way tap mux at the input pair, and an en-switched output divider, drawn in Magic (`layout/bgr_core.tcl`) | VDD VSS en ib_core out fb vbg trim0 trim1 trim2 trim3 trim4 trim5 |
 | supply_gate | comparator of VDD against VREF / 0.8 that opens the hold switch during trg while the supply is below about 1.52 V to 1.56 V, keeps it open until en falls, and reports that latch to the sequencer on latched | VDD VSS ib_core en trg vref trg_held latched |
 | hold_switch | transmission gate with half-size dummies and a cap_mim_m3_1 hold capacitor | VDD VSS trg vbg vref |
 
 ## Results
 
+### This release so far
+
+This release adds the one-point trim and mends the review of the first release (design review R4-1 to R4-10). It has not yet had a complete CI run. `.ci/run` on a clean clone of commit 600391d, with an empty HOME and Debian's own python3 (3.13, externally managed) first on PATH, built everything from source, passed the 165 tests of `make test`, and signed off `signoff/bgr_core.toml` with `SIGNOFF PASS`: DRC found no violation, LVS matched 791 devices and 13 ports, the extraction gave 3512 fF of wiring, the area was 84,076 um2 (285 um by 295 um, within the goal of 90,000 um2), core_vbg read 1.2029 V to 1.2042 V over tt, ss and ff, and the planted fault rptat_escape_layer failed LVS as it should. In `signoff/giasr.toml` the model, startup and hold benches ran out of their time-outs while `make dips` shared the cores, and the run was stopped after 96 minutes without a verdict (failure note on whole-circuit benches past their time-outs, `signoff/pending` ci_wall_time). The table gives what the benches that did finish in that run printed, read from their logs. No complete sign-off has judged these figures, and rows that need the sign-off's statistics over samples (vref_untrimmed, amp_offset_sigma, supply_gate_threshold) are left out. The planted faults of `signoff/giasr.toml` were not reached. Where a row lists three figures they are for tt, ss and ff in that order, and "extracted core" and "schematic" mean what the first release's section below says.
+
+The whole-circuit benches and the model, which the stopped run did not finish, were run again with `signoff sim` at commit 68a0007 (the same circuits and benches as 600391d) in a scratch configuration with four times the patience, seven or eight runs at once on the eight cores. Their rows, as `signoff sim` judged each of them, follow the first table. startup, function_trim_ends and trim_change_in_sleep had not ended when this was written, and they have no figure here.
+
+| row | limit | figure | from | corners |
+|---|---|---|---|---|
+| trim_step | largest step at most 1.8 mV | 1.633, 1.639, 1.630 mV | extracted core | tt, ss, ff at 27 C, 1.8 V |
+| trim_monotonic | smallest step above 0 | 1.564, 1.570, 1.565 mV | extracted core | tt, ss, ff at 27 C, 1.8 V |
+| trim_range_low | -3.75 % or lower at code -32 | -4.26, -4.27, -4.26 % | extracted core | tt, ss, ff at 27 C, 1.8 V |
+| trim_range_high | +3.75 % or higher at code +31 | +4.09, +4.11, +4.10 % | extracted core | tt, ss, ff at 27 C, 1.8 V |
+| trim_accuracy | within ±6 mV in every sample | 3.33, 3.09, 3.20 mV worst, over 0 C to 70 C and 1.7 V to 1.9 V | extracted core, 30 samples | tt, ss, ff |
+| trim_accuracy_tight (stretch) | within ±3 mV in every sample | missed: 3.33, 3.09, 3.20 mV | extracted core, 30 samples | tt, ss, ff |
+| trim_code_inside | -31 to +30 | -8 to +4, -9 to +3, -7 to +4 | extracted core, 30 samples | tt, ss, ff |
+| loop_trim_ends | at least 55 deg | 59.2 deg worst (ff, 70 C, code -32); 59.2 to 66.8 deg over 12 runs | extracted core | tt, ss, ff at 0 and 70 C, codes -32 and +31 |
+| phase_margin | at least 55 deg | 64.3, 63.9, 61.4 deg | extracted core | tt, ss, ff |
+| loop_mismatch | at least 55 deg in every sample | 57.8 deg worst (ff, 70 C); 57.8 to 69.0 deg over 180 runs | extracted core, 30 samples | tt, ss, ff at 0 and 70 C |
+| line_shift | at most 5 mV | 0.050, 0.074, 0.211 mV | extracted core | tt, ss, ff |
+| tempco (stretch) | at most 40 ppm/C | 25.6 ppm/C (peak near 52 C) | extracted core | tt |
+| core_wake | at most 25 us | 17.1, 19.9, 14.6 us (nominal circuit) | extracted core | tt, ss, ff |
+| core_wake_mismatch | at most 25 us in every sample | 21.8 us worst (ss); 13.5 to 21.8 us over 90 runs | extracted core, 30 samples | tt, ss, ff |
+| core_awake_current | at most 4 uA | 3.53 uA | extracted core | tt |
+| core_from_zero | 1.158 V to 1.242 V | 1.2042, 1.2037, 1.2029 V | extracted core | tt, ss, ff |
+| core_late_bias | 1.158 V to 1.242 V | 1.2048, 1.2039, 1.2033 V | extracted core | tt, ss, ff |
+| empty_hold_sample | within ±2 mV | -0.021, -0.008, -0.065 mV | extracted core | tt, ss, ff |
+| empty_hold_mismatch | within ±2 mV | -0.072 mV worst over 30 runs | extracted core, samples 1 to 10 | tt, ss, ff |
+| supply_gate_open | 1 | 1 in all 6 runs | schematic | tt, ss, ff at 0 and 70 C |
+| supply_gate_latched | 1 | 1 in all 6 runs | schematic | tt, ss, ff at 0 and 70 C |
+| ptat_startup | at most 500 us | 299, 415, 247 us | schematic | tt, ss, ff |
+| clk_edge | at most 1.5 ns | 0.332, 0.403, 0.286 ns | schematic | tt, ss, ff |
+| osc_floor_ptat | at least 1 | 1.296, 1.294, 1.300 | schematic | tt, ss, ff |
+| awake_tick | at least 6 us | 9.31, 10.70, 7.91 us | schematic | tt, ss, ff |
+| por_dip_reset | 4 dips reset | 4, 4, 4 | schematic | tt, ss, ff |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL, model and gates | no corner |
+| flow_violations | 0 | 0 | stock OpenROAD flow, sky130hd | slow and fast |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | setup 1.803 ns (slow), 1.907 ns (fast); hold 0.113 ns (slow), 0.086 ns (fast) | stock OpenROAD flow | slow and fast |
+
+| row | limit | figure | from | corners |
+|---|---|---|---|---|
+| hold_error | at most 2 mV | 0.174 mV, refresh period 5.64 ms (71 minutes of run time) | extracted core | ff |
+| wake_before_sample | at least 30 us | 38.0 us | extracted core | ff |
+| model_average_current | at most 200 nA | 83.5, 68.3, 125.2 nA (period 9.87, 12.02, 5.62 ms) | model | tt, ss, ff |
+| model_hold_error | at most 2 mV | 0.062, 0.108, 0.251 mV, worst over 0 C to 70 C, each at 70 C | model | tt, ss, ff |
+| model_agreement | at most 1 mV | 0.015, 0.009, 0.072 mV | model and extracted core | tt, ss, ff |
+| model_agreement_trim_ends | at most 1 mV | 0.053, 0.036, 0.125 mV (worse of codes -32 and +31) | model and extracted core | tt, ss, ff |
+| average_current | at most 200 nA | 82.8 nA, refresh period 10.19 ms, 3 refreshes checked (80 minutes of run time) | extracted core | tt |
+| function_typical | 1.158 V to 1.242 V | 1.2044 V | extracted core | tt |
+| droop_typical | within ±0.3 mV | -0.006 mV, from 0.2 ms after en fell to the next en rise | extracted core | tt |
+
+### The first release
+
+The tables below are the first release's, before the trim, and they no longer describe the circuit at the head of the repository.
+
 Every figure below comes from one run: `.ci/run` on a clean clone of commit 27d109c, with an empty HOME, which built everything from source, ran `make test`, and signed off both configurations in 1841 s, with nothing else running on the machine. The same run on a clean clone of commit 0b30717, after changes to documents and the plot script only, gave every figure unchanged in 1627 s. Both `signoff/bgr_core.toml` and `signoff/giasr.toml` ended in `SIGNOFF PASS`. The items that stay open are the project's own, in `signoff/pending`. Where a row lists three figures they are for tt, ss and ff in that order (tt: 1.8 V, 27 C; ss: 1.7 V, 0 C, high resistance and capacitance; ff: 1.9 V, 70 C, low resistance and capacitance).
 
 "Extracted core" means that bgr_core in that bench is the netlist extracted from its layout with wiring capacitance (`parasitics = "c"`, 2535 fF of wiring), and every other block is its schematic; "schematic" means that the bench has no bgr_core. The sign-off's reports label every row of `signoff/giasr.toml` "on the schematic", a configuration of kind models; the netlists of those runs (`cells.spice` of the loop run, read for this table) hold the extracted core.
 
-### Locked limits
+#### Locked limits
 
 | row | limit | figure | from | corners |
 |---|---|---|---|---|
@@ -68,7 +122,7 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit 27d1
 | flow_setup_slack | at least 0 ns | 1.802 ns (slow), 1.907 ns (fast), clk at 5 us, 5 % derate | stock OpenROAD flow | slow and fast |
 | flow_hold_slack | at least 0 ns | 0.364 ns (slow), 0.114 ns (fast), 5 % derate | stock OpenROAD flow | slow and fast |
 
-### The project's own rows
+#### The project's own rows
 
 | row | limit | figure | from | corners |
 |---|---|---|---|---|
@@ -92,21 +146,23 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit 27d1
 | model_average_current | at most 200 nA | 86.5, 70.9, 128.6 nA over 100 refresh periods (period 9.38, 11.35, 5.46 ms) | model | tt, ss, ff |
 | model_hold_error | at most 2 mV | 0.065, 0.101, 0.250 mV, worst over 0 C to 70 C, each at 70 C | model | tt, ss, ff |
 
-### The drawn core
+#### The drawn core
 
 `layout/bgr_core.tcl` draws bgr_core in 554 um by 263 um (145,880 um2 in the sign-off's figure): the 1:8 pnp array as a 3 x 3 common centroid in a ring of 16 dummies with a substrate guard ring, both Rtop branches and Rptat interleaved in one resistor array with end dummies, the output divider in its own array, the input pair and mirror load as common-centroid rows with dummies, and the Miller capacitor as cap_mim_m3_1. In the same run DRC found no violation, LVS matched 437 devices and 7 ports, the extraction gave 2535 fF of wiring, and core_vbg, the extracted core alone on an ideal 26 nA sink, read 1.1968 V to 1.2014 V over tt, ss and ff.
 
 ![bgr_core as drawn](doc/plots/bgr_core_layout.png)
 
-### Planted faults
+#### Planted faults
 
 All four were caught in the same run. miller_cap_small (`tests/faults/miller_cap_small.patch`, the Miller capacitor drawn 2 um by 2 um in the schematic and the layout) drove phase_margin to -12.6 deg at ff. rptat_escape_layer (`tests/faults/rptat_escape_layer.patch`, the first Rptat unit's head left on metal2 under the Rtop strap, which shorts vb to a junction inside Rtop) failed LVS of the drawn core. replica_mirror_wide (`tests/faults/replica_mirror_wide.patch`, the leakage replica's output mirror drawn W=200 where 20 is meant, so ileak is ten times too large) drove model_average_current to 339 nA at ff. en_falls_with_trg (`tests/faults/en_falls_with_trg.patch`, the sequencer dropping en on the edge that ends trg) gave 8 failures in logic_bench. The hold switch's NMOS at minimum length was tried first as the model's fault and is not caught: in a run of the model bench at ff on a patched scratch copy of the model's sources, made before commit 9952345, the model's hold error grew from 0.250 mV to 1.255 mV, still under 2 mV.
 
-The whole circuit at tt loses 1.41 mV over a refresh period in the refresh_period run of the CI run above, about 1.7 pA out of the hold node, which the model's leakage (31 fA at 27 C) does not show. The cause is open (design review M1, `signoff/pending` model_droop_tt).
+That run's droop of 1.41 mV over a refresh period at tt came from ngspice's default gmin of 1e-12 S across the hold node's junctions, not from the circuit (design review R4-1); every bench that holds a node now sets gmin to 1e-15.
 
-### Outside CI
+#### Outside CI
 
 `make crossings` at commit f3e8d9b (`doc/crossings.rst`) met every row at the four crossing corners and in the whole circuit at ff, 70 C and 1.7 V (VREF 1.1946 V), except the awake current of the core, 4.37 uA and 4.02 uA at the two fast crossings, over the 4 uA budget that the specification states at typical. On the circuit of commit c9a4eb9 that whole-circuit run had held a high power-up sample, 1.277 V, through the supply gate; the gate's divider was changed for it, and the case is now the row function_fast_low_supply. `make dips` at commit f3e8d9b (`doc/dips.rst`) met all 18 dips. Every dip to 0.9 V and 0.5 V, for 20 us and 200 us at tt, ss and ff, gave a reset from por and a new power-up refresh, and VREF was back within 1 % of its value before the dip at most 1.0 ms after the supply returned. The dips to 50 mV above the por trip and to 1.45 V across trg, where the supply gate keeps the hold switch open, left VREF within 0.90 mV, except the dip to 1.45 V at ff, which left it 9.26 mV high until the next refresh (design review C3). The fast crossings' awake current stands in `signoff/pending` with three recorded attempts and its best figure.
+
+`make dips` has not been run again on this release, which repeats a refresh after the supply gate latched (design review R4-2). Its run at commit 600391d was stopped when its locating startup runs ran out of their 45 minutes beside CI, and its run at commit 68a0007, with more patience, was stopped to free the cores for the whole-circuit benches; it stands in `signoff/pending` as dips_after_latch.
 
 ## Running it
 
@@ -123,9 +179,9 @@ The tools are the ones of this machine: ngspice, xschem, Yosys, Icarus Verilog, 
 | `make logic` | the sequencer's self-checking bench around the behavioural model and the reset test, in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd at the slow and fast corners, in `build/flow` (about 1.5 minutes) |
 | `python3 scripts/plot_datasheet.py SPEC RUN` | the datasheet's curves in `doc/plots/` from the folder `build/signoff/giasr/spec` of a sign-off run, the model's by running its long record again at each temperature (it imports matplotlib, which CI does not install) |
-| `make dips` | the whole circuit with supply dips at tt, ss and ff, written to `doc/dips.rst` (about 70 minutes on 8 cores) |
+| `make dips` | the whole circuit with supply dips at tt, ss and ff, written to `doc/dips.rst` (about 70 minutes on 8 cores at commit f3e8d9b; its runs take far longer on this release, see the failure note on whole-circuit benches past their time-outs) |
 
-`signoff run signoff/giasr.toml` runs every bench at its corners and judges it against the limits; `signoff run signoff/bgr_core.toml` checks the drawn core (DRC, LVS, extraction and its own row). `signoff sim signoff/giasr.toml BENCH --corner tt` runs one bench while you work. `.ci/run` does what CI does: it installs what the scripts import, checks the tools, builds everything from source, runs `make test` and signs off both configurations at once.
+`signoff run signoff/giasr.toml` runs every bench at its corners and judges it against the limits; `signoff run signoff/bgr_core.toml` checks the drawn core (DRC, LVS, extraction and its own row). `signoff sim signoff/giasr.toml BENCH --corner tt` runs one bench while you work. `.ci/run` does what CI does: it checks the tools, builds everything from source, runs `make test` and signs off both configurations at once. The scripts need only the Python standard library. pytest goes into a virtual environment, `build/venv`, made by the first `python3` on your PATH (python3-venv is installed through apt where it is missing), so Debian's own externally managed python3 serves as well as any other.
 
 ## Layout of the repository
 
