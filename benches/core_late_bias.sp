@@ -25,6 +25,9 @@ XMpor ib_por ib_por vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.
 
 .control
 save vbg
+* gmin at 1e-15: the default 1e-12 S puts picoamperes on every junction, against
+* the sub-nanoampere currents and held nodes that this bench reads
+.option gmin=1e-15
 tran 100n 800u 0 200n
 meas tran vbg_before_v find v(vbg) at=395u
 meas tran vbg_v find v(vbg) at=800u

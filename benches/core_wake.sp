@@ -23,6 +23,9 @@ XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29
 
 .control
 save vbg i(vcore) i(vbias_sense)
+* gmin at 1e-15: the default 1e-12 S puts picoamperes on every junction, against
+* the sub-nanoampere currents and held nodes that this bench reads
+.option gmin=1e-15
 tran 20n 80u 0 50n
 
 * Take the final value from the last 5 us

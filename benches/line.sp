@@ -24,7 +24,7 @@ rvtrg trg_src trg 1k
 * retention regulator and brown-out comparator gates, 2 pF
 XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 gmin=1e-15
 .save v(vref) v(trg)
 
 .control

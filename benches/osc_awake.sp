@@ -42,7 +42,7 @@ XMpor_replica ib_por_replica ib_por_replica VDD VDD sky130_fd_pr__pfet_01v8 L=8 
 XMcore_forced ib_core_forced ib_core_forced VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMpor_forced ib_por_forced ib_por_forced VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-.option method=gear reltol=1e-4 trtol=1 klu
+.option method=gear reltol=1e-4 trtol=1 klu gmin=1e-15
 .save v(clk_zero) v(clk_replica) v(clk_forced) v(vdd)
 
 .control
