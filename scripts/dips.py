@@ -28,10 +28,6 @@ LOW_SUPPLY = 1.45
 
 CONFIG = """# Scratch configuration of the dips run, written by scripts/dips.py
 include = "signoff/giasr.toml"
-# startup, which locates the refreshes, takes about 40 minutes at gmin = 1e-15
-# when these runs share the cores, against its 45 in signoff/giasr.toml, so
-# the locating runs use this configuration too
-patience = 2
 
 [[bench]]
 name = "dip"
@@ -198,9 +194,8 @@ def cases(trip, powerup, first):
 def locate(corner, folder):
     """The por trip and the first ordinary refresh of one corner."""
     supply = SUPPLIES[corner]
-    # the scratch configuration, which holds the sign-off's benches with more patience
-    trip = figure(simulate(folder / "dips.toml", "por_trip", corner, folder / "trip"), "trip_v")
-    simulate(folder / "dips.toml", "startup", corner, folder / "locate")
+    trip = figure(simulate("signoff/giasr.toml", "por_trip", corner, folder / "trip"), "trip_v")
+    simulate("signoff/giasr.toml", "startup", corner, folder / "locate")
     # function_fast_low_supply adds a startup run at 1.7 V and 70 C to the corner's own
     table = read_table(waveform(folder / "locate", "startup.txt", corner))
     done = refreshes(column(table, "time"), column(table, "v(xdut.clk)"), column(table, "v(xdut.en)"),
