@@ -32,7 +32,7 @@ XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 
 xhold vdd 0 trg_held switched switched hold_switch
 cw_held trg_held 0 20f
 
-.option method=gear reltol=1e-4 trtol=1 klu
+.option method=gear reltol=1e-4 trtol=1 klu gmin=1e-15
 .save v(vdd) v(vref) v(trg_held) v(latch_out) i(vgate)
 
 .control
