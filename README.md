@@ -44,7 +44,7 @@ The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gi
 
 ### This release so far
 
-This release adds the one-point trim and mends the review of the first release (design review R4-1 to R4-10). It has not yet had a complete CI run. `.ci/run` on a clean clone of commit 600391d, with an empty HOME and Debian's own python3 (3.13, externally managed) first on PATH, built everything from source, passed the 165 tests of `make test`, and signed off `signoff/bgr_core.toml` with `SIGNOFF PASS`: DRC found no violation, LVS matched 791 devices and 13 ports, the extraction gave 3512 fF of wiring, the area was 84,076 um2 (285 um by 295 um, within the goal of 90,000 um2), core_vbg read 1.2029 V to 1.2042 V over tt, ss and ff, and the planted fault rptat_escape_layer failed LVS as it should. In `signoff/giasr.toml` the model, startup and hold benches ran out of their time-outs while `make dips` shared the cores, and the run was stopped after 96 minutes without a verdict (failure note on whole-circuit benches past their time-outs, `signoff/pending` ci_wall_time). The table gives what the benches that did finish in that run printed, read from their logs. No complete sign-off has judged these figures, and rows that need the sign-off's statistics over samples (vref_untrimmed, amp_offset_sigma, supply_gate_threshold) are left out. The planted faults of `signoff/giasr.toml` were not reached. After that run, eight more decks (core_empty_hold, core_late_bias, core_wake, line, osc_awake, por_dip, por_trip and ptat_start) set gmin to 1e-15; `signoff sim` of each at tt at the commit that changed them read empty_hold_sample -0.015 mV, core_late_bias 1.2044 V to 1.2045 V, core_wake 17.6 us, core_awake_current 3.53 uA (the core's sleep current fell from 0.48 nA to 0.022 nA), line_shift 0.0036 mV, awake_tick 9.32 us, por_dip_reset 4, ptat_startup 300 us and a por release at 396 us, all met. The table's figures at ss and ff for those rows are from the decks before the change. Where a row lists three figures they are for tt, ss and ff in that order, and "extracted core" and "schematic" mean what the first release's section below says.
+This release adds the one-point trim and mends the review of the first release (design review R4-1 to R4-10). It has not yet had a complete CI run. `.ci/run` on a clean clone of commit 600391d, with an empty HOME and Debian's own python3 (3.13, externally managed) first on PATH, built everything from source, passed the 165 tests of `make test`, and signed off `signoff/bgr_core.toml` with `SIGNOFF PASS`: DRC found no violation, LVS matched 791 devices and 13 ports, the extraction gave 3512 fF of wiring, the area was 84,076 um2 (285 um by 295 um, within the goal of 90,000 um2), core_vbg read 1.2029 V to 1.2042 V over tt, ss and ff, and the planted fault rptat_escape_layer failed LVS as it should. In `signoff/giasr.toml` the model, startup and hold benches ran out of their time-outs while `make dips` shared the cores, and the run was stopped after 96 minutes without a verdict (failure note on whole-circuit benches past their time-outs, `signoff/pending` ci_wall_time). The table gives what the benches that did finish in that run printed, read from their logs. No complete sign-off has judged these figures, and rows that need the sign-off's statistics over samples (vref_untrimmed, amp_offset_sigma, supply_gate_threshold) are left out. The planted faults of `signoff/giasr.toml` were not reached. After that run, eight more decks (core_empty_hold, core_late_bias, core_wake, line, osc_awake, por_dip, por_trip and ptat_start) set gmin to 1e-15; `signoff sim` of each at tt at the commit that changed them read empty_hold_sample -0.015 mV, core_late_bias 1.2044 V to 1.2045 V, core_wake 17.6 us, core_awake_current 3.53 uA (the core's sleep current fell from 0.48 nA to 0.022 nA), line_shift 0.0036 mV, awake_tick 9.32 us, por_dip_reset 4, ptat_startup 300 us and a por release at 396 us, all met. supply_gate set it afterwards as well, and at tt gave supply_gate_open and supply_gate_latched 1 at 0 C and 70 C. The table's figures at ss and ff for those rows, and supply_gate's at ss and ff, are from the decks before the change. Where a row lists three figures they are for tt, ss and ff in that order, and "extracted core" and "schematic" mean what the first release's section below says.
 
 The whole-circuit benches and the model, which the stopped run did not finish, were run again with `signoff sim` at commit 68a0007 (the same circuits and benches as 600391d) in a scratch configuration with four times the patience, seven or eight runs at once on the eight cores. Their rows, as `signoff sim` judged each of them, follow the first table. startup ran at tt and ff only (ss was not run for lack of time). function_trim_ends and trim_change_in_sleep had not ended when this was written, and they have no figure here.
 
