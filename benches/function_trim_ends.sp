@@ -2,13 +2,12 @@ Giasr power-up at a trim code
 .include ../spice/giasr_top.spice
 
 * supply ramp through the package and board resistance
-vsupply vsrc 0 pwl(0 0 100u {vdd})
-rsupply vsrc vdd 10
+vsupply vdd_source 0 pwl(0 0 100u {vdd})
+rsupply vdd_source vdd 10
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 giasr_top
 
 * trim pins from the code, tied high to the ramped supply
 .param code=0
-Vtrim_supply trim_supply vsrc 0
 .include benches/trim_code.inc
 
 * retention regulator and brown-out comparator gates, 2 pF

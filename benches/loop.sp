@@ -10,7 +10,6 @@ Rtrigger trg_source trg 1k
 
 * Trim code, 0 unless the row sets it
 .param code=0
-Vtrim_supply trim_supply vdd_source 0
 .include benches/trim_code.inc
 Vcode code 0 {code}
 

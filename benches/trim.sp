@@ -10,7 +10,6 @@ Rtrigger trg_source trg 1k
 
 * Trim code
 .param code=0
-Vtrim_supply trim_supply vdd_source 0
 .include benches/trim_code.inc
 
 * Bias, core, hold switch and load

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -50,6 +51,11 @@ PERIODS = 100
 
 # Lines of an ngspice log that void a run
 FAILURES = re.compile(r"^(Error|.*Timestep too small|.*simulation\(s\) aborted|.*Transient op started)")
+
+# ngspice runs of the bench that go side by side, each in its own folder on
+# one thread: the block decks are independent of each other, and so are the
+# three transistor runs of held VREF
+WORKERS = 4
 
 # ngspice settings of the sign-off runs, which the kit's models need
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
@@ -392,20 +398,25 @@ def main():
         setting = environment()
         print(f"model bench at {setting['corner']}, {setting['vdd']:g} V, {setting['temp']:g} C")
 
-        # block simulations
-        awake = operating_points(setting)
-        trims = trim_points(setting)
-        leaks = hold_leakage(setting)
-        steps = sample_step(setting)
-        supplies = sleep_current(setting)
-        por = power_on_reset(setting)
-        gate = supply_gate(setting)
-        timers = []
-        for temperature in TEMPERATURES:
-            point = next(point for point in awake
-                         if point["temp"] == temperature and abs(point["vdd"] - setting["vdd"]) < 1e-9)
-            timers.append(timer(setting, temperature, point["ib_osc"] + point["ileak"]))
-        gates = sequencer(setting)
+        # block simulations, side by side; the timers need the awake currents
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            blocks = {function: pool.submit(function, setting)
+                      for function in (operating_points, sample_step, sequencer, trim_points, hold_leakage,
+                                       sleep_current, power_on_reset, supply_gate)}
+            awake = blocks[operating_points].result()
+            timer_runs = []
+            for temperature in TEMPERATURES:
+                point = next(point for point in awake
+                             if point["temp"] == temperature and abs(point["vdd"] - setting["vdd"]) < 1e-9)
+                timer_runs.append(pool.submit(timer, setting, temperature, point["ib_osc"] + point["ileak"]))
+            trims = blocks[trim_points].result()
+            leaks = blocks[hold_leakage].result()
+            steps = blocks[sample_step].result()
+            supplies = blocks[sleep_current].result()
+            por = blocks[power_on_reset].result()
+            gate = blocks[supply_gate].result()
+            gates = blocks[sequencer].result()
+            timers = [run.result() for run in timer_runs]
 
         # fit
         parameters = fit_model(setting, awake, trims, leaks, steps, supplies, por, gate, timers, gates)
@@ -420,15 +431,17 @@ def main():
                   f"awake tick {fit.awake_tick(parameters, temperature) * 1e6:.2f} us, "
                   f"hold leakage {fit.hold_leakage(parameters, temperature) * 1e15:.3f} fA")
 
-        # transistors, then the model at the same instant
+        # transistors at code 0 and at the end codes side by side, then the
+        # model at the same instants
         tick = fit.awake_tick(parameters, setting["temp"])
-        transistors = held_vref(setting, tick)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            held_runs = {code: pool.submit(held_vref, setting, tick, code) for code in (0,) + TRIM_ENDS}
+            helds = {code: run.result() for code, run in held_runs.items()}
+        transistors = helds[0]
         figures = icarus(setting, parameters, transistors["delay"])
-
-        # the same at the end codes
         ends = {}
         for code in TRIM_ENDS:
-            held = held_vref(setting, tick, code)
+            held = helds[code]
             ends[code] = (held, icarus(setting, parameters, held["delay"], code)["vref_held_v"])
     except (BenchError, FitError, MeasureError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
