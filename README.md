@@ -44,7 +44,23 @@ The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gi
 
 ### This release so far
 
-This release adds the one-point trim and mends the review of the first release (design review R4-1 to R4-10). It has not yet had a complete CI run. `.ci/run` on a clean clone of commit 600391d, with an empty HOME and Debian's own python3 (3.13, externally managed) first on PATH, built everything from source, passed the 165 tests of `make test`, and signed off `signoff/bgr_core.toml` with `SIGNOFF PASS`: DRC found no violation, LVS matched 791 devices and 13 ports, the extraction gave 3512 fF of wiring, the area was 84,076 um2 (285 um by 295 um, within the goal of 90,000 um2), core_vbg read 1.2029 V to 1.2042 V over tt, ss and ff, and the planted fault rptat_escape_layer failed LVS as it should. In `signoff/giasr.toml` the model, startup and hold benches ran out of their time-outs while `make dips` shared the cores, and the run was stopped after 96 minutes without a verdict (failure note on whole-circuit benches past their time-outs, `signoff/pending` ci_wall_time). The table gives what the benches that did finish in that run printed, read from their logs. No complete sign-off has judged these figures, and rows that need the sign-off's statistics over samples (vref_untrimmed, amp_offset_sigma, supply_gate_threshold) are left out. The planted faults of `signoff/giasr.toml` were not reached. After that run, eight more decks (core_empty_hold, core_late_bias, core_wake, line, osc_awake, por_dip, por_trip and ptat_start) set gmin to 1e-15; `signoff sim` of each at tt at the commit that changed them read empty_hold_sample -0.015 mV, core_late_bias 1.2044 V to 1.2045 V, core_wake 17.6 us, core_awake_current 3.53 uA (the core's sleep current fell from 0.48 nA to 0.022 nA), line_shift 0.0036 mV, awake_tick 9.32 us, por_dip_reset 4, ptat_startup 300 us and a por release at 396 us, all met. supply_gate set it afterwards as well, and at tt gave supply_gate_open and supply_gate_latched 1 at 0 C and 70 C. The table's figures at ss and ff for those rows, and supply_gate's at ss and ff, are from the decks before the change. Where a row lists three figures they are for tt, ss and ff in that order, and "extracted core" and "schematic" mean what the first release's section below says.
+The CI of commit edf3e16, the first with the raised time-outs, did not end within the two hours that CI is given. Commit a7db2c6 removes the cause that stood out: the whole-circuit trim runs drove their pins from sources that sensed a node driven by a zero-volt source alone, which nearly doubled their Newton iterations (failure note on the trim pins' zero-volt source). Its runs from power-up also start first, and the model bench runs its decks side by side (failure note on whole-circuit benches past their time-outs). `signoff sim` on the sources of a7db2c6, five to eight runs at once on the eight cores, gave these figures, all met:
+
+| row | limit | figure | from | corners |
+|---|---|---|---|---|
+| function_trim_ends | within ±2 mV | -0.029 mV at code -32 (VREF 1.1530 V), -0.010 mV at code +31 (VREF 1.2536 V), sequence checked; 28.5 minutes of run time | extracted core | tt |
+| trim_change_in_sleep | within ±1 % | -0.0012 % (VREF 1.2540 V after the code went from 0 to +31 at 560.4 us, a change of +4.13 %), 2 refreshes and 72 clk edges checked; 32 minutes of run time | extracted core | tt |
+| vref_untrimmed | 1.158 V to 1.242 V, mean ± 3 sigma | 1.1881 V to 1.2168 V over the 18 points of corner, supply and temperature | extracted core, 30 samples | tt, ss, ff |
+| amp_offset_sigma | at most 0.5 mV | 0.322 mV | extracted core, 30 samples | tt |
+| supply_gate_threshold | 1.45 V to 1.7 V, mean ± 3 sigma | 1.5009 V to 1.5811 V over 12 points | schematic, 30 samples | tt, ss, ff at 0 and 70 C |
+| supply_gate_open, supply_gate_latched | 1 | 1 in all 6 runs each | schematic | tt, ss, ff at 0 and 70 C |
+| trim_step, trim_monotonic, trim_range_low, trim_range_high | as below | 1.633 mV, 1.564 mV, -4.26 %, +4.09 %, as before | extracted core | tt at 27 C, 1.8 V |
+| phase_margin, loop_trim_ends | at least 55 deg | 64.3 deg; 60.5 to 66.8 deg at the end codes | extracted core | tt |
+| model_agreement, model_agreement_trim_ends, model_average_current, model_hold_error | as below | 0.015 mV, 0.053 mV, 83.5 nA, 0.062 mV, as before, in 3.5 minutes | model and extracted core | tt |
+
+`signoff run signoff/giasr.toml --only faults` on the same sources caught all four planted faults: en_falls_with_trg gave 11 failures in logic_bench, miller_cap_small drove phase_margin to -39.7 deg at ss, mux_bits_swapped drove trim_step to 3.25 mV at ss (3.24 mV to 3.25 mV at the three corners), and replica_mirror_wide drove model_average_current to 318.9 nA at ff. That run then began the whole specification again on the unpatched copy, which a whole sign-off does once, and it was stopped there.
+
+The paragraphs and tables that follow were written before commit a7db2c6. This release adds the one-point trim and mends the review of the first release (design review R4-1 to R4-10). `.ci/run` on a clean clone of commit 600391d, with an empty HOME and Debian's own python3 (3.13, externally managed) first on PATH, built everything from source, passed the 165 tests of `make test`, and signed off `signoff/bgr_core.toml` with `SIGNOFF PASS`: DRC found no violation, LVS matched 791 devices and 13 ports, the extraction gave 3512 fF of wiring, the area was 84,076 um2 (285 um by 295 um, within the goal of 90,000 um2), core_vbg read 1.2029 V to 1.2042 V over tt, ss and ff, and the planted fault rptat_escape_layer failed LVS as it should. In `signoff/giasr.toml` the model, startup and hold benches ran out of their time-outs while `make dips` shared the cores, and the run was stopped after 96 minutes without a verdict (failure note on whole-circuit benches past their time-outs, `signoff/pending` ci_wall_time). The table gives what the benches that did finish in that run printed, read from their logs. No complete sign-off has judged these figures, and rows that need the sign-off's statistics over samples (vref_untrimmed, amp_offset_sigma, supply_gate_threshold) are left out. The planted faults of `signoff/giasr.toml` were not reached. After that run, eight more decks (core_empty_hold, core_late_bias, core_wake, line, osc_awake, por_dip, por_trip and ptat_start) set gmin to 1e-15; `signoff sim` of each at tt at the commit that changed them read empty_hold_sample -0.015 mV, core_late_bias 1.2044 V to 1.2045 V, core_wake 17.6 us, core_awake_current 3.53 uA (the core's sleep current fell from 0.48 nA to 0.022 nA), line_shift 0.0036 mV, awake_tick 9.32 us, por_dip_reset 4, ptat_startup 300 us and a por release at 396 us, all met. supply_gate set it afterwards as well, and at tt gave supply_gate_open and supply_gate_latched 1 at 0 C and 70 C. The table's figures at ss and ff for those rows, and supply_gate's at ss and ff, are from the decks before the change. Where a row lists three figures they are for tt, ss and ff in that order, and "extracted core" and "schematic" mean what the first release's section below says.
 
 The whole-circuit benches and the model, which the stopped run did not finish, were run again with `signoff sim` at commit 68a0007 (the same circuits and benches as 600391d) in a scratch configuration with four times the patience, seven or eight runs at once on the eight cores. Their rows, as `signoff sim` judged each of them, follow the first table. startup ran at tt and ff only (ss was not run for lack of time). function_trim_ends and trim_change_in_sleep had not ended when this was written, and they have no figure here.
 
