@@ -50,7 +50,7 @@ The CI of commit edf3e16, the first with the raised time-outs, did not end withi
 |---|---|---|---|---|
 | function_trim_ends | within ±2 mV | -0.029 mV at code -32 (VREF 1.1530 V), -0.010 mV at code +31 (VREF 1.2536 V), sequence checked; 28.5 minutes of run time | extracted core | tt |
 | trim_change_in_sleep | within ±1 % | -0.0012 % (VREF 1.2540 V after the code went from 0 to +31 at 560.4 us, a change of +4.13 %), 2 refreshes and 72 clk edges checked; 32 minutes of run time | extracted core | tt |
-| startup_time, function_corners | at most 2 ms; 1.158 V to 1.242 V | 0.696 ms, VREF 1.2038 V, 2 refreshes and 92 clk edges checked; 35 minutes of run time (the post was run by hand on the run's waveform, because the run was stopped before its second, identical condition had ended) | extracted core | ss |
+| startup_time, function_corners | at most 2 ms; 1.158 V to 1.242 V | 0.696 ms, VREF 1.2038 V, 2 refreshes and 92 clk edges checked; 35 minutes of run time (the measurement of the post was run on the waveform outside signoff sim, with the corner's supply and temperature in its environment, because signoff sim was stopped before its second, identical condition had ended) | extracted core | ss |
 | vref_untrimmed | 1.158 V to 1.242 V, mean ± 3 sigma | 1.1881 V to 1.2168 V over the 18 points of corner, supply and temperature | extracted core, 30 samples | tt, ss, ff |
 | amp_offset_sigma | at most 0.5 mV | 0.322 mV | extracted core, 30 samples | tt |
 | supply_gate_threshold | 1.45 V to 1.7 V, mean ± 3 sigma | 1.5009 V to 1.5811 V over 12 points | schematic, 30 samples | tt, ss, ff at 0 and 70 C |
