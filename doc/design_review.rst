@@ -151,7 +151,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - The droop of M1 came from the simulator. refresh_period set no gmin, so ngspice's default of 1e-12 S sat across each of the hold node's three NMOS and three PMOS junctions. hold_switch alone, open, with vbg at 0 V and 2 pF of load at tt, loses 0.150 mV/ms with the default and 0.003 mV/ms with gmin at 1e-15.
      - high
      - gmin at 1e-15 in every bench that holds a node for more than a few microseconds (refresh_period, startup, hold, dip, function_trim_ends, trim_change_in_sleep, osc_edge) and in every run that measures a current below about 1 nA (ptat_temp and the model's decks). At tt the refresh period rose from 9.83 ms to 10.19 ms, because the default gmin had also loaded the replica and the oscillator (failure note on the droop at typical).
-     - droop_typical (refresh_period at tt, from 0.2 ms after en falls to the next en rise, at most 0.3 mV): -0.006 mV with a refresh period of 10.19 ms (``signoff sim`` of refresh_period at tt at commit 68a0007, which has the circuits and benches of 600391d), met; not yet judged by a complete sign-off. The cause of M1 is found, and M1 is closed.
+     - droop_typical (refresh_period at tt, from 0.2 ms after en falls to the next en rise, at most 0.3 mV): -0.006 mV with a refresh period of 10.19 ms (``signoff sim`` of refresh_period at tt at commit 68a0007, which has the circuits and benches of 600391d), and -0.0058 mV with 82.81 nA in the clean-clone CI run at commit 7e52acb, with the refresh sequence checked, met. The cause of M1 is found, and M1 is closed.
    * - R4-2
      - The dip of C3: a dip to 1.45 V across trg at ff left VREF 9.26 mV high until the next refresh, within the 1 % of the dip runs but larger than the whole trimmed budget.
      - medium
@@ -196,4 +196,4 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - A register that resets to 000000 and takes its fused code after boot puts the power-up sample about 4 % off, and a later code reaches VREF only at the next refresh.
      - medium
      - All pins low is the untrimmed ratio (two's complement, trim5 inverted inside the core). The datasheet says that the code must be valid before por releases and that a later change reaches VREF at the next refresh.
-     - function_trim_ends (the whole circuit from power-up at codes -32 and +31) and trim_change_in_sleep (code 0 to +31 in sleep) at tt. Neither has yet run to its end on this release (failure note on whole-circuit benches past their time-outs). Open.
+     - function_trim_ends (the whole circuit from power-up at codes -32 and +31) and trim_change_in_sleep (code 0 to +31 in sleep) at tt, with the refresh sequence checked, in the clean-clone CI run at commit 7e52acb: -0.029 mV at code -32 and -0.010 mV at +31, and -0.0012 % after the change to +31, met. Done (failure note on the trim pins' zero-volt source, which had kept these runs from ending).
