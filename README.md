@@ -44,7 +44,7 @@ The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gi
 
 ### This release so far
 
-`.ci/run` on a clean clone of commit 7e52acb (whose circuits, benches and configuration are those of a7db2c6), beside `../shared`, with an empty HOME and Debian's own python3 first on PATH and nothing else running, took 4502 s. It passed the 165 tests of `make test`. Both configurations ended in `SIGNOFF PASS`. `signoff/bgr_core.toml` passed 7 checks, with DRC clean, LVS of 791 devices and 13 ports matched, and an area of 84,076 um2. `signoff/giasr.toml` passed all 46 rows, the lock compared with `../shared/lock`, and the four planted faults were caught. The worst figure of each row in that run:
+`.ci/run` on a clean clone of commit 7e52acb (whose circuits, benches and configuration are those of a7db2c6), beside `../shared`, with an empty HOME and Debian's own python3 first on PATH and nothing else running, took 4502 s. It passed the 165 tests of `make test`. Both configurations ended in `SIGNOFF PASS`. `signoff/bgr_core.toml` passed 7 checks, with DRC clean, LVS of 791 devices and 13 ports matched, and an area of 84,076 um2. `signoff/giasr.toml` passed all 46 rows, the lock compared with `../shared/lock`, and the four planted faults were caught. The worst figure of each row in that run, from the bandgap core's extracted layout (capacitance only) with the other blocks as schematics, transistors in every whole-circuit row and the behavioural model in the model's rows:
 
 - vref_untrimmed 1.2168 V (mean ± 3 sigma);
 - average_current 82.81 nA;
@@ -80,7 +80,7 @@ The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gi
 
 The stretch row trim_accuracy_tight missed its 3 mV at 3.33 mV, in 3 of 90 samples. The run's 75 minutes are far from the 25 minutes that the trim's issue asks for, and ci_wall_time stays in `signoff/pending`.
 
-Before it, the CI of commit edf3e16, the first with the raised time-outs, did not end within the two hours that CI is given. Commit a7db2c6 removes the cause that stood out: the whole-circuit trim runs drove their pins from sources that sensed a node driven by a zero-volt source alone, which nearly doubled their Newton iterations (failure note on the trim pins' zero-volt source). Its runs from power-up also start first, and the model bench runs its decks side by side (failure note on whole-circuit benches past their time-outs). `signoff sim` on the sources of a7db2c6, five to eight runs at once on the eight cores, gave these figures, all met:
+Before it, the CI of commit edf3e16, the first with the raised time-outs, did not end within the two hours that CI is given. Commit a7db2c6 removes the cause that stood out: the whole-circuit trim runs drove their pins from sources that sensed a node driven by a zero-volt source alone, which nearly doubled their Newton iterations (failure note on the trim pins' zero-volt source). Its runs from power-up also start first, and the model bench runs its decks side by side (failure note on whole-circuit benches past their time-outs). `signoff sim` on the sources of a7db2c6, five to eight runs at once on the eight cores, gave these figures, all met; "extracted core" means the bandgap core's extracted layout with the other blocks as schematics:
 
 | row | limit | figure | from | corners |
 |---|---|---|---|---|

@@ -90,7 +90,7 @@ The trim bench reaches the nearest code in each mismatch sample by successive ap
 
 **When the code must be valid.** Drive the code before por releases and hold it still from then on: the power-up refresh, which starts when por releases, samples the core at the code on the pins. por releases 0.32 ms (ff), 0.40 ms (tt) and 0.59 ms (ss) after the start of a 100 us supply ramp (por_trip, `signoff sim` at commit 68a0007), so fuses read in the first 0.3 ms are in time. A code that comes later, or one changed while Giasr runs, reaches VREF only at the next refresh, up to one refresh period later (about 10 ms at 27 C). Until then VREF holds the sample taken at the old code. A register that resets to all zeros and takes its code after boot therefore leaves VREF at the untrimmed value until the first refresh after the code arrives. The whole-circuit bench trim_change_in_sleep changes the code from 0 to +31 in the sleep tick after the power-up refresh and checks VREF after the first ordinary refresh; its run on this release has not yet ended, so the datasheet gives no figure for it.
 
-**Trimmed accuracy.** With the code chosen at 27 C and 1.8 V, VREF stays within 3.4 mV (0.28 %) of 1.200 V from 0 C to 70 C and from 1.7 V to 1.9 V, in each of 30 mismatch samples at each of tt, ss and ff (trim, extracted core, in the clean-clone CI run at commit 600391d). The largest error in a sample was 0.66 mV to 3.33 mV at tt, 0.58 mV to 3.09 mV at ss and 0.72 mV to 3.20 mV at ff. The codes found lay between -9 and +4, far inside the range in every sample. The whole circuit at the end codes (function_trim_ends, tt) has not yet finished a run on this release. The model's held VREF at codes -32 and +31 agrees with its own transistor run within 0.053 mV, 0.036 mV and 0.125 mV at tt, ss and ff (model bench, `signoff sim` at commit 68a0007).
+**Trimmed accuracy.** With the code chosen at 27 C and 1.8 V, VREF stays within 3.4 mV (0.28 %) of 1.200 V from 0 C to 70 C and from 1.7 V to 1.9 V, in each of 30 mismatch samples at each of tt, ss and ff (trim, extracted core, in the clean-clone CI run at commit 600391d). The largest error in a sample was 0.66 mV to 3.33 mV at tt, 0.58 mV to 3.09 mV at ss and 0.72 mV to 3.20 mV at ff. The codes found lay between -9 and +4, far inside the range in every sample. The whole circuit from power-up at the end codes held VREF within 0.029 mV of the core's output at code -32 and 0.010 mV at +31 (function_trim_ends, tt, extracted core, in the clean-clone CI run at commit 7e52acb). The model's held VREF at codes -32 and +31 agrees with its own transistor run within 0.053 mV, 0.036 mV and 0.125 mV at tt, ss and ff (model bench, `signoff sim` at commit 68a0007).
 
 ![Trimmed VREF against temperature over the mismatch samples](plots/trimmed_vref_temperature.png)
 
@@ -98,7 +98,7 @@ The trim bench reaches the nearest code in each mismatch sample by successive ap
 
 The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistance and capacitance) and ff (1.9 V, 70 C, low resistance and capacitance), with the extracted bandgap core and the other blocks as schematics. Minimum and maximum are over the three corners unless the row says otherwise. "Model" means the behavioural model fitted from block simulations at that corner.
 
-All figures in this table come from the clean-clone CI run at commit 27d109c (`.ci/run`, 1841 s), except where a row names another run. That run was of the first release, before the trim was added; this release's complete sign-off has not yet run, and the figures that it has measured so far are in the README's results, "This release so far". The droop row below came from ngspice's default gmin, not from the circuit (see the note under the table).
+All figures in this table come from the clean-clone CI run at commit 27d109c (`.ci/run`, 1841 s), except where a row names another run. That run was of the first release, before the trim was added. This release's clean-clone CI run at commit 7e52acb (`.ci/run`, 4502 s) met every row; its worst figures are in the README's results, "This release so far", and this table has not yet been renewed from it. The droop row below came from ngspice's default gmin, not from the circuit (see the note under the table).
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
