@@ -114,7 +114,7 @@ The bench ``model`` in ``signoff/giasr.toml`` runs ``scripts/model.py`` once for
      - the refresh period of the average, and the temperature of the worst hold error
      - none
 
-You can run it at one corner with ``signoff sim signoff/giasr.toml model --corner tt -j 1 --out build/model_tt``. The bench runs up to four of its ngspice decks at once, each on one thread in a folder of its own: first the block decks, which do not depend on one another (the timers wait for the awake operating points), then the three transistor runs of held VREF. At tt, beside six other runs on eight cores, it took 3.5 minutes with its figures unchanged; one deck at a time it had taken 12.6 to 18.2 minutes a corner, most of it in the sample step, sequencer and held VREF runs.
+You can run it at one corner with ``signoff sim signoff/giasr.toml model --corner tt -j 1 --out build/model_tt``. The bench runs up to four of its ngspice decks at once, each on one thread in a folder of its own: first the block decks, which do not depend on one another (the timers wait for the awake operating points), then the three transistor runs of held VREF. At tt, beside six other runs on eight cores, it took 3.5 minutes with its figures unchanged (``signoff sim`` on the sources of commit a7db2c6); one deck at a time it had taken 12.6 to 18.2 minutes a corner, most of it in the sample step, sequencer and held VREF runs.
 
 The timer runs start from the operating point of the settled bias and replica, so the model's ticks are those of a circuit that has slept for a long time. The whole-circuit bench refresh_period reads the first ordinary period after power-up, while the bias and the replica are still settling, and its period at tt is about 5 % longer.
 

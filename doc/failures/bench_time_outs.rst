@@ -15,7 +15,7 @@ A scratch copy of the startup deck of commit 600391d, run to 0.7 ms with one thr
 
 Fix, first part: the model bench's time-out became 40 minutes, from its measured time, and the time-outs of startup, hold, refresh_period, function_trim_ends and trim_change_in_sleep were raised from the rates above (startup 120, hold 180, refresh_period 180, function_trim_ends 120 and trim_change_in_sleep 150 minutes). The CI of commit edf3e16, the first with these time-outs, did not end within the two hours that CI is given.
 
-Fix, second part, from runs on the sources of commit edf3e16:
+Fix, second part, from scratch runs on the sources of commit edf3e16 and from ``signoff sim`` on the sources of commit a7db2c6, which carries the fix:
 
 - function_trim_ends and trim_change_in_sleep were slow because of how their decks drove the trim pins, not because of the end codes (failure note on the trim pins' zero-volt source). Their decks now drive the pins as the other trim benches do.
 - In that CI the whole-circuit runs of the trim started about 70 minutes in: ``signoff run`` starts the runs in the order of the rows, and their rows stood last. They now stand first among the project's rows, with function_fast_low_supply, so that every run from power-up starts within the first minutes.

@@ -1,7 +1,7 @@
 Whole-circuit trim runs slowed by the trim pins' zero-volt source
 =================================================================
 
-function_trim_ends (codes -32 and +31) and trim_change_in_sleep took several times as long as startup, although each is a startup run at a trim code: at commit 68a0007 function_trim_ends had not reached 0.35 ms after 81 minutes, and trim_change_in_sleep had reached 0.57 ms after about 118 minutes, where startup at tt ended at 1.6 ms in 36 minutes. In the CI of commit edf3e16 these runs, which also started last, kept the run past its two hours.
+function_trim_ends (codes -32 and +31) and trim_change_in_sleep took several times as long as startup, although each is a startup run at a trim code: at commit 68a0007 function_trim_ends had not reached 0.35 ms after 81 minutes, and trim_change_in_sleep had reached 0.57 ms after about 118 minutes, where startup at tt ended at 1.6 ms in 36 minutes. The CI of commit edf3e16 did not end within its two hours. What it printed stops after signoff/bgr_core.toml, so which of its runs were still going is not known, but at those rates these two, which started last, needed well over the two hours.
 
 Their decks drove the trim pins from six voltage-controlled sources that sensed a node trim_supply, tied to the ramp's source node by a zero-volt source (``Vtrim_supply trim_supply vsrc 0``). Scratch copies of the startup deck at tt, run to 0.14 ms with one thread each, three to eight at once, at commit edf3e16:
 
