@@ -20,20 +20,20 @@ XMpor ib_por ib_por vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29
 
 * gate on its own supply branch, so that its current can be read
 vgate vdd vdd_gate 0
-xgate vdd_gate 0 ib_core en trg vref trg_held latch_out supply_gate
+xgate vdd_gate 0 ib_core en trg vbg trg_held latch_out supply_gate
 
-* Held VREF on 10 pF of MIM and the 2 pF load, starting at held_v
-XChold vref 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=100 MF=1 m=1
-XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
+* Core output steady at held_v through the divider's output resistance
 .param held_v=1.2
-.ic v(vref)={held_v}
+vcore vbg_source 0 {held_v}
+rcore vbg_source vbg 130k
+cw_vbg vbg 0 15f
 
 * the hold switch as the load of trg_held, across its own hold capacitor
 xhold vdd 0 trg_held switched switched hold_switch
 cw_held trg_held 0 20f
 
 .option method=gear reltol=1e-4 trtol=1 klu gmin=1e-15
-.save v(vdd) v(vref) v(trg_held) v(latch_out) i(vgate)
+.save v(vdd) v(vbg) v(trg_held) v(latch_out) i(vgate)
 
 .control
 tran 0.1u 1400u 0 1u
@@ -61,10 +61,7 @@ meas tran quiet_max max latched_share from=550u to=$&quiet_to
 meas tran report_min min latched_share from=$&open_from to=1400u
 let reported = (quiet_max lt 0.3) * (report_min gt 0.7)
 
-* VREF step from the comparator waking, and the gate's own current
-meas tran vref_before find v(vref) at=590u
-meas tran vref_awake find v(vref) at=645u
-let vref_step_mv = (vref_awake - vref_before) * 1000
+* Gate's own current
 meas tran asleep_a avg i(vgate) from=550u to=595u
 meas tran awake_a avg i(vgate) from=620u to=645u
 let sleep_pa = asleep_a * 1e12
@@ -75,7 +72,6 @@ echo "pass_delay_us = $&pass_delay_us"
 echo "opened = $&opened"
 echo "latched = $&latched"
 echo "reported = $&reported"
-echo "vref_step_mv = $&vref_step_mv"
 echo "sleep_pa = $&sleep_pa"
 echo "awake_na = $&awake_na"
 .endc

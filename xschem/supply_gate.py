@@ -5,23 +5,18 @@ import sys
 
 sys.dont_write_bytecode = True
 
-from sheet import Sheet, chain, nfet, pfet, wire_load  # noqa: E402
+from sheet import Sheet, chain, mim, nfet, pfet, wire_load  # noqa: E402
 
 PORTS = [
     ('iopin', 'VDD'), ('iopin', 'VSS'),
-    ('ipin', 'ib_core'), ('ipin', 'en'), ('ipin', 'trg'), ('ipin', 'vref'),
+    ('ipin', 'ib_core'), ('ipin', 'en'), ('ipin', 'trg'), ('ipin', 'vbg'),
     ('opin', 'trg_held'), ('opin', 'latched'),
 ]
 
 # Divider of VDD onto the comparator, 5 units over 20, so the gate opens below
-# VREF / 0.8, 1.52 V to 1.56 V on the nominal circuit with the comparator's offset.
-# The gate compares with the node that the switch is charging, so during trg a
-# sample above about 0.8 times the supply reads as a low supply, latches the switch
-# open and is held. The power-up sample onto the empty hold node overshoots by up to
-# 80 mV at ff, 70 C and 1.7 V; with 5 units over 15 (VREF / 0.75) the whole circuit
-# held 1.277 V there. 5 over 20 keeps the 3-sigma threshold about 50 mV above 1.45 V,
-# the lowest supply at which the core holds its output in every mismatch sample, and
-# puts the level that a sample must reach to latch the gate at 1.7 V near 1.3 V.
+# vbg / 0.8, 1.51 V to 1.56 V on the nominal circuit with the comparator's offset,
+# about 50 mV above 1.45 V, the lowest supply at which the core holds its output in
+# every mismatch sample.
 DIVIDER_TOP_UNITS = 5
 DIVIDER_BOTTOM_UNITS = 20
 UNIT_WIDTH = 0.69
@@ -44,9 +39,21 @@ DIVIDER = (
     + [nfet('MDS', 'divided_low', 'en', 'VSS', 'VSS', 1, 2, 'L=2 against leakage in sleep, when the divider is at VDD')]
 )
 
+# Hold the comparator's reference at the rise of trg. The sample pulls vbg down
+# and the core can overshoot as it recovers, so vbg itself must not set the trip
+# while trg is high. The held VREF must not set it either, since a high one would
+# keep every later sample out.
+REFERENCE = [
+    pfet('MRBP', 'trg_b', 'trg', 'VDD', 'VDD', 0.42, 0.5, 'L=0.5 against leakage'),
+    nfet('MRBN', 'trg_b', 'trg', 'VSS', 'VSS', 0.42, 0.5, 'L=0.5 against leakage'),
+    pfet('MHP', 'reference', 'trg', 'vbg', 'VDD', 0.42, 0.5, 'tracks vbg while trg is low, passes 1.2 V'),
+    nfet('MHN', 'reference', 'trg_b', 'vbg', 'VSS', 0.42, 0.5, 'passes vbg while the core wakes from 0 V'),
+    mim('CH', 'reference', 'VSS', 22, 22, 'about 1 pF, so the tail coupling through MI2 moves the trip by a few mV in a dip'),
+]
+
 COMPARATOR = [
     nfet('MI1', 'mirror', 'divided', 'tail', 'VSS', 2, 2, 'input pair, NMOS for headroom at 1.4 V'),
-    nfet('MI2', 'cmp', 'vref', 'tail', 'VSS', 2, 2, 'input pair, small gate against kickback onto VREF'),
+    nfet('MI2', 'cmp', 'reference', 'tail', 'VSS', 2, 2, 'input pair, small gate against kickback onto the reference'),
     pfet('ML1', 'mirror', 'mirror', 'VDD', 'VDD', 1, 4, 'mirror load'),
     pfet('ML2', 'cmp', 'mirror', 'VDD', 'VDD', 1, 4, 'mirror load'),
     pfet('MCP', 'cmp', 'en', 'VDD', 'VDD', 0.42, 1, 'parks cmp at VDD in sleep'),
@@ -105,7 +112,8 @@ def main():
     # place the device groups
     sheet.group('bias, switched by en', BIAS)
     sheet.group('VDD divider', DIVIDER)
-    sheet.group('comparator against the held VREF', COMPARATOR)
+    sheet.group('reference held during trg', REFERENCE)
+    sheet.group('comparator against the held reference', COMPARATOR)
     sheet.group('supply state and set', LOGIC)
     sheet.group('block latch', LATCH)
     sheet.group('gated trg', OUTPUT)
