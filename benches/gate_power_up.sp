@@ -18,7 +18,7 @@ Rtrigger trg_source trg 1k
 Xbias VDD 0 ib_osc ib_fast ib_core ib_por ptat_ref
 Xpor VDD 0 ib_por rst_n por
 Xcore VDD 0 en ib_core vout vout vbg 0 0 0 0 0 0 bgr_core
-Xgate VDD 0 ib_core en trg vbg trg_held latched supply_gate
+Xgate VDD 0 ib_core en trg vbg VREF trg_held latched supply_gate
 Xhold VDD 0 trg_held vbg VREF hold_switch
 
 * Wire loads of giasr_top

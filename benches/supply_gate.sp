@@ -11,22 +11,30 @@ ren en_source en 1k
 vtrg trg_source 0 pwl(0 0 650u 0 650.01u {vdd})
 rtrg trg_source trg 1k
 
-* bias reference with the core's bias diode and the other consumers
+* bias reference with the core's stack of four diode units and the other consumers
 xbias vdd 0 ib_osc ib_fast ib_core ib_por ptat_ref
-XMcore ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMcore0 core_1 ib_core vdd vdd sky130_fd_pr__pfet_01v8 L=1.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
+XMcore1 core_2 ib_core core_1 vdd sky130_fd_pr__pfet_01v8 L=1.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
+XMcore2 core_3 ib_core core_2 vdd sky130_fd_pr__pfet_01v8 L=1.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
+XMcore3 ib_core ib_core core_3 vdd sky130_fd_pr__pfet_01v8 L=1.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
 XMosc ib_osc ib_osc vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMfast ib_fast ib_fast vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMpor ib_por ib_por vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * gate on its own supply branch, so that its current can be read
 vgate vdd vdd_gate 0
-xgate vdd_gate 0 ib_core en trg vbg trg_held latch_out supply_gate
+xgate vdd_gate 0 ib_core en trg vbg vref trg_held latch_out supply_gate
 
 * Core output steady at held_v through the divider's output resistance
 .param held_v=1.2
 vcore vbg_source 0 {held_v}
 rcore vbg_source vbg 130k
 cw_vbg vbg 0 15f
+
+* Held VREF on 10 pF of MIM and the 2 pF load, starting at held_v
+XChold vref 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=100 MF=1 m=1
+XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8
+.ic v(vref)={held_v}
 
 * the hold switch as the load of trg_held, across its own hold capacitor
 xhold vdd 0 trg_held switched switched hold_switch

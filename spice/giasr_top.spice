@@ -11,7 +11,7 @@ xseq VDD VSS clk rst_n latched en trg fast refresh_seq
 
 * core and sample, with trg held off while the supply is too low for the core
 xcore VDD VSS en ib_core vout vout vbg trim0 trim1 trim2 trim3 trim4 trim5 bgr_core
-xgate VDD VSS ib_core en trg vbg trg_held latched supply_gate
+xgate VDD VSS ib_core en trg vbg VREF trg_held latched supply_gate
 xhold VDD VSS trg_held vbg VREF hold_switch
 
 * estimated wire loads of the routes between blocks

@@ -9,14 +9,14 @@ from sheet import Sheet, chain, mim, nfet, pfet, wire_load  # noqa: E402
 
 PORTS = [
     ('iopin', 'VDD'), ('iopin', 'VSS'),
-    ('ipin', 'ib_core'), ('ipin', 'en'), ('ipin', 'trg'), ('ipin', 'vbg'),
+    ('ipin', 'ib_core'), ('ipin', 'en'), ('ipin', 'trg'), ('ipin', 'vbg'), ('ipin', 'vref'),
     ('opin', 'trg_held'), ('opin', 'latched'),
 ]
 
-# Divider of VDD onto the comparator, 5 units over 20, so the gate opens below
-# vbg / 0.8, 1.51 V to 1.56 V on the nominal circuit with the comparator's offset,
-# about 50 mV above 1.45 V, the lowest supply at which the core holds its output in
-# every mismatch sample.
+# Divider of VDD onto both comparators, 5 units over 20, so the gate opens below
+# vbg / 0.8 or VREF / 0.8, about 1.51 V to 1.57 V on the nominal circuit with the
+# comparators' offsets, and above 1.45 V, the lowest supply at which the core holds
+# its output in every mismatch sample.
 DIVIDER_TOP_UNITS = 5
 DIVIDER_BOTTOM_UNITS = 20
 UNIT_WIDTH = 0.69
@@ -24,12 +24,14 @@ UNIT_LENGTH = 600
 
 # name, drain, gate, source, body, W, L, reason
 BIAS = [
-    pfet('MBC', 'bias_p', 'ib_core', 'VDD', 'VDD', 0.8, 1,
-         'copy of the core bias diode, W/L 0.8: the bias that W/L 4 gave at 5.2 nA of ib_core'),
+    pfet('MBC', 'bias_p', 'ib_core', 'VDD', 'VDD', 0.42, 4,
+         'copy of the core bias diode, a stack of four 1.5/1.5 units, about 20 nA awake'),
     nfet('MBS', 'bias_p', 'en', 'bias_n', 'VSS', 0.42, 1, 'switches the copy in its output branch'),
     nfet('MBD', 'bias_n', 'bias_n', 'VSS', 'VSS', 1, 4, 'NMOS bias diode, decays to off in sleep'),
-    nfet('MBT', 'tail', 'bias_n', 'VSS', 'VSS', 1, 4, 'comparator tail'),
+    nfet('MBT', 'tail', 'bias_n', 'VSS', 'VSS', 1, 4, 'tail of the comparator on vbg'),
     nfet('MBO', 'bad_a', 'bias_n', 'VSS', 'VSS', 1, 4, 'second stage sink'),
+    nfet('MBTV', 'tail_v', 'bias_n', 'VSS', 'VSS', 1, 4, 'tail of the comparator on VREF'),
+    nfet('MBOV', 'bad_v', 'bias_n', 'VSS', 'VSS', 1, 4, 'second stage sink'),
 ]
 
 DIVIDER = (
@@ -39,10 +41,8 @@ DIVIDER = (
     + [nfet('MDS', 'divided_low', 'en', 'VSS', 'VSS', 1, 2, 'L=2 against leakage in sleep, when the divider is at VDD')]
 )
 
-# Hold the comparator's reference at the rise of trg. The sample pulls vbg down
-# and the core can overshoot as it recovers, so vbg itself must not set the trip
-# while trg is high. The held VREF must not set it either, since a high one would
-# keep every later sample out.
+# Hold the reference at the rise of trg. The sample pulls vbg down and the core
+# can overshoot as it recovers, so vbg must not set the trip while trg is high.
 REFERENCE = [
     pfet('MRBP', 'trg_b', 'trg', 'VDD', 'VDD', 0.42, 0.5, 'L=0.5 against leakage'),
     nfet('MRBN', 'trg_b', 'trg', 'VSS', 'VSS', 0.42, 0.5, 'L=0.5 against leakage'),
@@ -53,7 +53,7 @@ REFERENCE = [
 
 COMPARATOR = [
     nfet('MI1', 'mirror', 'divided', 'tail', 'VSS', 2, 2, 'input pair, NMOS for headroom at 1.4 V'),
-    nfet('MI2', 'cmp', 'reference', 'tail', 'VSS', 2, 2, 'input pair, small gate against kickback onto the reference'),
+    nfet('MI2', 'cmp', 'reference', 'tail', 'VSS', 2, 2, 'input pair'),
     pfet('ML1', 'mirror', 'mirror', 'VDD', 'VDD', 1, 4, 'mirror load'),
     pfet('ML2', 'cmp', 'mirror', 'VDD', 'VDD', 1, 4, 'mirror load'),
     pfet('MCP', 'cmp', 'en', 'VDD', 'VDD', 0.42, 1, 'parks cmp at VDD in sleep'),
@@ -61,13 +61,61 @@ COMPARATOR = [
     nfet('MOP', 'bad_a', 'en_b', 'VSS', 'VSS', 0.42, 1, 'parks bad_a low in sleep'),
 ]
 
+# The second comparator takes the held VREF, the last sample, because vbg is no
+# reference while a dip has pushed the core out of regulation (it relaxes at 0 C)
+COMPARATOR_VREF = [
+    nfet('MJ1', 'mirror_v', 'divided', 'tail_v', 'VSS', 2, 2, 'input pair, as MI1'),
+    nfet('MJ2', 'cmp_v', 'vref', 'tail_v', 'VSS', 2, 2, 'input pair, small gate against kickback onto VREF'),
+    pfet('MK1', 'mirror_v', 'mirror_v', 'VDD', 'VDD', 1, 4, 'mirror load'),
+    pfet('MK2', 'cmp_v', 'mirror_v', 'VDD', 'VDD', 1, 4, 'mirror load'),
+    pfet('MCPV', 'cmp_v', 'en', 'VDD', 'VDD', 0.42, 1, 'parks cmp_v at VDD in sleep'),
+    pfet('MOV', 'bad_v', 'cmp_v', 'VDD', 'VDD', 1, 1, 'second stage, high while the supply is low'),
+    nfet('MOPV', 'bad_v', 'en_b', 'VSS', 'VSS', 0.42, 1, 'parks bad_v low in sleep'),
+]
+
+# Ignore VREF in the refresh after one that the gate blocked, so that a VREF held
+# high costs one repeat and never keeps the samples out. The flag survives sleep
+# and clears once a sample has been let through.
+RETRY = [
+    pfet('MFP1', 'retry_x', 'trg_held', 'VDD', 'VDD', 0.42, 0.5, 'NOR latch, cleared by a sample'),
+    pfet('MFP2', 'retry', 'retry_b', 'retry_x', 'VDD', 0.42, 0.5, ''),
+    nfet('MFN1', 'retry', 'trg_held', 'VSS', 'VSS', 0.42, 0.5, ''),
+    nfet('MFN2', 'retry', 'retry_b', 'VSS', 'VSS', 0.42, 0.5, ''),
+    pfet('MFP3', 'retry_y', 'latched', 'VDD', 'VDD', 0.42, 0.5, 'set by a block'),
+    pfet('MFP4', 'retry_b', 'retry', 'retry_y', 'VDD', 0.42, 0.5, ''),
+    nfet('MFN3', 'retry_b', 'latched', 'VSS', 'VSS', 0.42, 0.5, ''),
+    nfet('MFN4', 'retry_b', 'retry', 'VSS', 'VSS', 0.42, 0.5, ''),
+]
+
+# Freeze the VREF comparison, with the flag, at the rise of trg. VREF moves with
+# the sample, and the sample itself clears the flag.
+CAPTURE = [
+    pfet('MVKP1', 'ok_v_raw', 'bad_v', 'VDD', 'VDD', 0.42, 1, 'NAND of bad_v and retry_b, L=1 for the slow bad_v'),
+    pfet('MVKP2', 'ok_v_raw', 'retry_b', 'VDD', 'VDD', 0.42, 0.5, ''),
+    nfet('MVKN1', 'ok_v_raw', 'bad_v', 'ok_v_mid', 'VSS', 0.42, 1, ''),
+    nfet('MVKN2', 'ok_v_mid', 'retry_b', 'VSS', 'VSS', 0.42, 0.5, ''),
+    nfet('MCIN', 'ok_v_d', 'trg_b', 'ok_v_raw', 'VSS', 0.42, 0.5, 'open while trg is low'),
+    pfet('MCIP', 'ok_v_d', 'trg', 'ok_v_raw', 'VDD', 0.42, 0.5, ''),
+    pfet('MCAP', 'ok_v_n', 'ok_v_d', 'VDD', 'VDD', 0.42, 0.5, ''),
+    nfet('MCAN', 'ok_v_n', 'ok_v_d', 'VSS', 'VSS', 0.42, 0.5, ''),
+    pfet('MCBP', 'ok_v', 'ok_v_n', 'VDD', 'VDD', 0.42, 0.5, ''),
+    nfet('MCBN', 'ok_v', 'ok_v_n', 'VSS', 'VSS', 0.42, 0.5, ''),
+    nfet('MCFN', 'ok_v_d', 'trg', 'ok_v', 'VSS', 0.42, 0.5, 'holds while trg is high'),
+    pfet('MCFP', 'ok_v_d', 'trg_b', 'ok_v', 'VDD', 0.42, 0.5, ''),
+]
+
+# bad is high while either comparison reads a low supply
 LOGIC = [
     pfet('MEP', 'en_b', 'en', 'VDD', 'VDD', 0.42, 0.5, 'L=0.5 against leakage'),
     nfet('MEN', 'en_b', 'en', 'VSS', 'VSS', 0.42, 0.5, 'L=0.5 against leakage'),
-    pfet('MKP', 'ok', 'bad_a', 'VDD', 'VDD', 0.42, 1, 'L=1, its input moves slowly'),
-    nfet('MKN', 'ok', 'bad_a', 'VSS', 'VSS', 0.42, 1, 'L=1, its input moves slowly'),
-    pfet('MQP', 'bad', 'ok', 'VDD', 'VDD', 0.42, 0.5, ''),
-    nfet('MQN', 'bad', 'ok', 'VSS', 'VSS', 0.42, 0.5, ''),
+    pfet('MKP', 'ok_a', 'bad_a', 'VDD', 'VDD', 0.42, 1, 'L=1, its input moves slowly'),
+    nfet('MKN', 'ok_a', 'bad_a', 'VSS', 'VSS', 0.42, 1, 'L=1, its input moves slowly'),
+    pfet('MQP1', 'bad', 'ok_a', 'VDD', 'VDD', 0.42, 0.5, 'NAND of both comparisons'),
+    pfet('MQP2', 'bad', 'ok_v', 'VDD', 'VDD', 0.42, 0.5, ''),
+    nfet('MQN1', 'bad', 'ok_a', 'bad_y', 'VSS', 0.42, 0.5, ''),
+    nfet('MQN2', 'bad_y', 'ok_v', 'VSS', 'VSS', 0.42, 0.5, ''),
+    pfet('MOKP', 'ok', 'bad', 'VDD', 'VDD', 0.42, 0.5, ''),
+    nfet('MOKN', 'ok', 'bad', 'VSS', 'VSS', 0.42, 0.5, ''),
     pfet('MSP1', 'set_b', 'trg', 'VDD', 'VDD', 0.42, 0.5, 'set when the supply is low during trg'),
     pfet('MSP2', 'set_b', 'bad', 'VDD', 'VDD', 0.42, 0.5, ''),
     nfet('MSN1', 'set_b', 'trg', 'set_mid', 'VSS', 0.42, 0.5, ''),
@@ -99,6 +147,7 @@ OUTPUT = [
     pfet('MRP', 'latched', 'allow', 'VDD', 'VDD', 0.42, 0.5, 'reports the latch to the sequencer, low while en is low'),
     nfet('MRN', 'latched', 'allow', 'VSS', 'VSS', 0.42, 0.5, ''),
     wire_load('CWC', 'cmp', '2f'),
+    wire_load('CWV', 'cmp_v', '2f'),
     wire_load('CWD', 'divided', '2f'),
 ]
 
@@ -114,6 +163,9 @@ def main():
     sheet.group('VDD divider', DIVIDER)
     sheet.group('reference held during trg', REFERENCE)
     sheet.group('comparator against the held reference', COMPARATOR)
+    sheet.group('comparator against VREF', COMPARATOR_VREF)
+    sheet.group('repeat flag', RETRY)
+    sheet.group('VREF comparison captured at trg', CAPTURE)
     sheet.group('supply state and set', LOGIC)
     sheet.group('block latch', LATCH)
     sheet.group('gated trg', OUTPUT)

@@ -11,7 +11,7 @@ Rtrigger trg_source trg 1k
 * the switch driven by trg so that the nodesets of the hold node apply
 Xbias VDD 0 ib_osc ib_fast ib_core ib_por ptat_ref
 Xdut VDD 0 en ib_core out out vbg 0 0 0 0 0 0 bgr_core
-Xgate VDD 0 ib_core en trg vbg trg_held latched supply_gate
+Xgate VDD 0 ib_core en trg vbg vref trg_held latched supply_gate
 Xhold VDD 0 trg vbg vref hold_switch
 Cw_held trg_held 0 20f
 Xreplica VDD 0 ileak leak_replica

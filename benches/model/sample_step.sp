@@ -12,7 +12,7 @@ Rtrigger trg_source trg 1k
 * switch driven by trg so that the nodesets of the hold node apply
 Xbias VDD 0 ib_osc ib_fast ib_core ib_por ptat_ref
 Xdut VDD 0 en ib_core out out vbg 0 0 0 0 0 0 bgr_core
-Xgate VDD 0 ib_core en trg vbg trg_held latched supply_gate
+Xgate VDD 0 ib_core en trg vbg vref trg_held latched supply_gate
 Cw_held trg_held 0 20f
 Xhold VDD 0 trg vbg vref hold_switch
 XMload 0 vref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=8 m=8

@@ -18,7 +18,7 @@ Rtrigger trg_source trg 1k
 * the switch driven by trg so that the nodesets of the hold node apply
 Xbias bias_vdd 0 ib_osc ib_fast ib_core ib_por ptat_ref
 Xdut core_vdd 0 en ib_core out out vbg 0 0 0 0 0 0 bgr_core
-Xgate gate_vdd 0 ib_core en trg vbg trg_held latched supply_gate
+Xgate gate_vdd 0 ib_core en trg vbg vref trg_held latched supply_gate
 Cw_held trg_held 0 20f
 Xhold hold_vdd 0 trg vbg vref hold_switch
 Xreplica replica_vdd 0 ileak leak_replica
