@@ -32,6 +32,7 @@ XMleak ileak ileak leak_top leak_top sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.2
 * Start from the powered-up state of the corner's process, which the state
 * file would otherwise choose by the supply
 .include benches/core_state.inc
+.include benches/gate_state.inc
 
 .control
 foreach temperature 0 27 70

@@ -32,6 +32,7 @@ XMpor ib_por ib_por VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29
 
 * Start from the powered-up state
 .include benches/core_state.inc
+.include benches/gate_state.inc
 
 .control
 foreach temperature 0 27 70
