@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, the datasheet's curves added D1 and M1, the model and its logic bench added L1 and S1, and a review of the first release and of the trim plan added R4-1 to R4-10. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, the datasheet's curves added D1 and M1, the model and its logic bench added L1 and S1, a review of the first release and of the trim plan added R4-1 to R4-10, and the power-up sample over mismatch at the lowest supply added G1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The plan was read by reviewers who had no part in it, before any design work, an
    * - R3-9
      - Dips to 0.9 V and 0.5 V lie below every trip in question, so they cannot decide the trip. With the first-cut trip at 1.17 V, a dip to 1.3 V during trg samples a core without headroom, and the low VREF is held for 9.45 ms at tt.
      - high
-     - Dips to 50 mV above the measured trip and to 1.45 V, timed to overlap trg. A supply gate between trg and the hold switch opens the switch while the supply is below VREF / 0.8 (about 1.52 V to 1.56 V) during trg, and keeps it open until en falls, so a sample is never taken below the core's minimum supply (1.45 V in its worst mismatch sample). The first gate, at VREF / 0.75, read the power-up sample's overshoot at ff, 70 C and 1.7 V as a low supply and held 1.277 V (failure note on the gate that held a high sample).
+     - Dips to 50 mV above the measured trip and to 1.45 V, timed to overlap trg. A supply gate between trg and the hold switch opens the switch while the supply is below vbg / 0.8 or VREF / 0.8 (about 1.51 V to 1.57 V) during trg, and keeps it open until en falls, so a sample is never taken below the core's minimum supply (1.45 V in its worst mismatch sample). The first gate, at VREF / 0.75, read the power-up sample's overshoot at ff, 70 C and 1.7 V as a low supply and held 1.277 V (failure note on the gate that held a high sample).
      - supply_gate_threshold (30 samples at tt, ss and ff, at 0 C and 70 C), supply_gate_open and supply_gate_latched, done. ``make dips`` at commit f3e8d9b, with the divider of 5 units over 20: the dips to the trip plus 50 mV and to 1.45 V across trg met at tt, ss and ff. VREF was within 0.90 mV of its value before the dip 2 ms after the supply returned in five of the six, and 9.26 mV high after the dip to 1.45 V at ff (C3).
    * - R3-10
      - At reltol 1e-5 refresh_period needs about 20 minutes for 14 ms, the 270 core_dc runs are queued ahead of it, and the faults run after the rows, so CI reaches about 37 minutes.
@@ -197,3 +197,8 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - medium
      - All pins low is the untrimmed ratio (two's complement, trim5 inverted inside the core). The datasheet says that the code must be valid before por releases and that a later change reaches VREF at the next refresh.
      - function_trim_ends (the whole circuit from power-up at codes -32 and +31) and trim_change_in_sleep (code 0 to +31 in sleep) at tt, with the refresh sequence checked, in the clean-clone CI run at commit 7e52acb: -0.029 mV at code -32 and -0.010 mV at +31, and -0.0012 % after the change to +31, met. Done (failure note on the trim pins' zero-volt source, which had kept these runs from ending).
+   * - G1
+     - At 1.7 V the power-up overshoot latched the gate in 4 of 60 mismatch runs, and VREF held near 1.33 V kept later samples out.
+     - high
+     - References frozen when trg rises. A repeat ignores VREF.
+     - gate_power_up_refresh, gate_dip_sample, gate_high_vref_repeat.

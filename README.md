@@ -22,7 +22,7 @@ The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gi
    |       refresh_seq-+ <-----+
    |         en |   | trg      | latched
    | ib_core    v   v          |
-   +------> bgr_core  supply_gate <-- VDD, VREF, en, ib_core
+   +------> bgr_core  supply_gate <-- VDD, vbg, VREF, en, ib_core
                | vbg     | trg_held
                v         v
              hold_switch ------> VREF (2 pF)
@@ -37,10 +37,28 @@ The datasheet, `doc/datasheet.md`, tells you how to connect and use Giasr and gi
 | relax_osc | current-starved relaxation oscillator with a Schmitt-trigger comparator and a regenerative last stage | VDD VSS ib_osc ib_fast ileak fast clk |
 | refresh_seq | refresh sequencer, SystemVerilog synthesised onto sky130_fd_sc_hd, which repeats a refresh one sleep tick later when the supply gate latched during it | VDD VSS clk rst_n latched en trg fast |
 | bgr_core | op-amp-forced bandgap with a 1:8 pnp_05v5 array, res_high_po arrays, a trim ladder of 63 graded segments between Rtop and Rptat with a 64-way tap mux at the input pair, and an en-switched output divider, drawn in Magic (`layout/bgr_core.tcl`) | VDD VSS en ib_core out fb vbg trim0 trim1 trim2 trim3 trim4 trim5 |
-| supply_gate | comparator of VDD against VREF / 0.8 that opens the hold switch during trg while the supply is below about 1.52 V to 1.56 V, keeps it open until en falls, and reports that latch to the sequencer on latched | VDD VSS ib_core en trg vref trg_held latched |
+| supply_gate | two comparators of VDD, against vbg / 0.8 and against VREF / 0.8, that open the hold switch during trg while the supply is below about 1.51 V to 1.57 V, keep it open until en falls, and report that latch to the sequencer on latched. The vbg reference is held on 1 pF and the VREF comparison is frozen at the rise of trg, so the sample's own disturbance cannot latch the gate. The repeat of a blocked refresh ignores VREF, so a VREF held high costs one repeat | VDD VSS ib_core en trg vbg vref trg_held latched |
 | hold_switch | transmission gate with half-size dummies and a cap_mim_m3_1 hold capacitor | VDD VSS trg vbg vref |
 
 ## Results
+
+### The supply gate's references
+
+supply_gate compares the supply with two references. One is vbg, the core's output, held on 1 pF from the rise of trg. The other is VREF, whose comparison is frozen at the rise of trg, before the sample moves it. The sample's own disturbance of the core (the power-up sample pulls vbg down, and in some mismatch samples the core overshoots by over 100 mV as it recovers) therefore cannot latch the gate, and a dip that pushes the core out of regulation before trg is still caught by the comparison with VREF. The repeat of a blocked refresh compares with vbg alone, so a VREF held high costs one repeat. The earlier gate compared with VREF alone, while the sample was charging it, and latched on the power-up overshoot with VREF held near 1.33 V at 1.7 V, which then kept every later sample out (failure note on the supply gate's lockout).
+
+`signoff sim` of the gate's benches at tt, ss and ff, at commit 3fa8963, with the extracted core and the other blocks as schematics, met every row:
+
+| row | limit | figure | runs |
+|---|---|---|---|
+| gate_power_up_refresh | 1.158 V to 1.242 V | 1.1885 V to 1.2205 V, both samples taken in every run, power-up peaks of VREF up to 1.3677 V | 10 mismatch samples at 0 C and 70 C, 1.7 V, at each corner |
+| gate_dip_sample | within ±2 mV | -0.004 mV to +0.111 mV, every dipped sample kept out | dips to 1.44, 1.47 and 1.50 V from 5 to 50 us before trg, 0 C, at each corner |
+| gate_high_vref_repeat | 1.158 V to 1.242 V | 1.1990 V to 1.2066 V, the repeat taken in every run | VREF held at 1.33 V and 1.5 V, 0 C and 70 C, 1.7 V, at each corner |
+| supply_gate_threshold | 1.45 V to 1.7 V, mean ± 3 sigma | 1.5014 V to 1.5824 V (1.5125 V to 1.5688 V nominal) | 30 samples at 0 C and 70 C, at each corner |
+| supply_gate_open, supply_gate_latched | 1 | 1 in every run | 0 C and 70 C, at each corner |
+
+The model bench at commit a62decb met its rows at tt, ss and ff: model_agreement 0.0153, 0.0105 and 0.0719 mV, model_average_current 82.19, 67.34 and 122.63 nA, model_hold_error 0.105, 0.048 and 0.277 mV, and model_agreement_trim_ends 0.042, 0.034 and 0.115 mV.
+
+The whole circuit from a 100 us supply ramp (the startup bench, in a scratch configuration of `signoff sim` at commit a62decb) held VREF at 1.1977 V and 1.1949 V after its first ordinary refresh at ff, 0 C and 1.7 V in mismatch samples 4 and 5, where VREF peaked at 1.3141 V and 1.3432 V during the power-up sample, 1.1992 V at tt, 0 C and 1.7 V in sample 4 (peak 1.2615 V), 1.1998 V at sf, 0 C and 1.7 V (nominal, peak 1.2820 V), and 1.2028 V at ff, 70 C and 1.7 V (nominal). Each run's refresh sequence was checked, with no refresh blocked.
 
 ### This release so far
 

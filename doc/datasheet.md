@@ -55,7 +55,7 @@ These times are read from the refresh_period run of the clean-clone CI run at co
 
 The first sample is taken at power-up onto the empty hold node, and the ordinary refresh that follows corrects it. VREF is within 1 % of its final value by 0.70 ms at the slowest corner.
 
-During a refresh the core draws about 3.6 uA. Between refreshes everything but the bias, the oscillator and the por sleeps. A supply gate keeps the hold switch open during a sample while the supply is below about 1.52 V to 1.56 V, because the core has no headroom there, so a shallow supply dip during a refresh leaves the previous VREF held. The switch still follows the core until the supply crosses that threshold: in the first release, at ff, a dip to 1.45 V during a sample left VREF 9.3 mV high until the next refresh. The sequencer now repeats a refresh in which the gate latched, one sleep tick later, so that such a sample is replaced within about a millisecond; `make dips` has not yet been run on this release to measure it. A supply dip below the por trip (1.23 V to 1.38 V over the corners) resets the sequencer, and the power-up refresh runs again. These dip figures come from `make dips` at commit f3e8d9b (`doc/dips.rst`).
+During a refresh the core draws about 3.6 uA. Between refreshes everything but the bias, the oscillator and the por sleeps. A supply gate keeps the hold switch open during a sample while the supply is below about 1.51 V to 1.57 V, because the core has no headroom there, so a shallow supply dip during a refresh leaves the previous VREF held. The gate compares the supply with the core's output and with VREF as both stood when the sample began, so the disturbance of the power-up sample cannot block it. A VREF held high can block one refresh, and the repeat of a blocked refresh compares with the core's output alone. The switch still follows the core until the supply crosses that threshold: in the first release, at ff, a dip to 1.45 V during a sample left VREF 9.3 mV high until the next refresh. The sequencer now repeats a refresh in which the gate latched, one sleep tick later, so that such a sample is replaced within about a millisecond; `make dips` has not yet been run on this release to measure it. A supply dip below the por trip (1.23 V to 1.38 V over the corners) resets the sequencer, and the power-up refresh runs again. These dip figures come from `make dips` at commit f3e8d9b (`doc/dips.rst`).
 
 ## Trimming
 
@@ -123,7 +123,7 @@ All figures in this table come from the clean-clone CI run at commit 27d109c (`.
 | en to trg | ff, 70 C | 38.0 | | | us | whole circuit (hold) |
 | awake tick | tt, ss, ff | 7.91 | 9.31 | 10.70 | us | schematic (osc_awake) |
 | phase margin of the core's loop | tt, ss, ff | 62.3 | 65.4 | 68.0 | deg | extracted core (loop) |
-| supply gate threshold, mean ±3 sigma | 30 samples, 0 C and 70 C | 1.501 | | 1.581 | V | schematic (supply_gate) |
+| supply gate threshold, mean ±3 sigma | 30 samples, 0 C and 70 C | 1.497 | | 1.579 | V | schematic (supply_gate, `signoff sim` at commit 47a741a) |
 | model against transistors, held VREF 1 ms after the sample | tt, ss, ff | 0.014 | 0.020 | 0.078 | mV | model and its own transistor run (model) |
 
 The model's hold error takes the hold node's leakage with the sleeping core's output at 0 V. The droop of 1.41 mV over a refresh period at tt in the table was the simulator's: ngspice's default gmin of 1e-12 S across the hold node's junctions drew about 1.7 pA. With gmin at 1e-15 the hold switch alone, open at tt, loses 0.003 mV/ms in place of 0.150 mV/ms (design review R4-1), and the whole circuit of this release at tt held VREF within 0.006 mV from 0.2 ms after en fell to the next en rise, with an average current of 82.8 nA and a refresh period of 10.19 ms (refresh_period, `signoff sim` at commit 68a0007). Use that figure, not the table's droop, in your error budget.
