@@ -51,27 +51,26 @@ REFERENCE = [
     mim('CH', 'reference', 'VSS', 22, 22, 'about 1 pF, so the tail coupling through MI2 moves the trip by a few mV in a dip'),
 ]
 
-COMPARATOR = [
-    nfet('MI1', 'mirror', 'divided', 'tail', 'VSS', 2, 2, 'input pair, NMOS for headroom at 1.4 V'),
-    nfet('MI2', 'cmp', 'reference', 'tail', 'VSS', 2, 2, 'input pair'),
-    pfet('ML1', 'mirror', 'mirror', 'VDD', 'VDD', 1, 4, 'mirror load'),
-    pfet('ML2', 'cmp', 'mirror', 'VDD', 'VDD', 1, 4, 'mirror load'),
-    pfet('MCP', 'cmp', 'en', 'VDD', 'VDD', 0.42, 1, 'parks cmp at VDD in sleep'),
-    pfet('MO', 'bad_a', 'cmp', 'VDD', 'VDD', 1, 1, 'second stage, high while the supply is low'),
-    nfet('MOP', 'bad_a', 'en_b', 'VSS', 'VSS', 0.42, 1, 'parks bad_a low in sleep'),
-]
+
+def comparator(names, reference, tail, mirror, compared, bad):
+    pair_a, pair_b, load_a, load_b, park, stage, stage_park = names
+    return [
+        nfet(pair_a, mirror, 'divided', tail, 'VSS', 2, 2, 'input pair, NMOS for headroom at 1.4 V'),
+        nfet(pair_b, compared, reference, tail, 'VSS', 2, 2, 'input pair, small gate against kickback'),
+        pfet(load_a, mirror, mirror, 'VDD', 'VDD', 1, 4, 'mirror load'),
+        pfet(load_b, compared, mirror, 'VDD', 'VDD', 1, 4, 'mirror load'),
+        pfet(park, compared, 'en', 'VDD', 'VDD', 0.42, 1, 'parks the output at VDD in sleep'),
+        pfet(stage, bad, compared, 'VDD', 'VDD', 1, 1, 'second stage, high while the supply is low'),
+        nfet(stage_park, bad, 'en_b', 'VSS', 'VSS', 0.42, 1, 'parks the second stage low in sleep'),
+    ]
+
+
+COMPARATOR = comparator(('MI1', 'MI2', 'ML1', 'ML2', 'MCP', 'MO', 'MOP'), 'reference', 'tail', 'mirror', 'cmp', 'bad_a')
 
 # The second comparator takes the held VREF, the last sample, because vbg is no
 # reference while a dip has pushed the core out of regulation (it relaxes at 0 C)
-COMPARATOR_VREF = [
-    nfet('MJ1', 'mirror_v', 'divided', 'tail_v', 'VSS', 2, 2, 'input pair, as MI1'),
-    nfet('MJ2', 'cmp_v', 'vref', 'tail_v', 'VSS', 2, 2, 'input pair, small gate against kickback onto VREF'),
-    pfet('MK1', 'mirror_v', 'mirror_v', 'VDD', 'VDD', 1, 4, 'mirror load'),
-    pfet('MK2', 'cmp_v', 'mirror_v', 'VDD', 'VDD', 1, 4, 'mirror load'),
-    pfet('MCPV', 'cmp_v', 'en', 'VDD', 'VDD', 0.42, 1, 'parks cmp_v at VDD in sleep'),
-    pfet('MOV', 'bad_v', 'cmp_v', 'VDD', 'VDD', 1, 1, 'second stage, high while the supply is low'),
-    nfet('MOPV', 'bad_v', 'en_b', 'VSS', 'VSS', 0.42, 1, 'parks bad_v low in sleep'),
-]
+COMPARATOR_VREF = comparator(('MJ1', 'MJ2', 'MK1', 'MK2', 'MCPV', 'MOV', 'MOPV'), 'vref', 'tail_v', 'mirror_v',
+                             'cmp_v', 'bad_v')
 
 # Ignore VREF in the refresh after one that the gate blocked, so that a VREF held
 # high costs one repeat and never keeps the samples out. The flag survives sleep
