@@ -26,4 +26,4 @@ Two cuts were tried and dropped, both because they loosen the time-step control 
 - chgtol = 1e-12, which loosens the truncation error check on small nodes alone, cut the Newton iterations to about a half in a scratch run to 0.14 ms, but startup at tt and hold at ff then failed their sequence check (en changed at 477.7 us and 363.5 us with no clk edge before it).
 - A maximum step of 1 us, with the other options kept, gave the right sequence and the same figures in startup at tt (0.480 ms, 1.2043 V, 34 minutes) and at tt, 1.7 V and 70 C, where it saves nothing, because startup is awake for most of its run. hold at ff was stopped at 2.3 ms, before its end, to free a core. A maximum step of 1 us had failed the sequence check of refresh_period before, so the step stays at 0.2 us.
 
-Startup itself costs what it did. In the scratch startup run to 0.7 ms above, about 60 % of the time points fell between 80 us and 400 us, while the oscillator ran on awake ticks in reset before the power-on reset released, and each clk pulse took about 850 time points, or about 2,600 Newton iterations at 7 to 10 ms each (``rusage`` of a 30 us scratch run put three quarters of that in loading the devices: the sequencer's 508 transistors, the core's 389 and about 160 more). The 25 minutes that the trim's issue asks for stays out of reach with nine runs of the whole circuit from power-up in the sign-off, and ci_wall_time stays in the pending list. ``.ci/run`` on a clean clone of commit 7e52acb, with nothing else running, took 4502 s and ended with both configurations in SIGNOFF PASS. For the first 40 minutes of that run the eight runs from power-up held all eight cores, and the short runs waited for them.
+Startup itself costs what it did. In the scratch startup run to 0.7 ms above, about 60 % of the time points fell between 80 us and 400 us, while the oscillator ran on awake ticks in reset before the power-on reset released, and each clk pulse took about 850 time points, or about 2,600 Newton iterations at 7 to 10 ms each (``rusage`` of a 30 us scratch run put three quarters of that in loading the devices: the sequencer's 508 transistors, the core's 389 and about 160 more). The 25 minutes that CI is aimed at stays out of reach with nine runs of the whole circuit from power-up in the sign-off, and ci_wall_time stays in the pending list. ``.ci/run`` on a clean clone of commit 7e52acb, with nothing else running, took 4502 s and ended with both configurations in SIGNOFF PASS. For the first 40 minutes of that run the eight runs from power-up held all eight cores, and the short runs waited for them.

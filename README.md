@@ -62,27 +62,33 @@ The whole circuit from a 100 us supply ramp (the startup bench, in a scratch con
 
 ### This release so far
 
-`.ci/run` on a clean clone of commit 7e52acb (whose circuits, benches and configuration are those of a7db2c6), beside `../shared`, with an empty HOME and Debian's own python3 first on PATH and nothing else running, took 4502 s. It passed the 165 tests of `make test`. Both configurations ended in `SIGNOFF PASS`. `signoff/bgr_core.toml` passed 7 checks, with DRC clean, LVS of 791 devices and 13 ports matched, and an area of 84,076 um2. `signoff/giasr.toml` passed all 46 rows, the lock compared with `../shared/lock`, and the four planted faults were caught. The worst figure of each row in that run, from the bandgap core's extracted layout (capacitance only) with the other blocks as schematics, transistors in every whole-circuit row and the behavioural model in the model's rows:
+`.ci/run` on a clean clone of commit 483878d, beside `../shared`, with an empty HOME and Debian's own python3 first on PATH and nothing else running, took 5300 s. It passed the 165 tests of `make test`. Both configurations ended in `SIGNOFF PASS`. `signoff/bgr_core.toml` passed 7 checks, with DRC clean, LVS matched and an area of 84,076 um2. `signoff/giasr.toml` passed all 49 rows, the lock compared with `../shared/lock`, and the four planted faults were caught (en_falls_with_trg 11 failures in logic_bench, miller_cap_small -39.7 deg at ss, mux_bits_swapped 3.25 mV at ss, replica_mirror_wide 308.4 nA at ff). The worst figure of each row in that run, from the bandgap core's extracted layout (capacitance only) with the other blocks as schematics, transistors in every whole-circuit row and the behavioural model in the model's rows:
 
 - vref_untrimmed 1.2168 V (mean ± 3 sigma);
-- average_current 82.81 nA;
+- average_current 81.52 nA;
 - hold_error 0.174 mV;
 - startup_time 0.696 ms (ss);
 - phase_margin 61.4 deg;
 - line_shift 0.253 mV;
 - model_agreement 0.072 mV;
 - tempco 25.6 ppm/C;
+- function_typical 1.2044 V;
+- function_corners 1.2031 V to 1.2043 V;
 - droop_typical -0.006 mV;
 - function_trim_ends -0.029 mV;
-- trim_change_in_sleep -0.0012 %;
+- trim_change_in_sleep -0.0019 %;
 - function_fast_low_supply 1.2028 V;
-- supply_gate_threshold 1.5009 V;
+- supply_gate_threshold 1.5014 V to 1.5824 V;
+- gate_power_up_refresh 1.1885 V to 1.2205 V;
+- gate_dip_sample +0.111 mV;
+- gate_high_vref_repeat 1.1990 V to 1.2066 V;
 - amp_offset_sigma 0.322 mV;
 - loop_mismatch 57.8 deg;
 - loop_trim_ends 59.2 deg;
 - core_wake 21.0 us;
 - core_wake_mismatch 22.6 us;
 - core_awake_current 3.53 uA;
+- empty_hold_sample -0.061 mV;
 - empty_hold_mismatch -0.068 mV;
 - wake_before_sample 38.0 us;
 - trim_step 1.639 mV;
@@ -91,12 +97,14 @@ The whole circuit from a 100 us supply ramp (the startup bench, in a scratch con
 - trim_range_high +4.09 %;
 - trim_accuracy 3.33 mV;
 - trim_code_inside -9;
-- model_average_current 125.2 nA;
-- model_hold_error 0.251 mV;
-- model_agreement_trim_ends 0.125 mV;
+- model_average_current 122.6 nA;
+- model_hold_error 0.277 mV;
+- model_agreement_trim_ends 0.115 mV;
 - flow setup slack 1.80 ns and hold slack 0.086 ns.
 
-The stretch row trim_accuracy_tight missed its 3 mV at 3.33 mV, in 3 of 90 samples. The run's 75 minutes are far from the 25 minutes that the trim's issue asks for, and ci_wall_time stays in `signoff/pending`.
+The stretch row trim_accuracy_tight missed its 3 mV at 3.33 mV, in 3 of 90 samples. The run's 88 minutes are far from the 25 minutes that CI is aimed at, and ci_wall_time stays in `signoff/pending`.
+
+The clean-clone CI run at commit 7e52acb, before the supply gate took its two references, took 4502 s and also ended in `SIGNOFF PASS` for both configurations, with 46 rows.
 
 Before it, the CI of commit edf3e16, the first with the raised time-outs, did not end within the two hours that CI is given. Commit a7db2c6 removes the cause that stood out: the whole-circuit trim runs drove their pins from sources that sensed a node driven by a zero-volt source alone, which nearly doubled their Newton iterations (failure note on the trim pins' zero-volt source). Its runs from power-up also start first, and the model bench runs its decks side by side (failure note on whole-circuit benches past their time-outs). `signoff sim` on the sources of a7db2c6, five to eight runs at once on the eight cores, gave these figures, all met; "extracted core" means the bandgap core's extracted layout with the other blocks as schematics:
 

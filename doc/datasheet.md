@@ -98,7 +98,7 @@ The trim bench reaches the nearest code in each mismatch sample by successive ap
 
 The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistance and capacitance) and ff (1.9 V, 70 C, low resistance and capacitance), with the extracted bandgap core and the other blocks as schematics. Minimum and maximum are over the three corners unless the row says otherwise. "Model" means the behavioural model fitted from block simulations at that corner.
 
-All figures in this table come from the clean-clone CI run at commit 27d109c (`.ci/run`, 1841 s), except where a row names another run. That run was of the first release, before the trim was added. This release's clean-clone CI run at commit 7e52acb (`.ci/run`, 4502 s) met every row; its worst figures are in the README's results, "This release so far", and this table has not yet been renewed from it. The droop row below came from ngspice's default gmin, not from the circuit (see the note under the table).
+All figures in this table come from the clean-clone CI run at commit 27d109c (`.ci/run`, 1841 s), except where a row names another run. That run was of the first release, before the trim was added. This release's clean-clone CI run at commit 483878d (`.ci/run`, 5300 s) met every row; its worst figures are in the README's results, "This release so far", and this table has not yet been renewed from it. The droop row below came from ngspice's default gmin, not from the circuit (see the note under the table).
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
