@@ -41,7 +41,7 @@ xhold vdd 0 trg_held switched switched hold_switch
 cw_held trg_held 0 20f
 
 .option method=gear reltol=1e-4 trtol=1 klu gmin=1e-15
-.save v(vdd) v(vbg) v(trg_held) v(latch_out) i(vgate)
+.save v(vdd) v(vref) v(trg_held) v(latch_out) i(vgate)
 
 .control
 tran 0.1u 1400u 0 1u
@@ -69,7 +69,10 @@ meas tran quiet_max max latched_share from=550u to=$&quiet_to
 meas tran report_min min latched_share from=$&open_from to=1400u
 let reported = (quiet_max lt 0.3) * (report_min gt 0.7)
 
-* Gate's own current
+* VREF step from the comparator waking, and the gate's own current
+meas tran vref_before find v(vref) at=590u
+meas tran vref_awake find v(vref) at=645u
+let vref_step_mv = (vref_awake - vref_before) * 1000
 meas tran asleep_a avg i(vgate) from=550u to=595u
 meas tran awake_a avg i(vgate) from=620u to=645u
 let sleep_pa = asleep_a * 1e12
@@ -80,6 +83,7 @@ echo "pass_delay_us = $&pass_delay_us"
 echo "opened = $&opened"
 echo "latched = $&latched"
 echo "reported = $&reported"
+echo "vref_step_mv = $&vref_step_mv"
 echo "sleep_pa = $&sleep_pa"
 echo "awake_na = $&awake_na"
 .endc
