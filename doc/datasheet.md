@@ -123,7 +123,7 @@ All figures in this table come from the clean-clone CI run at commit 27d109c (`.
 | en to trg | ff, 70 C | 38.0 | | | us | whole circuit (hold) |
 | awake tick | tt, ss, ff | 7.91 | 9.31 | 10.70 | us | schematic (osc_awake) |
 | phase margin of the core's loop | tt, ss, ff | 62.3 | 65.4 | 68.0 | deg | extracted core (loop) |
-| supply gate threshold, mean ±3 sigma | 30 samples, 0 C and 70 C | 1.497 | | 1.579 | V | schematic (supply_gate, `signoff sim` at commit 47a741a) |
+| supply gate threshold, mean ±3 sigma | 30 samples, 0 C and 70 C | 1.501 | | 1.582 | V | schematic (supply_gate, clean-clone CI at commit 483878d) |
 | model against transistors, held VREF 1 ms after the sample | tt, ss, ff | 0.014 | 0.020 | 0.078 | mV | model and its own transistor run (model) |
 
 The model's hold error takes the hold node's leakage with the sleeping core's output at 0 V. The droop of 1.41 mV over a refresh period at tt in the table was the simulator's: ngspice's default gmin of 1e-12 S across the hold node's junctions drew about 1.7 pA. With gmin at 1e-15 the hold switch alone, open at tt, loses 0.003 mV/ms in place of 0.150 mV/ms (design review R4-1), and the whole circuit of this release at tt held VREF within 0.006 mV from 0.2 ms after en fell to the next en rise, with an average current of 82.8 nA and a refresh period of 10.19 ms (refresh_period, `signoff sim` at commit 68a0007). Use that figure, not the table's droop, in your error budget.
