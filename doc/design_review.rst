@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, the datasheet's curves added D1 and M1, the model and its logic bench added L1 and S1, a review of the first release and of the trim plan added R4-1 to R4-10, and the power-up sample over mismatch at the lowest supply added G1. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it, before any design work, and each fault that they could show is kept here with its fix and the run that covers it. A second reading added the case R2-1, the first cut of the core added P1, a review of the first whole circuit added R3-1 to R3-10, the extracted core added E1, the crossing and dip runs added C1 to C3, the datasheet's curves added D1 and M1, the model and its logic bench added L1 and S1, a review of the first release and of the trim plan added R4-1 to R4-10, the power-up sample over mismatch at the lowest supply added G1, and a review of its repair added G2 to G4. A run named as done is a row of ``signoff/giasr.toml`` in the runs that the README names. A run named as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,18 @@ The plan was read by reviewers who had no part in it, before any design work, an
      - high
      - References frozen when trg rises. A repeat ignores VREF.
      - gate_power_up_refresh, gate_dip_sample, gate_high_vref_repeat.
+   * - G2
+     - A gate that compares with vbg alone lets a sample through when a dip before trg has pushed the core out of regulation. At 0 C the core relaxes and vbg swings to 0.5 V to 1.0 V. Two of 15 dip runs at tt moved VREF by +82.6 mV and -65.1 mV.
+     - high
+     - A second comparator on VREF, frozen at the rise of trg (G1).
+     - gate_dip_sample at tt, ss and ff (45 runs), in the clean-clone CI run at commit 483878d, done.
+   * - G3
+     - supply_gate_threshold was judged with ib_core into a diode of W/L 1, where the core's diode is a stack of four 1.5/1.5 units. In the whole circuit the gate carried about four times the bench's bias and opened at 1.58 V to 1.63 V.
+     - medium
+     - The bench copies the core's diode stack, and MBC is 0.42/4.
+     - supply_gate_threshold, 1.5014 V to 1.5824 V over 30 samples, in the clean-clone CI run at commit 483878d, done.
+   * - G4
+     - The gate's reference to vbg is held from the rise of trg, so in continuous mode, where trg stays high, it would droop and the dip protection would fade.
+     - low
+     - None yet. The gate must track vbg again from time to time in continuous mode.
+     - Pending as continuous_mode.
